@@ -1,0 +1,338 @@
+#!/usr/bin/env python3
+"""Calibrate lilsarcal with VIN at 0 V, then convert eight inputs with the codes found preloaded."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+VREF_NOMINAL = 1.2
+BITS = 10
+STEPS = 10
+LSB = VREF_NOMINAL / 2**BITS
+TCLK = 1.0 / 14e6
+
+# TIMELINE, IN CLK CYCLES
+# CLK rises at half cycles, so pins move on its falling edges.
+RESET_CYCLES = 2
+CAL_RISE = 4
+CAL_DONE_BY = 604
+READ_START = 606
+WRITE_START = 4
+EN_RISE = 15
+FIRST_FRAME = EN_RISE + 0.5
+FRAME = 14
+VIN_MOVE = 8
+
+INPUT_CODES = [43, 177, 311, 445, 579, 713, 847, 981]
+
+
+class MeasureError(Exception):
+    pass
+
+
+# MEASUREMENT
+
+def ideal_code(vin, vref=VREF_NOMINAL, bits=BITS):
+    """Code of an ideal converter: floor(VIN / LSB), clipped to the range."""
+    if not math.isfinite(vin):
+        raise MeasureError(f"input {vin!r} is not a number")
+    code = math.floor(vin / (vref / 2**bits))
+    return min(max(code, 0), 2**bits - 1)
+
+
+def mid_lsb(code, vref=VREF_NOMINAL, bits=BITS):
+    return (code + 0.5) * vref / 2**bits
+
+
+def error_max(codes, ideals):
+    """Largest |code - ideal| over paired conversions."""
+    if not codes or len(codes) != len(ideals):
+        raise MeasureError(f"{len(codes)} codes against {len(ideals)} ideal codes")
+    return max(abs(c - i) for c, i in zip(codes, ideals))
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file: (time, value) pairs, one pair a vector, after linearize."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} was not written")
+    time, columns = [], {name: [] for name in names}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {2 * len(names)}")
+        try:
+            values = [float(f) for f in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        time.append(values[0])
+        for k, name in enumerate(names):
+            columns[name].append(values[2 * k + 1])
+    if len(time) < 2:
+        raise MeasureError(f"{path} holds no waveform")
+    return time, columns
+
+
+def crossings(time, values, level, rising=True):
+    """Times where a waveform crosses a level in one direction, linearly interpolated."""
+    found = []
+    for k in range(1, len(time)):
+        a, b = values[k - 1], values[k]
+        if (rising and a < level <= b) or (not rising and a > level >= b):
+            found.append(time[k - 1] + (level - a) / (b - a) * (time[k] - time[k - 1]))
+    return found
+
+
+def value_at(time, values, t):
+    if not time[0] <= t <= time[-1]:
+        raise MeasureError(f"time {t:.4g} s is outside the waveform")
+    lo, hi = 0, len(time) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if time[mid] <= t:
+            lo = mid
+        else:
+            hi = mid
+    if time[hi] == time[lo]:
+        return values[lo]
+    return values[lo] + (values[hi] - values[lo]) * (t - time[lo]) / (time[hi] - time[lo])
+
+
+def bus_at(time, columns, names, t, threshold):
+    """Unsigned word from bit waveforms, names[0] being the LSB."""
+    word = 0
+    for bit, name in enumerate(names):
+        if value_at(time, columns[name], t) > threshold:
+            word |= 1 << bit
+    return word
+
+
+def pair_results(sample_ends, valid_rises):
+    """Each VALID pulse carries the result of the last sampling window closed before it."""
+    pairs = []
+    for t_valid in valid_rises:
+        closed = [t for t in sample_ends if t < t_valid]
+        if closed:
+            pairs.append((closed[-1], t_valid))
+    return pairs
+
+
+def total_over_unit(top_before, top_after, vref, msb_units=2 ** (BITS - 1)):
+    """Total TOP capacitance over Cu from the MSB's step: dV = msb_units * Cu * VREF / Ctot."""
+    step = top_after - top_before
+    if step <= 0:
+        raise MeasureError(f"the MSB step on TOP is {step * 1e3:.3f} mV, not a rise")
+    return msb_units * vref / step
+
+
+# DECKS
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.6g} {v}" for t, v in points) + ")"
+
+
+def digital_pwl(levels, tstop):
+    """Levels as (time, 0/1) in CLK cycles, 1 ns edges, scaled to {vdd}."""
+    points, state = [(0.0, "0")], 0
+    for cycle, level in levels:
+        if level == state:
+            continue
+        t = cycle * TCLK
+        points.append((t, "{vdd}" if state else "0"))
+        points.append((t + 1e-9, "{vdd}" if level else "0"))
+        state = level
+    points.append((tstop, "{vdd}" if state else "0"))
+    return pwl(points)
+
+
+def deck(title, header, netlist, vin_source, pins, tstop, saves, measures, outfile):
+    lines = [f"lilsarcal converter: {title}", "", "* INCLUDE",
+             f".include {header}", f".include {netlist}",
+             f".include {ROOT}/spice/sar_core.spice", f".include {ROOT}/spice/lilsarcal.spice",
+             f".include {ROOT}/spice/sar_ctrl_cosim.spice", "",
+             "* SOURCES",
+             "Vdd vdd 0 {vdd}",
+             "Vdd_bench vdd_bench 0 {vdd}",
+             "Vref vref_source 0 {vref}",
+             "Rref vref_source vref 20",
+             f"Vin vin_source 0 {vin_source}",
+             "Rin vin_source vin 500",
+             "Vcal vcal_source 0 {vcal}",
+             "Rcal vcal_source vcal 500",
+             "Ibias vdd_bench ibias {ibias}",
+             "Vclk clk_source 0 PULSE(0 {vdd} " + f"{TCLK / 2:.6g} 1n 1n {TCLK / 2 - 1e-9:.6g} {TCLK:.6g})"]
+    for name, levels in pins.items():
+        lines.append(f"V{name} {name}_source 0 {digital_pwl(levels, tstop)}")
+    lines.append("")
+    lines.append("* pins driven through kit buffers, as from the chip's logic")
+    for name in ["clk"] + list(pins):
+        lines.append(f"Xdrive_{name} {name}_source 0 0 vdd_bench vdd_bench {name} sky130_fd_sc_hd__buf_2")
+    lines.append("")
+    lines.append("* unit capacitor for the Cu reference, ramped 1 V/us")
+    lines.append("Vcu cu 0 PWL(0 0 1u 1)")
+    lines.append("Xcu cu 0 sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 MF=1")
+    lines.append("")
+    lines.append("* DUT")
+    dut_pins = ["vdd", "0", "vin", "vcal", "vref", "ibias", "clk", "rst_n", "en", "cal"]
+    dut_pins += [f"dout{i}" for i in range(9, -1, -1)] + ["valid", "cal_busy", "trim_we"]
+    dut_pins += [f"trim_addr{i}" for i in range(3, -1, -1)] + [f"trim_wdata{i}" for i in range(5, -1, -1)]
+    dut_pins += [f"trim_rdata{i}" for i in range(5, -1, -1)]
+    lines.append("Xdut " + " ".join(dut_pins) + " lilsarcal")
+    outputs = [f"dout{i}" for i in range(10)] + ["valid", "cal_busy"] + [f"trim_rdata{i}" for i in range(6)]
+    lines.append("* outputs load: one kit buffer each")
+    for name in outputs:
+        lines.append(f"Xload_{name} {name} 0 0 vdd_bench vdd_bench {name}_load sky130_fd_sc_hd__buf_1")
+    lines.append("")
+    lines.append("* MEASURES")
+    lines.append(".meas tran cu_current AVG i(vcu) FROM=0.2u TO=0.8u")
+    lines += measures
+    vectors = " ".join(f"v({name})" for name in saves)
+    lines += ["", ".control", "set num_threads=1", f"save {vectors} i(vcu)",
+              f"tran 2n {tstop:.6g}", f"linearize {vectors}",
+              f"wrdata {outfile} {vectors}",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(workdir, name, text):
+    path = workdir / f"{name}.sp"
+    path.write_text(text)
+    log = workdir / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    output = log.read_text()
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exited {result.returncode} on {name}; see {log}")
+    for marker in ("simulation(s) aborted", "Timestep too small", "doAnalyses: TRAN"):
+        if marker in output:
+            raise MeasureError(f"ngspice failed on {name} ({marker}); see {log}")
+    return output
+
+
+def meas_value(output, name):
+    for line in output.splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[0].lower() == name and fields[1] == "=":
+            try:
+                return float(fields[2])
+            except ValueError:
+                break
+    raise MeasureError(f"measure {name} failed or was not printed")
+
+
+# BENCH
+
+def calibrate(workdir, header, netlist, vdd):
+    tstop = (READ_START + STEPS + 1) * TCLK
+    pins = {"rst_n": [(RESET_CYCLES, 1)], "en": [], "cal": [(CAL_RISE, 1)], "trim_we": []}
+    for bit in range(4):
+        pins[f"trim_addr{bit}"] = [(READ_START + a, (a >> bit) & 1) for a in range(STEPS)]
+    for bit in range(6):
+        pins[f"trim_wdata{bit}"] = []
+    saves = ["cal_busy"] + [f"trim_rdata{i}" for i in range(6)]
+    text = deck("calibration, VIN at 0 V", header, netlist, "0", pins, tstop,
+                saves, [], "calibration.dat")
+    run_ngspice(workdir, "calibration", text)
+    time, columns = read_wrdata(workdir / "calibration.dat", saves)
+    if crossings(time, columns["cal_busy"], vdd / 2, rising=True) == []:
+        raise MeasureError("CAL_BUSY never rose: calibration did not start")
+    falls = crossings(time, columns["cal_busy"], vdd / 2, rising=False)
+    if not falls or falls[-1] > CAL_DONE_BY * TCLK:
+        raise MeasureError("CAL_BUSY did not fall before the codes were read")
+    names = [f"trim_rdata{i}" for i in range(6)]
+    return [bus_at(time, columns, names, (READ_START + a + 0.8) * TCLK, vdd / 2) for a in range(STEPS)]
+
+
+def convert(workdir, header, netlist, vdd, codes):
+    tstop = (FIRST_FRAME + FRAME * len(INPUT_CODES) + 2) * TCLK
+    levels = [mid_lsb(c) for c in INPUT_CODES]
+    points = [(0.0, levels[0])]
+    moves = []
+    for k in range(1, len(levels)):
+        t = (FIRST_FRAME + FRAME * (k - 1) + VIN_MOVE) * TCLK
+        points += [(t, levels[k - 1]), (t + 1e-9, levels[k])]
+        moves.append(t)
+    points.append((tstop, levels[-1]))
+    pins = {"rst_n": [(RESET_CYCLES, 1)], "en": [(EN_RISE, 1)], "cal": [],
+            "trim_we": [(WRITE_START, 1), (WRITE_START + STEPS, 0)]}
+    for bit in range(4):
+        pins[f"trim_addr{bit}"] = [(WRITE_START + a, (a >> bit) & 1) for a in range(STEPS)]
+    for bit in range(6):
+        pins[f"trim_wdata{bit}"] = [(WRITE_START + a, (codes[a] >> bit) & 1) for a in range(STEPS)]
+    saves = ["valid", "xdut.smp", "xdut.ckc", "vref", "xdut.xcore.top"] + [f"dout{i}" for i in range(10)]
+    text = deck("eight conversions after preload", header, netlist, pwl(points), pins, tstop,
+                saves, [], "conversion.dat")
+    output = run_ngspice(workdir, "conversion", text)
+    unit = abs(meas_value(output, "cu_current")) / 1e6
+    time, columns = read_wrdata(workdir / "conversion.dat", saves)
+
+    sample_ends = crossings(time, columns["xdut.smp"], vdd / 2, rising=False)
+    sample_starts = crossings(time, columns["xdut.smp"], vdd / 2, rising=True)
+    for t in moves:
+        for start, end in zip(sample_starts, sample_ends):
+            if start - 2e-9 <= t <= end + 2e-9:
+                raise MeasureError(f"VIN moves at {t * 1e6:.3f} us, inside a sampling window")
+    valid = crossings(time, columns["valid"], vdd / 2, rising=True)
+    names = [f"dout{i}" for i in range(10)]
+    results = []
+    for t_end, t_valid in pair_results(sample_ends, valid):
+        vin = value_at([p[0] for p in points], [p[1] for p in points], t_end)
+        code = bus_at(time, columns, names, t_valid + 0.5 * TCLK, vdd / 2)
+        results.append((vin, code))
+    if len(results) != len(INPUT_CODES):
+        raise MeasureError(f"{len(results)} conversions came out, {len(INPUT_CODES)} expected")
+
+    first = sample_ends[0]
+    ckc = [t for t in crossings(time, columns["xdut.ckc"], vdd / 2, rising=True) if t > first]
+    if not ckc:
+        raise MeasureError("the comparator never fired after sampling")
+    before = value_at(time, columns["xdut.xcore.top"], first + 0.3 * TCLK)
+    after = value_at(time, columns["xdut.xcore.top"], ckc[0] - 3e-9)
+    ratio = total_over_unit(before, after, value_at(time, columns["vref"], ckc[0] - 3e-9))
+    return results, ratio, unit
+
+
+def main():
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if not os.environ.get(name):
+            raise MeasureError(f"{name} is not set: run this through signoff")
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vvp = ROOT / "build" / "rtl" / "sar_ctrl_cosim.vvp"
+    if not vvp.is_file():
+        raise MeasureError(f"{vvp} is missing: run make rtl")
+    link = workdir / "sar_ctrl_cosim.vvp"
+    if link.exists() or link.is_symlink():
+        link.unlink()
+    link.symlink_to(vvp)
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+    codes = calibrate(workdir, header, netlist, vdd)
+    results, ratio, unit = convert(workdir, header, netlist, vdd, codes)
+    ideals = [ideal_code(vin) for vin, _ in results]
+    found = [code for _, code in results]
+
+    for step, code in enumerate(codes, 1):
+        print(f"cal_code_{step} = {code}")
+    for k, ((vin, code), ideal) in enumerate(zip(results, ideals), 1):
+        print(f"vin_{k}_mv = {vin * 1e3:.3f}")
+        print(f"code_{k} = {code}")
+        print(f"error_{k}_lsb = {code - ideal}")
+    print(f"ctot_over_cu = {ratio:.2f}")
+    print(f"cp_ff = {(ratio - 2**BITS) * unit * 1e15:.2f}")
+    print(f"gain_error_pct = {(ratio / 2**BITS - 1) * 100:.4f}")
+    print(f"err_max_lsb = {error_max(found, ideals)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"converter: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,86 @@
+Design review of the plan
+=========================
+
+The plan was reviewed before any circuit was drawn, by reading the specification and the plan side by side and
+working concrete cases through them. A second reading later added two cases (S1, S2). Every fault below was shown
+by a worked case; none of them eased a limit. The run that covers each one is named in the last column; the status
+of each, with its latest figure, is kept in the review status table of the documentation folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - About 70-100 fF of parasitic capacitance on TOP against a 20 pF array is a 0.35-0.45 % gain error that
+       calibration at 0.6 V cannot remove, so inputs near 0.05 V convert 2.6-3.2 LSB off.
+     - high
+     - One transmission gate on TOP, Cu about 27 fF (27.6 pF array), Cp / (1024 Cu) held to 0.16 % and measured
+       in a transient.
+     - converter bench: Cp and the codes of the 0.05 V and 1.15 V inputs at each corner
+   * - R2
+     - Six single decisions per trim bit with 0.35 mV of comparator noise leave about 0.3 LSB of residual offset
+       per step. A major code edge is set by two steps, so DNL misses 0.7 LSB in about 40 % of parts.
+     - high
+     - Comparator noise, preamplifier and latch together, of 0.12 mV rms at ff_hot, by about 230 fF on each
+       preamplifier output at a gain of about 4.
+     - cmp_noise (preamplifier estimate and the latch share); the model's residual offset per step
+   * - R3
+     - With diode loads the latch common mode moves about 0.5 V over corners, so the input-referred trim step moves
+       by 2x or more, beyond the 1.48 ratio that six bits allow between 10 mV reach and a 0.47 mV step.
+     - high
+     - Preamplifier gain set by a ratio of like devices, latch overdrive held over corners, complementary trim
+       array with a code-independent load; step 0.385 mV nominal with max/min <= 1.27.
+     - cmp_trim at tt, ss_cold and ff_hot, and at the crossings
+   * - R4
+     - An off low-Vt sampler device leaks 10-300 nA into TOP at ff_hot. With VIN idle at 0 V during calibration the
+       droop is trimmed into the ten codes.
+     - high
+     - T-switch with the middle node held at VREF in hold and regular-Vt devices on TOP; leakage <= 3 nA at ff_hot
+       for VIN at 0 and 1.2 V.
+     - converter bench calibrating with VIN at 0 V; sampler bench (sampler_leak) at ff_hot
+   * - R5
+     - At ss_cold, 1.7 V, both devices of a plain transmission gate are near cut-off around VIN = 0.95 V, so Ron
+       reaches 1-2 kohm and a full-scale step settles to only 2-3 LSB.
+     - high
+     - Input-side PMOS n-well switched to the middle node in track, low-Vt input side, Ron <= 350 ohm over 0-1.2 V.
+     - sampler bench (sampler_ron) at ss_cold, 1.7 V
+   * - R6
+     - The MSB trial lifts TOP to 1.8 V at VIN = 1.2 V. At ff, 1.7 V, 125 C an off low-Vt PMOS on TOP conducts and
+       codes near full scale read low.
+     - medium
+     - Regular-Vt devices on TOP, off with TOP at VDD + 0.1 V.
+     - sampler bench leakage with TOP at VDD + 0.1 V; the converter at the crossing ff, 1.7 V, 125 C
+   * - R7
+     - Eight calibrate-and-convert transients of about 70 us plus 90 offset runs need 300-450 core-minutes,
+       far beyond 30 minutes of CI.
+     - medium
+     - Calibration frames end after their own bit cycle (570 cycles), one ramp per offset run, the model only in
+       the three corner runs, a time budget per bench.
+     - CI log: the time of each bench and of the whole sign-off
+   * - R8
+     - Taking the DAC gain from the netlist's capacitors misses about 50 fF of device capacitance on TOP, so the
+       model and the transistors differ by 2 codes at the range ends.
+     - medium
+     - The model takes the total TOP capacitance over Cu from a block transient at the same corner.
+     - model_agree at the three corners, with an end-of-range input
+   * - S1
+     - With Ron allowed to vary from about 100 ohm to 350 ohm over the input range, the sampling lag
+       (500 ohm + Ron) x 27.6 pF varies by 6.9 ns, a 13 mV error for a 500 kHz full-scale sine. The harmonic limits
+       SNDR to about 45 dB, and neither the model nor the static converter bench would show it.
+     - high
+     - Ron peak-to-peak over 0-1.2 V held to 80 ohm at every corner, and the sampler's lag against VIN, simulated
+       at each corner, fed into the model.
+     - sampler bench (sampler_ron_spread); model_sndr once the model takes the lag
+   * - S2
+     - Trim units below 4.4 fF match poorly. At the major carry (code 31 to 32) every unit swaps, so a 3 % unit
+       mismatch gives a 24 % sigma on that step and a 2-sigma part steps 0.66 mV, above 0.47 mV, costing about
+       0.57 LSB of DNL. cmp_trim runs without mismatch and would not see it.
+     - medium
+     - Trim units and latch current sized for the carry steps under mismatch, held to 0.47 mV over fixed-seed
+       mismatch samples, and trim-unit mismatch drawn in the model's samples.
+     - trim_carry (trim_carry_step, ten mismatch samples at typical); the model once it draws trim mismatch
