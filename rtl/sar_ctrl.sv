@@ -1,0 +1,231 @@
+// Sequencer of the SAR converter: conversion frames, per-step trim calibration and the ten trim registers.
+module sar_ctrl (
+  input  logic        CLK,
+  input  logic        RST_N,
+  input  logic        EN,
+  input  logic        CAL,
+  input  logic        DEC,
+  input  logic        TRIM_WE,
+  input  logic [3:0]  TRIM_ADDR,
+  input  logic [5:0]  TRIM_WDATA,
+  output logic        SMP,
+  output logic        SEL,
+  output logic [10:1] B,
+  output logic        TRM,
+  output logic        CKC,
+  output logic [5:0]  T,
+  output logic [9:0]  DOUT,
+  output logic        VALID,
+  output logic        CAL_BUSY,
+  output logic [5:0]  TRIM_RDATA
+);
+
+  localparam int         STEPS      = 10;
+  localparam logic [3:0] SAMPLE_END = 4'd3;   // last sampling cycle; bit cycle k is cycle 3 + k
+  localparam logic [5:0] CODE_MID   = 6'd32;
+
+  // STATE
+  logic             active;       // a frame is running
+  logic             calibrating;  // the running frame is a calibration frame
+  logic [3:0]       cycle;
+  logic [3:0]       step;         // calibration step, 1 to 10
+  logic [2:0]       trial;        // trim bit on trial, 5 down to 0
+  logic             cal_seen;
+  logic             cal_pending;
+  logic [5:0]       code [1:STEPS];
+  logic             smp_track;    // rising-edge half of SMP
+  logic             smp_cut;      // falling-edge half of SMP
+  logic             ckc_enable;
+
+  // DECODE
+  logic [STEPS:0]   in_bit;       // in_bit[k]: bit cycle k; in_bit[0]: last sampling cycle
+  logic [STEPS:1]   at_step;
+  logic [5:0]       on_trial;
+
+  always_comb begin
+    for (int k = 0; k <= STEPS; k++)
+      in_bit[k] = cycle == SAMPLE_END + 4'(k);
+    for (int k = 1; k <= STEPS; k++)
+      at_step[k] = step == 4'(k);
+    for (int j = 0; j < 6; j++)
+      on_trial[j] = trial == 3'(j);
+  end
+
+  // FRAME SEQUENCE
+  logic frame_done;
+  logic cal_request;
+  logic start_cal;
+  logic cal_decide;
+  logic convert_done;
+  logic next_active;
+  logic next_calibrating;
+  logic [3:0] next_step;
+  logic [2:0] next_trial;
+  logic last_trial;
+  logic last_step;
+
+  assign last_trial   = on_trial[0];
+  assign last_step    = at_step[STEPS];
+  assign frame_done   = !active || (calibrating ? |(in_bit[STEPS:1] & at_step) : in_bit[STEPS]);
+  assign cal_request  = !calibrating && (cal_pending || (CAL && !cal_seen));
+  assign cal_decide   = calibrating && frame_done;
+  assign convert_done = active && !calibrating && frame_done;
+
+  always_comb begin
+    next_active      = active;
+    next_calibrating = calibrating;
+    next_step        = step;
+    next_trial       = trial;
+    start_cal        = 1'b0;
+
+    if (frame_done) begin
+      if (calibrating && !(last_step && last_trial)) begin
+        if (last_trial) begin
+          next_step  = step + 4'd1;
+          next_trial = 3'd5;
+        end else begin
+          next_trial = trial - 3'd1;
+        end
+      end else if (cal_request) begin
+        start_cal        = 1'b1;
+        next_active      = 1'b1;
+        next_calibrating = 1'b1;
+        next_step        = 4'd1;
+        next_trial       = 3'd5;
+      end else begin
+        next_active      = EN;
+        next_calibrating = 1'b0;
+      end
+    end
+  end
+
+  // DAC WORD
+  // Conversion: set bit k entering bit cycle k, clear it at its end on DEC = 1 (TOP above VREF).
+  // Calibration: the step's zero-residue pattern from bit cycle 1, the step's own bit at its bit cycle.
+  logic [STEPS:1] next_b;
+  logic           next_trm;
+  logic           pattern_on;  // bit cycle 1 of a calibration frame with a pattern
+
+  assign pattern_on = calibrating && in_bit[0] && !at_step[1];
+
+  for (genvar k = 1; k <= STEPS; k++) begin : g_dac
+    assign next_b[k] = !frame_done && (calibrating
+                                       ? B[k] || (pattern_on && k >= 2 && !at_step[k]) || (in_bit[k - 1] && at_step[k])
+                                       : (B[k] && !(in_bit[k] && DEC)) || in_bit[k - 1]);
+  end
+
+  assign next_trm = !frame_done && (TRM || pattern_on);
+
+  // Trim code of the coming cycle; step 1's code stands ready through sampling
+  logic [STEPS:1] t_select;
+  logic [5:0]     next_t;
+
+  for (genvar k = 2; k <= STEPS; k++) begin : g_select
+    assign t_select[k] = in_bit[k - 1] && !frame_done;
+  end
+
+  assign t_select[1] = !(|t_select[STEPS:2]);
+
+  always_comb begin
+    next_t = '0;
+    for (int k = 1; k <= STEPS; k++)
+      next_t |= {6{t_select[k]}} & code[k];
+  end
+
+  // Result: DOUT = 1023 - D, the last decision applied to B10
+  logic [9:0] result;
+
+  always_comb
+    for (int k = 1; k <= STEPS; k++)
+      result[STEPS - k] = !(k == STEPS ? B[k] && !DEC : B[k]);
+
+  // SEQUENCER
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      active      <= 1'b0;
+      calibrating <= 1'b0;
+      cycle       <= '0;
+      step        <= 4'd1;
+      trial       <= 3'd5;
+      cal_seen    <= 1'b0;
+      cal_pending <= 1'b0;
+      smp_track   <= 1'b0;
+      ckc_enable  <= 1'b0;
+      B           <= '0;
+      TRM         <= 1'b0;
+      T           <= CODE_MID;
+      DOUT        <= '0;
+      VALID       <= 1'b0;
+    end else begin
+      active      <= next_active;
+      calibrating <= next_calibrating;
+      cycle       <= frame_done ? 4'd0 : cycle + 4'd1;
+      step        <= next_step;
+      trial       <= next_trial;
+      cal_seen    <= CAL;
+      cal_pending <= cal_request && !start_cal;
+      smp_track   <= frame_done ? next_active : cycle < SAMPLE_END;
+      ckc_enable  <= !frame_done && cycle >= SAMPLE_END;
+      B           <= next_b;
+      TRM         <= next_trm;
+      T           <= next_t;
+      VALID       <= convert_done;
+      if (convert_done)
+        DOUT <= result;
+    end
+  end
+
+  // TRIM REGISTERS
+  // One load path for all ten: mid-scale at calibration start, a decision, or a write. A decision loads the
+  // trial bit with DEC and sets the bit below it; a write at the calibration start edge is dropped.
+  logic       write_ok;
+  logic [5:0] load_data;
+  logic [5:0] decision_bits;
+
+  assign write_ok = TRIM_WE && !calibrating && !start_cal;
+
+  assign decision_bits = on_trial | {1'b0, on_trial[5:1]};
+
+  always_comb
+    for (int j = 0; j < 6; j++)
+      load_data[j] = start_cal ? CODE_MID[j] : calibrating ? !on_trial[j] || DEC : TRIM_WDATA[j];
+
+  for (genvar k = 1; k <= STEPS; k++) begin : g_code
+    logic [5:0] load;
+
+    assign load = {6{start_cal || (write_ok && TRIM_ADDR == 4'(k - 1))}}
+                | {6{cal_decide && at_step[k]}} & decision_bits;
+
+    for (genvar j = 0; j < 6; j++) begin : g_bit
+      always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N)
+          code[k][j] <= CODE_MID[j];
+        else if (load[j])
+          code[k][j] <= load_data[j];
+    end
+  end
+
+  always_comb begin
+    TRIM_RDATA = '0;
+    for (int k = 1; k <= STEPS; k++)
+      if (TRIM_ADDR == 4'(k - 1))
+        TRIM_RDATA = code[k];
+  end
+
+  // SAMPLE AND COMPARATOR CLOCKS
+  // SMP ends on the falling edge of the last sampling cycle, half a cycle ahead of the first DAC switching.
+  always_ff @(negedge CLK or negedge RST_N)
+    if (!RST_N)
+      smp_cut <= 1'b0;
+    else
+      smp_cut <= in_bit[0];
+
+  assign SMP = smp_track && !smp_cut;
+
+  // ckc_enable changes just after a rising edge, while the inverted clock is already low, so the gate cannot glitch.
+  assign CKC = ckc_enable && !CLK;
+
+  assign SEL      = calibrating;
+  assign CAL_BUSY = calibrating;
+
+endmodule

@@ -1,0 +1,481 @@
+`timescale 1ns / 1ps
+// Self-checking testbench of sar_ctrl around a behavioural converter with planted per-step comparator offsets.
+module sar_ctrl_tb;
+
+  localparam real PERIOD     = 71.4;     // 14 MHz
+  localparam real VREF       = 1.2;
+  localparam real VCAL       = 0.6;
+  localparam real LSB        = VREF / 1024.0;
+  localparam real TRIM_STEP  = 0.385e-3; // input-referred threshold step per trim code
+  localparam real OFFSET_MAX = 9.0e-3;   // planted offsets stay inside the trim reach
+  localparam real DECIDE     = 4.0;      // CKC rise to DEC, ns
+  localparam int  STEPS      = 10;
+  localparam int  CAL_CYCLES = 570;
+  localparam int  CYCLE_LIMIT = 10000;   // about three times a full run
+
+  logic        CLK = 1'b0;
+  logic        RST_N;
+  logic        EN = 1'b0;
+  logic        CAL = 1'b0;
+  logic        DEC = 1'b0;
+  logic        TRIM_WE = 1'b0;
+  logic [3:0]  TRIM_ADDR = '0;
+  logic [5:0]  TRIM_WDATA = '0;
+  logic        SMP, SEL, TRM, CKC, VALID, CAL_BUSY;
+  logic [10:1] B;
+  logic [5:0]  T, TRIM_RDATA;
+  logic [9:0]  DOUT;
+
+  sar_ctrl dut (.*);
+
+  realtime toggle = 0.0;  // time of the last CLK edge
+
+  always #(PERIOD / 2.0) begin
+    toggle = $realtime;
+    CLK = ~CLK;
+  end
+
+  // CHECK BOOKKEEPING
+  int failures = 0;
+  int checks = 0;
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      if (failures <= 20)
+        $display("FAIL at %0.1f ns: %s", $realtime, what);
+    end
+  endtask
+
+  // BEHAVIOURAL CONVERTER
+  // Ideal DAC on a top-plate-sampled array: V(TOP) = Vsampled + D * LSB. The comparator flips at
+  // V(TOP) - VREF = offset of the bit cycle + (code - 32) * TRIM_STEP and holds DEC through its reset.
+  real        vin = 0.0;
+  real        held = 0.0;
+  real        offset [1:STEPS];
+  int         bit_cycle = 0;
+  bit         decision [1:STEPS];
+
+  function automatic int dac_word();
+    int word = TRM;
+    for (int k = 1; k <= STEPS; k++)
+      word += B[k] << (STEPS - k);
+    return word;
+  endfunction
+
+  function automatic real threshold(int k, logic [5:0] code);
+    return offset[k] + (real'(code) - 32.0) * TRIM_STEP;
+  endfunction
+
+  always @(negedge SMP) begin
+    held = SEL ? VCAL : vin;
+    bit_cycle = 0;
+  end
+
+  always @(posedge CKC) begin
+    bit_cycle++;
+    if (bit_cycle <= STEPS) begin
+      decision[bit_cycle] = held + dac_word() * LSB - VREF > threshold(bit_cycle, T);
+      DEC <= #(DECIDE) decision[bit_cycle];
+    end
+  end
+
+  // MIRROR OF THE TRIM REGISTERS
+  logic [5:0] expect_code [1:STEPS];
+  int         cal_frame = 0;    // calibration frames started since CAL_BUSY rose
+  int         cal_step = 1;
+  int         cal_trial = 5;
+
+  initial
+    for (int k = 1; k <= STEPS; k++)
+      expect_code[k] = 6'd32;
+
+  // FRAME TIMING
+  int         edges = 0;        // rising CLK edges since SMP rose
+  int         pulses = 0;       // CKC pulses in this frame
+  bit         frame_cal = 1'b0;
+  int         frames_convert = 0;
+  int         frames_cal = 0;
+  int         valid_frames = 0;
+
+  always @(posedge CLK)
+    edges++;
+
+  always @(negedge CLK) begin
+    if (SMP)
+      check(B == '0 && !TRM && !CKC, "DAC and comparator idle while sampling");
+  end
+
+  // Frame bookkeeping waits 1 ps so that every register of the edge has settled
+  always @(posedge SMP) begin
+    check($realtime == toggle && CLK, "SMP rises on a rising CLK edge");
+    #0.001;
+    edges = 0;
+    pulses = 0;
+    frame_cal = SEL;
+    if (SEL) begin
+      cal_step = cal_frame / 6 + 1;
+      cal_trial = 5 - cal_frame % 6;
+      cal_frame++;
+      frames_cal++;
+    end else begin
+      frames_convert++;
+    end
+  end
+
+  always @(negedge SMP) begin
+    if (RST_N) begin
+      check($realtime == toggle && !CLK, "SMP falls on a falling CLK edge");
+      check(edges == 3, $sformatf("SMP high for 3.5 cycles (edges %0d)", edges));
+      check(B == '0 && !TRM, "DAC low at the end of sampling");
+      check(SEL == frame_cal, "SEL steady through sampling");
+    end
+  end
+
+  // Zero-residue pattern of calibration step k: bits 2-10 except k, and TRM
+  function automatic logic [10:1] pattern(int k);
+    logic [10:1] word = '0;
+    if (k > 1)
+      for (int i = 2; i <= STEPS; i++)
+        word[i] = i != k;
+    return word;
+  endfunction
+
+  int result_want;
+  bit result_ready = 1'b0;
+
+  always @(posedge CKC) begin
+    check($realtime == toggle && !CLK, "CKC rises on a falling CLK edge");
+    #0.001;
+    pulses++;
+    check(edges == 3 + pulses, $sformatf("CKC pulse %0d in bit cycle %0d", pulses, edges - 3));
+    check(!SMP, "CKC only after sampling");
+    check(SEL == frame_cal && CAL_BUSY == frame_cal, "SEL and CAL_BUSY steady in a frame");
+    if (pulses <= STEPS)
+      check(T == expect_code[pulses],
+            $sformatf("T = %0d in bit cycle %0d, expected %0d", T, pulses, expect_code[pulses]));
+    if (frame_cal) begin
+      logic [10:1] want;
+      want = pattern(cal_step);
+      if (pulses >= cal_step)
+        want[cal_step] = 1'b1;
+      check(pulses <= cal_step, "calibration frame ends after bit cycle k");
+      check(B == want && TRM == (cal_step > 1),
+            $sformatf("calibration step %0d bit cycle %0d: B %b TRM %b", cal_step, pulses, B, TRM));
+
+      // Trial resolved in the mirror: DEC = 1 keeps the bit, the next bit goes on trial
+      if (pulses == cal_step) begin
+        expect_code[cal_step][cal_trial] = decision[cal_step];
+        if (cal_trial > 0)
+          expect_code[cal_step][cal_trial - 1] = 1'b1;
+      end
+    end else begin
+      bit ok;
+      ok = B[pulses] && !TRM;
+      for (int k = 1; k < pulses; k++)
+        ok &= B[k] == !decision[k];
+      for (int k = pulses + 1; k <= STEPS; k++)
+        ok &= !B[k];
+      check(ok, $sformatf("conversion bit cycle %0d: B %b", pulses, B));
+
+      // SAR result of the model, for VALID
+      if (pulses == STEPS) begin
+        int word;
+        word = 0;
+        for (int k = 1; k <= STEPS; k++)
+          word += !decision[k] << (STEPS - k);
+        result_want = 1023 - word;
+        result_ready = 1'b1;
+      end
+    end
+  end
+
+  always @(negedge CKC)
+    if (RST_N)
+      check($realtime == toggle && CLK, "CKC falls on a rising CLK edge");
+
+  // Result: DOUT = 1023 - D with VALID for the one cycle after bit 10
+  always @(posedge VALID) begin
+    valid_frames++;
+    check($realtime == toggle && CLK, "VALID rises on a rising CLK edge");
+    check(result_ready, "VALID only after a conversion frame");
+    result_ready = 1'b0;
+    check(DOUT == result_want, $sformatf("DOUT %0d, SAR expects %0d", DOUT, result_want));
+    @(posedge CLK);
+    #1;
+    check(!VALID, "VALID lasts one cycle");
+  end
+
+  // CALIBRATION LENGTH
+  realtime cal_start = 0.0;
+  int      cal_runs = 0;
+  bit      cal_running = 1'b0;
+
+  always @(posedge CAL_BUSY) begin
+    cal_start = $realtime;
+    cal_running = 1'b1;
+    cal_frame = 0;
+    for (int k = 1; k <= STEPS; k++)
+      expect_code[k] = 6'd32;
+  end
+
+  always @(negedge CAL_BUSY) begin
+    int cycles;
+    if (cal_running) begin
+      cycles = $rtoi(($realtime - cal_start) / PERIOD + 0.5);
+      cal_runs++;
+      cal_running = 1'b0;
+      check(cycles == CAL_CYCLES, $sformatf("calibration lasts %0d cycles", cycles));
+      check(cal_frame == 60, $sformatf("calibration runs %0d frames", cal_frame));
+    end
+  end
+
+  // SEQUENCES
+  // Waits n rising edges and returns on the falling edge, where the testbench drives inputs
+  task automatic cycles(int n);
+    repeat (n) @(posedge CLK);
+    @(negedge CLK);
+  endtask
+
+  task automatic write_trim(int address, logic [5:0] data);
+    @(negedge CLK);
+    TRIM_ADDR = address[3:0];
+    TRIM_WDATA = data;
+    TRIM_WE = 1'b1;
+    @(negedge CLK);
+    TRIM_WE = 1'b0;
+
+    // T takes a written code one cycle after the write
+    @(posedge CLK);
+    #1;
+    if (address < STEPS && !CAL_BUSY)
+      expect_code[address + 1] = data;
+  endtask
+
+  task automatic read_trim(int address, output logic [5:0] data);
+    @(negedge CLK);
+    TRIM_ADDR = address[3:0];
+    #1;
+    data = TRIM_RDATA;
+  endtask
+
+  // Converts the mid-LSB input of code n and returns DOUT
+  task automatic convert(int n, output int code);
+    vin = (n + 0.5) * LSB;
+    @(negedge SMP);
+    check(!SEL, "conversion samples VIN");
+    @(posedge VALID);
+    #1;
+    code = DOUT;
+  endtask
+
+  task automatic reset_state(string when);
+    logic [5:0] data;
+    check(!SMP && !SEL && B == '0 && !TRM && !CKC && T == 6'd32 && DOUT == '0 && !VALID && !CAL_BUSY,
+          {"reset values ", when});
+    for (int a = 0; a < STEPS; a++) begin
+      TRIM_ADDR = a[3:0];
+      #1;
+      check(TRIM_RDATA == 6'd32, $sformatf("code %0d at mid-scale %s", a, when));
+    end
+  endtask
+
+  task automatic no_unknown(string when);
+    // XOR reduction, because Icarus's $isunknown misreads a concatenation
+    check((^{SMP, SEL, B, TRM, CKC, T, DOUT, VALID, CAL_BUSY, TRIM_RDATA}) !== 1'bx,
+          {"every output known ", when});
+  endtask
+
+  function automatic int sweep_code(int i, int n);
+    return i == 0 ? 0 : i == n - 1 ? 1023 : (i * 1021 / (n - 1) + 37 * i) % 1024;
+  endfunction
+
+  int          seed = 7;
+  int          n;
+  int          code;
+  int          errors;
+  int          residue_uv;
+  int          latency;
+  logic [5:0]  data;
+  logic [5:0]  found [1:STEPS];
+
+  initial begin
+    void'($value$plusargs("seed=%d", seed));
+    for (int k = 1; k <= STEPS; k++)
+      offset[k] = 0.0;
+
+    // Reset
+    #1;
+    RST_N = 1'b0;
+    #10;
+    no_unknown("in reset");
+    reset_state("in reset");
+    #(3 * PERIOD);
+    @(negedge CLK);
+    RST_N = 1'b1;
+    cycles(2);
+    no_unknown("after reset");
+    check(!SMP && !CKC && B == '0 && !VALID && !CAL_BUSY, "idle after reset with EN low");
+
+    // Trim registers: write, read back, ignore out-of-range addresses
+    for (int a = 0; a < STEPS; a++)
+      write_trim(a, 6'((a * 23 + 5) % 64));
+    write_trim(12, 6'd63);
+    for (int a = 0; a < 16; a++) begin
+      read_trim(a, data);
+      check(data == (a < STEPS ? 6'((a * 23 + 5) % 64) : 6'd0),
+            $sformatf("TRIM_RDATA %0d at address %0d", data, a));
+    end
+    for (int a = 0; a < STEPS; a++)
+      write_trim(a, 6'd32);
+
+    // Start latency: SMP rises at the first edge that sees EN, VALID 14 edges later
+    n = sweep_code(0, 24);
+    vin = (n + 0.5) * LSB;
+    @(negedge CLK);
+    EN = 1'b1;
+    @(posedge CLK);
+    #1;
+    check(SMP && !SEL, "SMP rises at the first edge that sees EN");
+    latency = 0;
+    while (!VALID && latency < 20) begin
+      @(posedge CLK);
+      #1;
+      latency++;
+    end
+    check(latency == 14, $sformatf("first VALID %0d edges after the EN edge", latency));
+    check(DOUT == n, $sformatf("first frame: input code %0d read %0d", n, DOUT));
+
+    // Conversions of an offset-free comparator
+    for (int i = 1; i < 24; i++) begin
+      n = sweep_code(i, 24);
+      convert(n, code);
+      check(code == n, $sformatf("offset-free: input code %0d read %0d", n, code));
+    end
+
+    // Idle when EN falls, until it rises again
+    EN = 1'b0;
+    cycles(30);
+    check(!SMP && !CKC && B == '0, "idle with EN low");
+
+    // Calibration from idle starts at the first edge that sees CAL
+    CAL = 1'b1;
+    @(posedge CLK);
+    #1;
+    check(CAL_BUSY && SEL && SMP, "calibration starts at the first edge that sees CAL");
+    CAL = 1'b0;
+    @(negedge CAL_BUSY);
+    cycles(2);
+    check(!SMP && !CAL_BUSY, "idle after calibration with EN low");
+    EN = 1'b1;
+
+    // Planted offsets, calibration requested mid-frame and started at the boundary
+    for (int k = 1; k <= STEPS; k++)
+      offset[k] = $dist_uniform(seed, -9000, 9000) * 1.0e-6;
+    vin = 0.0;
+    @(posedge SMP);
+    cycles(6);
+    CAL = 1'b1;
+    @(posedge CAL_BUSY);
+    #0.01;
+    check(edges == 0 && SMP && !result_ready, "calibration starts at a frame boundary");
+    CAL = 1'b0;
+    cycles(40);
+    write_trim(0, 6'd5);  // ignored while CAL_BUSY
+    @(negedge CAL_BUSY);
+    @(posedge SMP);
+    check(!SEL, "conversion resumes after calibration");
+
+    // Codes found against the mirror and the planted offsets
+    for (int k = 1; k <= STEPS; k++) begin
+      read_trim(k - 1, found[k]);
+      residue_uv = $rtoi(threshold(k, found[k]) * 1.0e6);
+      $display("step %0d: offset %0.3f mV, code %0d, residue %0d uV", k, offset[k] * 1.0e3, found[k], residue_uv);
+      check(found[k] == expect_code[k], $sformatf("step %0d code %0d, mirror %0d", k, found[k], expect_code[k]));
+      check(threshold(k, found[k]) <= 0.0 && threshold(k, found[k]) > -TRIM_STEP,
+            $sformatf("step %0d residue %0d uV within one trim step", k, residue_uv));
+    end
+
+    // Sweep with the codes found
+    errors = 0;
+    for (int i = 0; i < 64; i++) begin
+      n = sweep_code(i, 64);
+      convert(n, code);
+      errors += code != n;
+      check(code == n, $sformatf("calibrated: input code %0d read %0d", n, code));
+    end
+    $display("calibrated sweep: %0d of 64 codes wrong", errors);
+
+    // Uncalibrated codes must miss, which shows the offsets act
+    for (int a = 0; a < STEPS; a++)
+      write_trim(a, 6'd32);
+    errors = 0;
+    for (int i = 0; i < 16; i++) begin
+      n = sweep_code(i, 16);
+      convert(n, code);
+      errors += code != n;
+    end
+    $display("uncalibrated sweep: %0d of 16 codes wrong", errors);
+    check(errors > 0, "planted offsets move uncalibrated codes");
+
+    // Restore through TRIM_WE after a reset
+    @(negedge CLK);
+    RST_N = 1'b0;
+    #(2 * PERIOD);
+    no_unknown("in a second reset");
+    reset_state("in a reset during conversion");
+    @(negedge CLK);
+    RST_N = 1'b1;
+    for (int a = 0; a < STEPS; a++)
+      write_trim(a, found[a + 1]);
+    for (int i = 0; i < 16; i++) begin
+      n = sweep_code(i, 16) ^ 10'h155;
+      convert(n, code);
+      check(code == n, $sformatf("restored codes: input code %0d read %0d", n, code));
+    end
+
+    // CAL high through reset starts calibration right after it
+    EN = 1'b0;
+    CAL = 1'b1;
+    @(negedge CLK);
+    RST_N = 1'b0;
+    #(2 * PERIOD);
+    @(negedge CLK);
+    RST_N = 1'b1;
+    cycles(2);
+    check(CAL_BUSY, "CAL high at reset starts calibration");
+    @(negedge CAL_BUSY);
+    cycles(20);
+    check(!SMP && !CKC && !CAL_BUSY, "idle after calibration with CAL still high and EN low");
+    CAL = 1'b0;
+    for (int k = 1; k <= STEPS; k++) begin
+      read_trim(k - 1, data);
+      check(data == found[k], $sformatf("step %0d code %0d, first run %0d", k, data, found[k]));
+    end
+
+    check(cal_runs == 3, $sformatf("%0d calibrations", cal_runs));
+    $display("frames: %0d conversion, %0d calibration, %0d results", frames_convert, frames_cal, valid_frames);
+    $display("checks=%0d", checks);
+    finish(failures);
+  end
+
+  // Run under vvp -N, where $stop exits with status 1
+  task automatic finish(int count);
+    $display("failures=%0d", count);
+    if (count != 0)
+      $stop(0);
+    $finish(0);
+  endtask
+
+  int clock_cycles = 0;
+
+  always @(posedge CLK) begin
+    clock_cycles++;
+    if (clock_cycles == CYCLE_LIMIT) begin
+      $display("FAIL: no end after %0d clock cycles", CYCLE_LIMIT);
+      finish(failures + 1);
+    end
+  end
+
+endmodule
