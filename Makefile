@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl synth ctrl-test test sim-tt signoff clean
+.PHONY: all netlists rtl synth ctrl-test ctrl-reset test sim-tt signoff clean
 all: netlists rtl synth
 
 netlists: $(NETLISTS)
@@ -40,6 +40,13 @@ ctrl-test: rtl/sar_ctrl.sv rtl/sar_ctrl_tb.sv
 	$(IVERILOG) -s sar_ctrl_tb -o build/rtl/sar_ctrl_tb.vvp rtl/sar_ctrl.sv rtl/sar_ctrl_tb.sv
 	vvp -N build/rtl/sar_ctrl_tb.vvp > build/rtl/sar_ctrl_tb.log; status=$$?; cat build/rtl/sar_ctrl_tb.log; \
 	  [ $$status -eq 0 ] && tail -n 1 build/rtl/sar_ctrl_tb.log | grep -qx 'failures=0'
+
+# Every output must be known from the first clock edge in reset; the count is the figure.
+ctrl-reset: rtl/sar_ctrl.sv rtl/sar_ctrl_reset_tb.sv
+	@mkdir -p build/rtl
+	$(IVERILOG) -s sar_ctrl_reset_tb -o build/rtl/sar_ctrl_reset_tb.vvp rtl/sar_ctrl.sv rtl/sar_ctrl_reset_tb.sv
+	vvp -N build/rtl/sar_ctrl_reset_tb.vvp > build/rtl/sar_ctrl_reset_tb.log; status=$$?; \
+	  cat build/rtl/sar_ctrl_reset_tb.log; [ $$status -eq 0 ] && grep -q '^unknown_outputs=' build/rtl/sar_ctrl_reset_tb.log
 
 # xschem writes the top level with its .subckt lines commented out; the sed makes it a subcircuit
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
