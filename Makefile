@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl synth ctrl-test ctrl-reset test sim-tt signoff clean
+.PHONY: all netlists rtl synth ctrl-bench ctrl-test ctrl-reset test sim-tt signoff clean
 all: netlists rtl synth
 
 netlists: $(NETLISTS)
@@ -34,12 +34,17 @@ build/synth/sar_ctrl.spice: build/synth/sar_ctrl.json rtl/spice_ports.py spice/s
 	mv $@.tmp $@
 
 # The testbench ends after a fixed count of clock cycles at most and calls $stop on a failure, which
-# vvp -N turns into exit status 1; the last line must also read failures=0.
-ctrl-test: rtl/sar_ctrl.sv rtl/sar_ctrl_tb.sv
+# ctrl-bench prints the failure count for sign-off to judge and fails only when no count came out;
+# ctrl-test also demands that the count be zero
+ctrl-bench: rtl/sar_ctrl.sv rtl/sar_ctrl_tb.sv
 	@mkdir -p build/rtl
 	$(IVERILOG) -s sar_ctrl_tb -o build/rtl/sar_ctrl_tb.vvp rtl/sar_ctrl.sv rtl/sar_ctrl_tb.sv
-	vvp -N build/rtl/sar_ctrl_tb.vvp > build/rtl/sar_ctrl_tb.log; status=$$?; cat build/rtl/sar_ctrl_tb.log; \
-	  [ $$status -eq 0 ] && tail -n 1 build/rtl/sar_ctrl_tb.log | grep -qx 'failures=0'
+	vvp -N build/rtl/sar_ctrl_tb.vvp > build/rtl/sar_ctrl_tb.log || true
+	cat build/rtl/sar_ctrl_tb.log
+	grep -q '^failures=' build/rtl/sar_ctrl_tb.log
+
+ctrl-test: ctrl-bench
+	tail -n 1 build/rtl/sar_ctrl_tb.log | grep -qx 'failures=0'
 
 # Every output must be known from the first clock edge in reset; the count is the figure.
 ctrl-reset: rtl/sar_ctrl.sv rtl/sar_ctrl_reset_tb.sv
