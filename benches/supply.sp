@@ -41,11 +41,11 @@ Xload_d9 dout9 0 0 vdd_bench vdd_bench d9_load sky130_fd_sc_hd__buf_1
 .control
 set num_threads=1
 save i(vdd) i(vref) v(xdut.smp)
-tran 1n 3.6u
+tran 1n 1.35u
 
-* two whole frames, from the second sampling edge after reset
-meas tran frame_start when v(xdut.smp)=0.8 rise=2
-let frame_end = frame_start + 28 / 14e6
+* the first whole frame after reset, from its sampling edge
+meas tran frame_start when v(xdut.smp)=0.8 rise=1
+let frame_end = frame_start + 14 / 14e6
 meas tran idd avg i(vdd) from=$&frame_start to=$&frame_end
 meas tran iref avg i(vref) from=$&frame_start to=$&frame_end
 if frame_start > 0

@@ -97,8 +97,8 @@ C {devices/lab_pin.sym} 1620 30 0 1 {name=l18 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l19 sig_type=std_logic lab=VSS}
 T {WL 10 um2: offset} 1560 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 0 0 0 {name=M3
-L=1
-W=24
+L=2
+W=25.5
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -113,10 +113,10 @@ C {devices/lab_pin.sym} 1920 30 0 1 {name=l20 sig_type=std_logic lab=om}
 C {devices/lab_pin.sym} 1880 0 0 0 {name=l21 sig_type=std_logic lab=om}
 C {devices/lab_pin.sym} 1920 -30 0 1 {name=l22 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1920 0 0 1 {name=l23 sig_type=std_logic lab=VDD}
-T {LVT diode load, L 1 for matching: CM 0.93-1.55 V} 1860 60 0 0 0.2 0.2 {}
+T {LVT diode load, L 2: offset halved, gates band-limit} 1860 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 0 0 0 {name=M4
-L=1
-W=24
+L=2
+W=25.5
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -131,10 +131,10 @@ C {devices/lab_pin.sym} 2220 30 0 1 {name=l24 sig_type=std_logic lab=op}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l25 sig_type=std_logic lab=op}
 C {devices/lab_pin.sym} 2220 -30 0 1 {name=l26 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2220 0 0 1 {name=l27 sig_type=std_logic lab=VDD}
-T {LVT diode load, L 1 for matching: CM 0.93-1.55 V} 2160 60 0 0 0.2 0.2 {}
+T {LVT diode load, L 2: offset halved, gates band-limit} 2160 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 0 0 0 {name=M5
-L=1
-W=14.4
+L=2
+W=12.9
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -149,10 +149,10 @@ C {devices/lab_pin.sym} 2520 30 0 1 {name=l28 sig_type=std_logic lab=om}
 C {devices/lab_pin.sym} 2480 0 0 0 {name=l29 sig_type=std_logic lab=op}
 C {devices/lab_pin.sym} 2520 -30 0 1 {name=l30 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2520 0 0 1 {name=l31 sig_type=std_logic lab=VDD}
-T {cross pair, 0.6 of the diode: gain 4} 2460 60 0 0 0.2 0.2 {}
+T {cross pair, 0.5 of the diode: gain 4.6} 2460 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 260 0 0 {name=M6
-L=1
-W=14.4
+L=2
+W=12.9
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -167,16 +167,8 @@ C {devices/lab_pin.sym} 420 290 0 1 {name=l32 sig_type=std_logic lab=op}
 C {devices/lab_pin.sym} 380 260 0 0 {name=l33 sig_type=std_logic lab=om}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l34 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 260 0 1 {name=l35 sig_type=std_logic lab=VDD}
-T {cross pair, 0.6 of the diode: gain 4} 360 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 260 0 0 {name=CM model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 230 0 0 {name=l36 sig_type=std_logic lab=om}
-C {devices/lab_pin.sym} 700 290 0 0 {name=l37 sig_type=std_logic lab=VSS}
-T {230 fF: noise bandwidth} 660 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 260 0 0 {name=CP model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 230 0 0 {name=l38 sig_type=std_logic lab=op}
-C {devices/lab_pin.sym} 1000 290 0 0 {name=l39 sig_type=std_logic lab=VSS}
-T {230 fF: noise bandwidth} 960 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 260 0 0 {name=MLBIAS
+T {cross pair, 0.5 of the diode: gain 4.6} 360 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 260 0 0 {name=MLBIAS
 L=1
 W=12
 nf=1
@@ -189,12 +181,12 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 230 0 1 {name=l40 sig_type=std_logic lab=lsrc}
-C {devices/lab_pin.sym} 1280 260 0 0 {name=l41 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 1320 290 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1320 260 0 1 {name=l43 sig_type=std_logic lab=VSS}
-T {overdrive from RB, so trim step holds over corners} 1260 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 260 0 0 {name=MLCLK
+C {devices/lab_pin.sym} 720 230 0 1 {name=l36 sig_type=std_logic lab=lsrc}
+C {devices/lab_pin.sym} 680 260 0 0 {name=l37 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 720 290 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 260 0 1 {name=l39 sig_type=std_logic lab=VSS}
+T {overdrive from RB, so trim step holds over corners} 660 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 260 0 0 {name=MLCLK
 L=0.15
 W=4
 nf=1
@@ -207,12 +199,12 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 230 0 1 {name=l44 sig_type=std_logic lab=ls}
-C {devices/lab_pin.sym} 1580 260 0 0 {name=l45 sig_type=std_logic lab=CKC}
-C {devices/lab_pin.sym} 1620 290 0 1 {name=l46 sig_type=std_logic lab=lsrc}
-C {devices/lab_pin.sym} 1620 260 0 1 {name=l47 sig_type=std_logic lab=VSS}
-T {latch tail switch} 1560 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 260 0 0 {name=ML1
+C {devices/lab_pin.sym} 1020 230 0 1 {name=l40 sig_type=std_logic lab=ls}
+C {devices/lab_pin.sym} 980 260 0 0 {name=l41 sig_type=std_logic lab=CKC}
+C {devices/lab_pin.sym} 1020 290 0 1 {name=l42 sig_type=std_logic lab=lsrc}
+C {devices/lab_pin.sym} 1020 260 0 1 {name=l43 sig_type=std_logic lab=VSS}
+T {latch tail switch} 960 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 260 0 0 {name=ML1
 L=0.5
 W=30
 nf=1
@@ -225,12 +217,12 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 230 0 1 {name=l48 sig_type=std_logic lab=LP}
-C {devices/lab_pin.sym} 1880 260 0 0 {name=l49 sig_type=std_logic lab=op}
-C {devices/lab_pin.sym} 1920 290 0 1 {name=l50 sig_type=std_logic lab=ls}
-C {devices/lab_pin.sym} 1920 260 0 1 {name=l51 sig_type=std_logic lab=VSS}
-T {LVT for headroom at ss_cold, 15 um2} 1860 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 260 0 0 {name=ML2
+C {devices/lab_pin.sym} 1320 230 0 1 {name=l44 sig_type=std_logic lab=LP}
+C {devices/lab_pin.sym} 1280 260 0 0 {name=l45 sig_type=std_logic lab=op}
+C {devices/lab_pin.sym} 1320 290 0 1 {name=l46 sig_type=std_logic lab=ls}
+C {devices/lab_pin.sym} 1320 260 0 1 {name=l47 sig_type=std_logic lab=VSS}
+T {LVT for headroom at ss_cold, 15 um2} 1260 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 260 0 0 {name=ML2
 L=0.5
 W=30
 nf=1
@@ -243,12 +235,12 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 230 0 1 {name=l52 sig_type=std_logic lab=LN}
-C {devices/lab_pin.sym} 2180 260 0 0 {name=l53 sig_type=std_logic lab=om}
-C {devices/lab_pin.sym} 2220 290 0 1 {name=l54 sig_type=std_logic lab=ls}
-C {devices/lab_pin.sym} 2220 260 0 1 {name=l55 sig_type=std_logic lab=VSS}
-T {LVT for headroom at ss_cold, 15 um2} 2160 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 260 0 0 {name=ML3
+C {devices/lab_pin.sym} 1620 230 0 1 {name=l48 sig_type=std_logic lab=LN}
+C {devices/lab_pin.sym} 1580 260 0 0 {name=l49 sig_type=std_logic lab=om}
+C {devices/lab_pin.sym} 1620 290 0 1 {name=l50 sig_type=std_logic lab=ls}
+C {devices/lab_pin.sym} 1620 260 0 1 {name=l51 sig_type=std_logic lab=VSS}
+T {LVT for headroom at ss_cold, 15 um2} 1560 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 260 0 0 {name=ML3
 L=0.3
 W=4
 nf=1
@@ -261,12 +253,48 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 2520 230 0 1 {name=l56 sig_type=std_logic lab=xa}
-C {devices/lab_pin.sym} 2480 260 0 0 {name=l57 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 2520 290 0 1 {name=l58 sig_type=std_logic lab=LP}
-C {devices/lab_pin.sym} 2520 260 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1920 230 0 1 {name=l52 sig_type=std_logic lab=xa}
+C {devices/lab_pin.sym} 1880 260 0 0 {name=l53 sig_type=std_logic lab=xb}
+C {devices/lab_pin.sym} 1920 290 0 1 {name=l54 sig_type=std_logic lab=LP}
+C {devices/lab_pin.sym} 1920 260 0 1 {name=l55 sig_type=std_logic lab=VSS}
+T {regeneration, L 0.3 for matching} 1860 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 260 0 0 {name=ML4
+L=0.3
+W=4
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2220 230 0 1 {name=l56 sig_type=std_logic lab=xb}
+C {devices/lab_pin.sym} 2180 260 0 0 {name=l57 sig_type=std_logic lab=xa}
+C {devices/lab_pin.sym} 2220 290 0 1 {name=l58 sig_type=std_logic lab=LN}
+C {devices/lab_pin.sym} 2220 260 0 1 {name=l59 sig_type=std_logic lab=VSS}
+T {regeneration, L 0.3 for matching} 2160 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 260 0 0 {name=ML5
+L=0.3
+W=4
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2520 290 0 1 {name=l60 sig_type=std_logic lab=xa}
+C {devices/lab_pin.sym} 2480 260 0 0 {name=l61 sig_type=std_logic lab=xb}
+C {devices/lab_pin.sym} 2520 230 0 1 {name=l62 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2520 260 0 1 {name=l63 sig_type=std_logic lab=VDD}
 T {regeneration, L 0.3 for matching} 2460 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 520 0 0 {name=ML4
+C {sky130_fd_pr/pfet_01v8.sym} 400 520 0 0 {name=ML6
 L=0.3
 W=4
 nf=1
@@ -277,15 +305,51 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 mult=1
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 420 490 0 1 {name=l60 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 380 520 0 0 {name=l61 sig_type=std_logic lab=xa}
-C {devices/lab_pin.sym} 420 550 0 1 {name=l62 sig_type=std_logic lab=LN}
-C {devices/lab_pin.sym} 420 520 0 1 {name=l63 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 550 0 1 {name=l64 sig_type=std_logic lab=xb}
+C {devices/lab_pin.sym} 380 520 0 0 {name=l65 sig_type=std_logic lab=xa}
+C {devices/lab_pin.sym} 420 490 0 1 {name=l66 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 520 0 1 {name=l67 sig_type=std_logic lab=VDD}
 T {regeneration, L 0.3 for matching} 360 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 520 0 0 {name=ML5
-L=0.3
+C {sky130_fd_pr/pfet_01v8.sym} 700 520 0 0 {name=MRA
+L=0.15
+W=1
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 720 550 0 1 {name=l68 sig_type=std_logic lab=xa}
+C {devices/lab_pin.sym} 680 520 0 0 {name=l69 sig_type=std_logic lab=CKC}
+C {devices/lab_pin.sym} 720 490 0 1 {name=l70 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 720 520 0 1 {name=l71 sig_type=std_logic lab=VDD}
+T {reset} 660 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 520 0 0 {name=MRB
+L=0.15
+W=1
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 550 0 1 {name=l72 sig_type=std_logic lab=xb}
+C {devices/lab_pin.sym} 980 520 0 0 {name=l73 sig_type=std_logic lab=CKC}
+C {devices/lab_pin.sym} 1020 490 0 1 {name=l74 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1020 520 0 1 {name=l75 sig_type=std_logic lab=VDD}
+T {reset} 960 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 520 0 0 {name=MRP
+L=0.15
 W=4
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -297,13 +361,13 @@ sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 720 550 0 1 {name=l64 sig_type=std_logic lab=xa}
-C {devices/lab_pin.sym} 680 520 0 0 {name=l65 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 720 490 0 1 {name=l66 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 720 520 0 1 {name=l67 sig_type=std_logic lab=VDD}
-T {regeneration, L 0.3 for matching} 660 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 520 0 0 {name=ML6
-L=0.3
+C {devices/lab_pin.sym} 1320 550 0 1 {name=l76 sig_type=std_logic lab=LP}
+C {devices/lab_pin.sym} 1280 520 0 0 {name=l77 sig_type=std_logic lab=CKC}
+C {devices/lab_pin.sym} 1320 490 0 1 {name=l78 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1320 520 0 1 {name=l79 sig_type=std_logic lab=VDD}
+T {reset, W 4: LP up before xa} 1260 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 520 0 0 {name=MRN
+L=0.15
 W=4
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -315,140 +379,68 @@ sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 550 0 1 {name=l68 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 980 520 0 0 {name=l69 sig_type=std_logic lab=xa}
-C {devices/lab_pin.sym} 1020 490 0 1 {name=l70 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1020 520 0 1 {name=l71 sig_type=std_logic lab=VDD}
-T {regeneration, L 0.3 for matching} 960 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 520 0 0 {name=MRA
-L=0.15
-W=1
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1320 550 0 1 {name=l72 sig_type=std_logic lab=xa}
-C {devices/lab_pin.sym} 1280 520 0 0 {name=l73 sig_type=std_logic lab=CKC}
-C {devices/lab_pin.sym} 1320 490 0 1 {name=l74 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1320 520 0 1 {name=l75 sig_type=std_logic lab=VDD}
-T {reset} 1260 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 520 0 0 {name=MRB
-L=0.15
-W=1
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1620 550 0 1 {name=l76 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 1580 520 0 0 {name=l77 sig_type=std_logic lab=CKC}
-C {devices/lab_pin.sym} 1620 490 0 1 {name=l78 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1620 520 0 1 {name=l79 sig_type=std_logic lab=VDD}
-T {reset} 1560 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 520 0 0 {name=MRP
-L=0.15
-W=1
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1920 550 0 1 {name=l80 sig_type=std_logic lab=LP}
-C {devices/lab_pin.sym} 1880 520 0 0 {name=l81 sig_type=std_logic lab=CKC}
-C {devices/lab_pin.sym} 1920 490 0 1 {name=l82 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1920 520 0 1 {name=l83 sig_type=std_logic lab=VDD}
-T {reset} 1860 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 520 0 0 {name=MRN
-L=0.15
-W=1
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 2220 550 0 1 {name=l84 sig_type=std_logic lab=LN}
-C {devices/lab_pin.sym} 2180 520 0 0 {name=l85 sig_type=std_logic lab=CKC}
-C {devices/lab_pin.sym} 2220 490 0 1 {name=l86 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2220 520 0 1 {name=l87 sig_type=std_logic lab=VDD}
-T {reset} 2160 580 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 2500 520 0 0 {name=XSET VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 2440 500 0 0 {name=l88 sig_type=std_logic lab=xa}
-C {devices/lab_pin.sym} 2440 540 0 0 {name=l89 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 2560 520 0 1 {name=l90 sig_type=std_logic lab=q}
-T {SR latch holds through reset} 2460 580 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 400 780 0 0 {name=XRST VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 340 760 0 0 {name=l91 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 340 800 0 0 {name=l92 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 460 780 0 1 {name=l93 sig_type=std_logic lab=qb}
-C {sky130_stdcells/inv_2.sym} 700 780 0 0 {name=XOUTP VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 660 780 0 0 {name=l94 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 740 780 0 1 {name=l95 sig_type=std_logic lab=OUTP}
-T {output buffers} 660 840 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_2.sym} 1000 780 0 0 {name=XOUTN VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 960 780 0 0 {name=l96 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 1040 780 0 1 {name=l97 sig_type=std_logic lab=OUTN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 780 0 0 {name=CFP model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 750 0 0 {name=l98 sig_type=std_logic lab=LP}
+C {devices/lab_pin.sym} 1620 550 0 1 {name=l80 sig_type=std_logic lab=LN}
+C {devices/lab_pin.sym} 1580 520 0 0 {name=l81 sig_type=std_logic lab=CKC}
+C {devices/lab_pin.sym} 1620 490 0 1 {name=l82 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1620 520 0 1 {name=l83 sig_type=std_logic lab=VDD}
+T {reset, W 4: LN up before xb} 1560 580 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_1.sym} 1900 520 0 0 {name=XSET VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1840 500 0 0 {name=l84 sig_type=std_logic lab=xa}
+C {devices/lab_pin.sym} 1840 540 0 0 {name=l85 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 1960 520 0 1 {name=l86 sig_type=std_logic lab=q}
+T {SR latch holds through reset} 1860 580 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_1.sym} 2200 520 0 0 {name=XRST VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2140 500 0 0 {name=l87 sig_type=std_logic lab=xb}
+C {devices/lab_pin.sym} 2140 540 0 0 {name=l88 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 2260 520 0 1 {name=l89 sig_type=std_logic lab=qb}
+C {sky130_stdcells/inv_2.sym} 2500 520 0 0 {name=XOUTP VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 2460 520 0 0 {name=l90 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 2540 520 0 1 {name=l91 sig_type=std_logic lab=OUTP}
+T {output buffers} 2460 580 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_2.sym} 400 780 0 0 {name=XOUTN VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 360 780 0 0 {name=l92 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 440 780 0 1 {name=l93 sig_type=std_logic lab=OUTN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 780 0 0 {name=CFP model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 750 0 0 {name=l94 sig_type=std_logic lab=LP}
+C {devices/lab_pin.sym} 700 810 0 0 {name=l95 sig_type=std_logic lab=VSS}
+T {480 fF: sets the trim step} 660 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 780 0 0 {name=CFN model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 750 0 0 {name=l96 sig_type=std_logic lab=LN}
+C {devices/lab_pin.sym} 1000 810 0 0 {name=l97 sig_type=std_logic lab=VSS}
+T {480 fF: sets the trim step} 960 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 780 0 0 {name=CBIAS model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 750 0 0 {name=l98 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 1300 810 0 0 {name=l99 sig_type=std_logic lab=VSS}
-T {480 fF: sets the trim step} 1260 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 780 0 0 {name=CFN model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 750 0 0 {name=l100 sig_type=std_logic lab=LN}
+T {bias decoupling} 1260 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 780 0 0 {name=CBIASN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 750 0 0 {name=l100 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1600 810 0 0 {name=l101 sig_type=std_logic lab=VSS}
-T {480 fF: sets the trim step} 1560 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 780 0 0 {name=CBIAS model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1900 750 0 0 {name=l102 sig_type=std_logic lab=IBIAS}
+T {bias decoupling} 1560 840 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1900 780 0 0 {name=CWIN value=5f m=1}
+C {devices/lab_pin.sym} 1900 750 0 0 {name=l102 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 1900 810 0 0 {name=l103 sig_type=std_logic lab=VSS}
-T {bias decoupling} 1860 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 780 0 0 {name=CBIASN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2200 750 0 0 {name=l104 sig_type=std_logic lab=nb}
+T {wire estimate} 1860 840 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2200 780 0 0 {name=CWOM value=2f m=1}
+C {devices/lab_pin.sym} 2200 750 0 0 {name=l104 sig_type=std_logic lab=om}
 C {devices/lab_pin.sym} 2200 810 0 0 {name=l105 sig_type=std_logic lab=VSS}
-T {bias decoupling} 2160 840 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2500 780 0 0 {name=CWIN value=5f m=1}
-C {devices/lab_pin.sym} 2500 750 0 0 {name=l106 sig_type=std_logic lab=INP}
+T {wire estimate} 2160 840 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2500 780 0 0 {name=CWOP value=2f m=1}
+C {devices/lab_pin.sym} 2500 750 0 0 {name=l106 sig_type=std_logic lab=op}
 C {devices/lab_pin.sym} 2500 810 0 0 {name=l107 sig_type=std_logic lab=VSS}
 T {wire estimate} 2460 840 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 1040 0 0 {name=CWOM value=2f m=1}
-C {devices/lab_pin.sym} 400 1010 0 0 {name=l108 sig_type=std_logic lab=om}
+C {devices/capa.sym} 400 1040 0 0 {name=CWLP value=3f m=1}
+C {devices/lab_pin.sym} 400 1010 0 0 {name=l108 sig_type=std_logic lab=LP}
 C {devices/lab_pin.sym} 400 1070 0 0 {name=l109 sig_type=std_logic lab=VSS}
 T {wire estimate} 360 1100 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 1040 0 0 {name=CWOP value=2f m=1}
-C {devices/lab_pin.sym} 700 1010 0 0 {name=l110 sig_type=std_logic lab=op}
+C {devices/capa.sym} 700 1040 0 0 {name=CWLN value=3f m=1}
+C {devices/lab_pin.sym} 700 1010 0 0 {name=l110 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 700 1070 0 0 {name=l111 sig_type=std_logic lab=VSS}
 T {wire estimate} 660 1100 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 1040 0 0 {name=CWLP value=3f m=1}
-C {devices/lab_pin.sym} 1000 1010 0 0 {name=l112 sig_type=std_logic lab=LP}
+C {devices/capa.sym} 1000 1040 0 0 {name=CWXA value=2f m=1}
+C {devices/lab_pin.sym} 1000 1010 0 0 {name=l112 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 1000 1070 0 0 {name=l113 sig_type=std_logic lab=VSS}
 T {wire estimate} 960 1100 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 1040 0 0 {name=CWLN value=3f m=1}
-C {devices/lab_pin.sym} 1300 1010 0 0 {name=l114 sig_type=std_logic lab=LN}
+C {devices/capa.sym} 1300 1040 0 0 {name=CWXB value=2f m=1}
+C {devices/lab_pin.sym} 1300 1010 0 0 {name=l114 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 1300 1070 0 0 {name=l115 sig_type=std_logic lab=VSS}
 T {wire estimate} 1260 1100 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 1040 0 0 {name=CWXA value=2f m=1}
-C {devices/lab_pin.sym} 1600 1010 0 0 {name=l116 sig_type=std_logic lab=xa}
-C {devices/lab_pin.sym} 1600 1070 0 0 {name=l117 sig_type=std_logic lab=VSS}
-T {wire estimate} 1560 1100 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1900 1040 0 0 {name=CWXB value=2f m=1}
-C {devices/lab_pin.sym} 1900 1010 0 0 {name=l118 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 1900 1070 0 0 {name=l119 sig_type=std_logic lab=VSS}
-T {wire estimate} 1860 1100 0 0 0.2 0.2 {}

@@ -34,3 +34,35 @@ schematic (ngspice on the kit's devices, estimated wire loads), through `signoff
 - **Truncation tolerance under XSPICE.** ngspice lowers trtol to 1 wherever an A device is present; restoring 7
   halved the calibration transient's time but left about 0.3 mV of numerical jitter on TOP at the decisions
   (against 0.01 mV at trtol 1), comparable to the 0.385 mV trim step. The bench keeps trtol at 1.
+
+## Comparator
+
+- **Preamplifier output near 0.4 V.** Regular-Vt PMOS diode loads of W = 3, L = 1 needed about 1.4 V of
+  source-gate voltage at 20 uA. Low-Vt loads put the outputs at 0.93-1.55 V over the corners.
+- **Trim reach of +-40 mV instead of +-12 mV.** The trim array made up most of the latch-node capacitance. A fixed
+  MIM capacitor on each latch node and a current-limited latch tail brought the reach down; moving the trim to the
+  latch's outer nodes made it worse (+-52 mV) and was undone.
+- **Trim step spread of 1.9x between ss_cold and ff_hot (R3).** A latch tail mirrored from IBIAS let the overdrive
+  follow temperature. A resistor now sets the tail's overdrive and the latch pair is low-Vt, for a spread of 1.24.
+- **Non-binary carries at ss_cold.** Width-scaled trim switches (0.42 to 13 um) behaved differently near cut-off
+  (31 to 32 stepped 0.16 mV). Identical low-Vt unit switches, repeated by the kit device's multiplier with the body
+  at VDD, keep the carries binary.
+- **Offset sigma of 4.1 mV.** Short load PMOS and small latch cross pairs dominated. L = 1 loads and W = 4, L = 0.3
+  cross pairs gave 2.51 mV over 30 samples at tt, still 0.01 mV over the row.
+- **Threshold shift after a large step at ss_cold.** With TOP at 0.6 V during sampling and stepped to VREF at
+  the bit cycle, the threshold 35.7 ns later was 5-10 mV off (scratch transient, ss_cold), against about 0.5 mV
+  without the step. Calibration drove steps 1-4 to code 0 and a conversion at 522 mV read 3 LSB high (converter
+  bench, ss_cold). The cause was not isolated. After the load and latch-reset changes below, the same transient
+  puts the threshold between 0 and 1 mV with or without the step.
+- **Bench traps.** A 1 ns time step moved thresholds by up to 1 mV, so the comparator benches use 0.2 ns. The
+  comparator shows 0.1-0.2 mV of hysteresis, so each threshold ramp starts with two decisions 1 mV below it.
+- **Offset sigma over the line.** The first comparator read 2.51 mV (30 samples, tt) against 2.5. Gate-shift
+  sensitivities times the kit's mismatch coefficients put the LVT PMOS loads first (diodes 1.58 mV, cross pair
+  1.19 mV, at 10.9 mV um and 0.50 and 0.29 of the input), then the input pair (1.56 mV). The loads are now L 2
+  (area doubled, lower gm/Id) with the cross pair at 0.5 of the diode, so the gain stays 4.6 and the trim step
+  with it; their gates replace the 230 fF output MIMs (preamp tau 6.1 ns at tt). Sigma is 1.87/1.93/1.86 mV.
+- **Gain raised with the loads.** L 2 at the old 0.6 ratio lifted the gain to 5.9; the fixed latch MIM cut to
+  233 fF to hold the step left the trim DNL at 26 % and step_max at 0.56 mV (ff_hot). Reverted to gain 4.6.
+- **SR latch flipping in reset.** At ss_cold a W 1 reset PMOS on the 1 pF latch nodes left LP low while xb rose,
+  ML3 pulled xa down and the NAND latch flipped: cmp_offset saw a false flip 18 mV from the threshold. The
+  latch-node reset PMOS are now W 4.
