@@ -167,7 +167,7 @@ def deck(title, header, netlist, vin_source, pins, tstop, saves, measures, outfi
              "Ibias vdd_bench ibias {ibias}",
              "Vclk clk_source 0 PULSE(0 {vdd} " + f"{TCLK / 2:.6g} 1n 1n {TCLK / 2 - 1e-9:.6g} {TCLK:.6g})"]
     for name, levels in pins.items():
-        lines.append(f"V{name} {name}_source 0 {digital_pwl(levels, tstop)}")
+        lines.append(f"Vpin_{name} {name}_source 0 {digital_pwl(levels, tstop)}")
     lines.append("")
     lines.append("* pins driven through kit buffers, as from the chip's logic")
     for name in ["clk"] + list(pins):
