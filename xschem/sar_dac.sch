@@ -451,37 +451,15 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 2850 0 1 {name=l159 sig_type=std_logic lab=bot6}
-C {devices/lab_pin.sym} 1780 2880 0 0 {name=l160 sig_type=std_logic lab=gn6}
+C {devices/lab_pin.sym} 1780 2880 0 0 {name=l160 sig_type=std_logic lab=gp6}
 C {devices/lab_pin.sym} 1820 2910 0 1 {name=l161 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 2880 0 1 {name=l162 sig_type=std_logic lab=VSS}
 T {scaled with the bit, minimum width below 8 Cu} 1860 2700 0 0 0.25 0.25 {}
 T {scaled with the bit} 1860 2860 0 0 0.25 0.25 {}
-C {sky130_stdcells/nand2_1.sym} 3000 2680 0 0 {name=XNAND6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2940 2660 0 0 {name=l163 sig_type=std_logic lab=B6}
-C {devices/lab_pin.sym} 2940 2700 0 0 {name=l164 sig_type=std_logic lab=gnb6}
-C {devices/lab_pin.sym} 3060 2680 0 1 {name=l165 sig_type=std_logic lab=pn6}
 C {sky130_stdcells/inv_1.sym} 3200 2680 0 0 {name=XIP6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3160 2680 0 0 {name=l166 sig_type=std_logic lab=pn6}
-C {devices/lab_pin.sym} 3240 2680 0 1 {name=l167 sig_type=std_logic lab=pnb6}
-C {sky130_stdcells/inv_2.sym} 3400 2680 0 0 {name=XDP6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3360 2680 0 0 {name=l168 sig_type=std_logic lab=pnb6}
-C {devices/lab_pin.sym} 3440 2680 0 1 {name=l169 sig_type=std_logic lab=gp6}
-C {sky130_stdcells/inv_1.sym} 3600 2680 0 0 {name=XFP6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3560 2680 0 0 {name=l170 sig_type=std_logic lab=gp6}
-C {devices/lab_pin.sym} 3640 2680 0 1 {name=l171 sig_type=std_logic lab=gpb6}
-C {sky130_stdcells/nor2_1.sym} 3000 2920 0 0 {name=XNOR6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2940 2900 0 0 {name=l172 sig_type=std_logic lab=B6}
-C {devices/lab_pin.sym} 2940 2940 0 0 {name=l173 sig_type=std_logic lab=gpb6}
-C {devices/lab_pin.sym} 3060 2920 0 1 {name=l174 sig_type=std_logic lab=nn6}
-C {sky130_stdcells/inv_1.sym} 3200 2920 0 0 {name=XIN6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3160 2920 0 0 {name=l175 sig_type=std_logic lab=nn6}
-C {devices/lab_pin.sym} 3240 2920 0 1 {name=l176 sig_type=std_logic lab=nnb6}
-C {sky130_stdcells/inv_2.sym} 3400 2920 0 0 {name=XDN6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3360 2920 0 0 {name=l177 sig_type=std_logic lab=nnb6}
-C {devices/lab_pin.sym} 3440 2920 0 1 {name=l178 sig_type=std_logic lab=gn6}
-C {sky130_stdcells/inv_1.sym} 3600 2920 0 0 {name=XFN6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3560 2920 0 0 {name=l179 sig_type=std_logic lab=gn6}
-C {devices/lab_pin.sym} 3640 2920 0 1 {name=l180 sig_type=std_logic lab=gnb6}
+T {16 Cu and below: one inverter drives both gates; the crowbar through switches this small is a few fC} 3300 2640 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 3160 2680 0 0 {name=l166 sig_type=std_logic lab=B6}
+C {devices/lab_pin.sym} 3240 2680 0 1 {name=l167 sig_type=std_logic lab=gp6}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 3360 0 0 {name=C7[7:0] model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 3330 0 0 {name=l181 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 100 3390 0 0 {name=l182 sig_type=std_logic lab=bot7}
@@ -527,37 +505,14 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 3410 0 1 {name=l189 sig_type=std_logic lab=bot7}
-C {devices/lab_pin.sym} 1780 3440 0 0 {name=l190 sig_type=std_logic lab=gn7}
+C {devices/lab_pin.sym} 1780 3440 0 0 {name=l190 sig_type=std_logic lab=gp7}
 C {devices/lab_pin.sym} 1820 3470 0 1 {name=l191 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 3440 0 1 {name=l192 sig_type=std_logic lab=VSS}
 T {scaled with the bit, minimum width below 8 Cu} 1860 3260 0 0 0.25 0.25 {}
 T {scaled with the bit} 1860 3420 0 0 0.25 0.25 {}
-C {sky130_stdcells/nand2_1.sym} 3000 3240 0 0 {name=XNAND7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2940 3220 0 0 {name=l193 sig_type=std_logic lab=B7}
-C {devices/lab_pin.sym} 2940 3260 0 0 {name=l194 sig_type=std_logic lab=gnb7}
-C {devices/lab_pin.sym} 3060 3240 0 1 {name=l195 sig_type=std_logic lab=pn7}
 C {sky130_stdcells/inv_1.sym} 3200 3240 0 0 {name=XIP7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3160 3240 0 0 {name=l196 sig_type=std_logic lab=pn7}
-C {devices/lab_pin.sym} 3240 3240 0 1 {name=l197 sig_type=std_logic lab=pnb7}
-C {sky130_stdcells/inv_1.sym} 3400 3240 0 0 {name=XDP7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3360 3240 0 0 {name=l198 sig_type=std_logic lab=pnb7}
-C {devices/lab_pin.sym} 3440 3240 0 1 {name=l199 sig_type=std_logic lab=gp7}
-C {sky130_stdcells/inv_1.sym} 3600 3240 0 0 {name=XFP7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3560 3240 0 0 {name=l200 sig_type=std_logic lab=gp7}
-C {devices/lab_pin.sym} 3640 3240 0 1 {name=l201 sig_type=std_logic lab=gpb7}
-C {sky130_stdcells/nor2_1.sym} 3000 3480 0 0 {name=XNOR7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2940 3460 0 0 {name=l202 sig_type=std_logic lab=B7}
-C {devices/lab_pin.sym} 2940 3500 0 0 {name=l203 sig_type=std_logic lab=gpb7}
-C {devices/lab_pin.sym} 3060 3480 0 1 {name=l204 sig_type=std_logic lab=nn7}
-C {sky130_stdcells/inv_1.sym} 3200 3480 0 0 {name=XIN7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3160 3480 0 0 {name=l205 sig_type=std_logic lab=nn7}
-C {devices/lab_pin.sym} 3240 3480 0 1 {name=l206 sig_type=std_logic lab=nnb7}
-C {sky130_stdcells/inv_1.sym} 3400 3480 0 0 {name=XDN7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3360 3480 0 0 {name=l207 sig_type=std_logic lab=nnb7}
-C {devices/lab_pin.sym} 3440 3480 0 1 {name=l208 sig_type=std_logic lab=gn7}
-C {sky130_stdcells/inv_1.sym} 3600 3480 0 0 {name=XFN7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3560 3480 0 0 {name=l209 sig_type=std_logic lab=gn7}
-C {devices/lab_pin.sym} 3640 3480 0 1 {name=l210 sig_type=std_logic lab=gnb7}
+C {devices/lab_pin.sym} 3160 3240 0 0 {name=l196 sig_type=std_logic lab=B7}
+C {devices/lab_pin.sym} 3240 3240 0 1 {name=l197 sig_type=std_logic lab=gp7}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 3920 0 0 {name=C8[3:0] model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 3890 0 0 {name=l211 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 100 3950 0 0 {name=l212 sig_type=std_logic lab=bot8}
@@ -603,37 +558,14 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 3970 0 1 {name=l219 sig_type=std_logic lab=bot8}
-C {devices/lab_pin.sym} 1780 4000 0 0 {name=l220 sig_type=std_logic lab=gn8}
+C {devices/lab_pin.sym} 1780 4000 0 0 {name=l220 sig_type=std_logic lab=gp8}
 C {devices/lab_pin.sym} 1820 4030 0 1 {name=l221 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 4000 0 1 {name=l222 sig_type=std_logic lab=VSS}
 T {scaled with the bit, minimum width below 8 Cu} 1860 3820 0 0 0.25 0.25 {}
 T {scaled with the bit} 1860 3980 0 0 0.25 0.25 {}
-C {sky130_stdcells/nand2_1.sym} 3000 3800 0 0 {name=XNAND8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2940 3780 0 0 {name=l223 sig_type=std_logic lab=B8}
-C {devices/lab_pin.sym} 2940 3820 0 0 {name=l224 sig_type=std_logic lab=gnb8}
-C {devices/lab_pin.sym} 3060 3800 0 1 {name=l225 sig_type=std_logic lab=pn8}
 C {sky130_stdcells/inv_1.sym} 3200 3800 0 0 {name=XIP8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3160 3800 0 0 {name=l226 sig_type=std_logic lab=pn8}
-C {devices/lab_pin.sym} 3240 3800 0 1 {name=l227 sig_type=std_logic lab=pnb8}
-C {sky130_stdcells/inv_1.sym} 3400 3800 0 0 {name=XDP8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3360 3800 0 0 {name=l228 sig_type=std_logic lab=pnb8}
-C {devices/lab_pin.sym} 3440 3800 0 1 {name=l229 sig_type=std_logic lab=gp8}
-C {sky130_stdcells/inv_1.sym} 3600 3800 0 0 {name=XFP8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3560 3800 0 0 {name=l230 sig_type=std_logic lab=gp8}
-C {devices/lab_pin.sym} 3640 3800 0 1 {name=l231 sig_type=std_logic lab=gpb8}
-C {sky130_stdcells/nor2_1.sym} 3000 4040 0 0 {name=XNOR8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2940 4020 0 0 {name=l232 sig_type=std_logic lab=B8}
-C {devices/lab_pin.sym} 2940 4060 0 0 {name=l233 sig_type=std_logic lab=gpb8}
-C {devices/lab_pin.sym} 3060 4040 0 1 {name=l234 sig_type=std_logic lab=nn8}
-C {sky130_stdcells/inv_1.sym} 3200 4040 0 0 {name=XIN8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3160 4040 0 0 {name=l235 sig_type=std_logic lab=nn8}
-C {devices/lab_pin.sym} 3240 4040 0 1 {name=l236 sig_type=std_logic lab=nnb8}
-C {sky130_stdcells/inv_1.sym} 3400 4040 0 0 {name=XDN8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3360 4040 0 0 {name=l237 sig_type=std_logic lab=nnb8}
-C {devices/lab_pin.sym} 3440 4040 0 1 {name=l238 sig_type=std_logic lab=gn8}
-C {sky130_stdcells/inv_1.sym} 3600 4040 0 0 {name=XFN8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3560 4040 0 0 {name=l239 sig_type=std_logic lab=gn8}
-C {devices/lab_pin.sym} 3640 4040 0 1 {name=l240 sig_type=std_logic lab=gnb8}
+C {devices/lab_pin.sym} 3160 3800 0 0 {name=l226 sig_type=std_logic lab=B8}
+C {devices/lab_pin.sym} 3240 3800 0 1 {name=l227 sig_type=std_logic lab=gp8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 4480 0 0 {name=C9[1:0] model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 4450 0 0 {name=l241 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 100 4510 0 0 {name=l242 sig_type=std_logic lab=bot9}
@@ -679,37 +611,14 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 4530 0 1 {name=l249 sig_type=std_logic lab=bot9}
-C {devices/lab_pin.sym} 1780 4560 0 0 {name=l250 sig_type=std_logic lab=gn9}
+C {devices/lab_pin.sym} 1780 4560 0 0 {name=l250 sig_type=std_logic lab=gp9}
 C {devices/lab_pin.sym} 1820 4590 0 1 {name=l251 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 4560 0 1 {name=l252 sig_type=std_logic lab=VSS}
 T {scaled with the bit, minimum width below 8 Cu} 1860 4380 0 0 0.25 0.25 {}
 T {scaled with the bit} 1860 4540 0 0 0.25 0.25 {}
-C {sky130_stdcells/nand2_1.sym} 3000 4360 0 0 {name=XNAND9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2940 4340 0 0 {name=l253 sig_type=std_logic lab=B9}
-C {devices/lab_pin.sym} 2940 4380 0 0 {name=l254 sig_type=std_logic lab=gnb9}
-C {devices/lab_pin.sym} 3060 4360 0 1 {name=l255 sig_type=std_logic lab=pn9}
 C {sky130_stdcells/inv_1.sym} 3200 4360 0 0 {name=XIP9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3160 4360 0 0 {name=l256 sig_type=std_logic lab=pn9}
-C {devices/lab_pin.sym} 3240 4360 0 1 {name=l257 sig_type=std_logic lab=pnb9}
-C {sky130_stdcells/inv_1.sym} 3400 4360 0 0 {name=XDP9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3360 4360 0 0 {name=l258 sig_type=std_logic lab=pnb9}
-C {devices/lab_pin.sym} 3440 4360 0 1 {name=l259 sig_type=std_logic lab=gp9}
-C {sky130_stdcells/inv_1.sym} 3600 4360 0 0 {name=XFP9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3560 4360 0 0 {name=l260 sig_type=std_logic lab=gp9}
-C {devices/lab_pin.sym} 3640 4360 0 1 {name=l261 sig_type=std_logic lab=gpb9}
-C {sky130_stdcells/nor2_1.sym} 3000 4600 0 0 {name=XNOR9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2940 4580 0 0 {name=l262 sig_type=std_logic lab=B9}
-C {devices/lab_pin.sym} 2940 4620 0 0 {name=l263 sig_type=std_logic lab=gpb9}
-C {devices/lab_pin.sym} 3060 4600 0 1 {name=l264 sig_type=std_logic lab=nn9}
-C {sky130_stdcells/inv_1.sym} 3200 4600 0 0 {name=XIN9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3160 4600 0 0 {name=l265 sig_type=std_logic lab=nn9}
-C {devices/lab_pin.sym} 3240 4600 0 1 {name=l266 sig_type=std_logic lab=nnb9}
-C {sky130_stdcells/inv_1.sym} 3400 4600 0 0 {name=XDN9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3360 4600 0 0 {name=l267 sig_type=std_logic lab=nnb9}
-C {devices/lab_pin.sym} 3440 4600 0 1 {name=l268 sig_type=std_logic lab=gn9}
-C {sky130_stdcells/inv_1.sym} 3600 4600 0 0 {name=XFN9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3560 4600 0 0 {name=l269 sig_type=std_logic lab=gn9}
-C {devices/lab_pin.sym} 3640 4600 0 1 {name=l270 sig_type=std_logic lab=gnb9}
+C {devices/lab_pin.sym} 3160 4360 0 0 {name=l256 sig_type=std_logic lab=B9}
+C {devices/lab_pin.sym} 3240 4360 0 1 {name=l257 sig_type=std_logic lab=gp9}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 5040 0 0 {name=C10 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 5010 0 0 {name=l271 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 100 5070 0 0 {name=l272 sig_type=std_logic lab=bot10}
@@ -755,37 +664,14 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 5090 0 1 {name=l279 sig_type=std_logic lab=bot10}
-C {devices/lab_pin.sym} 1780 5120 0 0 {name=l280 sig_type=std_logic lab=gn10}
+C {devices/lab_pin.sym} 1780 5120 0 0 {name=l280 sig_type=std_logic lab=gp10}
 C {devices/lab_pin.sym} 1820 5150 0 1 {name=l281 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 5120 0 1 {name=l282 sig_type=std_logic lab=VSS}
 T {minimum width, 1 Cu} 1860 4940 0 0 0.25 0.25 {}
 T {minimum width} 1860 5100 0 0 0.25 0.25 {}
-C {sky130_stdcells/nand2_1.sym} 3000 4920 0 0 {name=XNAND10 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2940 4900 0 0 {name=l283 sig_type=std_logic lab=B10}
-C {devices/lab_pin.sym} 2940 4940 0 0 {name=l284 sig_type=std_logic lab=gnb10}
-C {devices/lab_pin.sym} 3060 4920 0 1 {name=l285 sig_type=std_logic lab=pn10}
 C {sky130_stdcells/inv_1.sym} 3200 4920 0 0 {name=XIP10 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3160 4920 0 0 {name=l286 sig_type=std_logic lab=pn10}
-C {devices/lab_pin.sym} 3240 4920 0 1 {name=l287 sig_type=std_logic lab=pnb10}
-C {sky130_stdcells/inv_1.sym} 3400 4920 0 0 {name=XDP10 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3360 4920 0 0 {name=l288 sig_type=std_logic lab=pnb10}
-C {devices/lab_pin.sym} 3440 4920 0 1 {name=l289 sig_type=std_logic lab=gp10}
-C {sky130_stdcells/inv_1.sym} 3600 4920 0 0 {name=XFP10 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3560 4920 0 0 {name=l290 sig_type=std_logic lab=gp10}
-C {devices/lab_pin.sym} 3640 4920 0 1 {name=l291 sig_type=std_logic lab=gpb10}
-C {sky130_stdcells/nor2_1.sym} 3000 5160 0 0 {name=XNOR10 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2940 5140 0 0 {name=l292 sig_type=std_logic lab=B10}
-C {devices/lab_pin.sym} 2940 5180 0 0 {name=l293 sig_type=std_logic lab=gpb10}
-C {devices/lab_pin.sym} 3060 5160 0 1 {name=l294 sig_type=std_logic lab=nn10}
-C {sky130_stdcells/inv_1.sym} 3200 5160 0 0 {name=XIN10 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3160 5160 0 0 {name=l295 sig_type=std_logic lab=nn10}
-C {devices/lab_pin.sym} 3240 5160 0 1 {name=l296 sig_type=std_logic lab=nnb10}
-C {sky130_stdcells/inv_1.sym} 3400 5160 0 0 {name=XDN10 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3360 5160 0 0 {name=l297 sig_type=std_logic lab=nnb10}
-C {devices/lab_pin.sym} 3440 5160 0 1 {name=l298 sig_type=std_logic lab=gn10}
-C {sky130_stdcells/inv_1.sym} 3600 5160 0 0 {name=XFN10 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3560 5160 0 0 {name=l299 sig_type=std_logic lab=gn10}
-C {devices/lab_pin.sym} 3640 5160 0 1 {name=l300 sig_type=std_logic lab=gnb10}
+C {devices/lab_pin.sym} 3160 4920 0 0 {name=l286 sig_type=std_logic lab=B10}
+C {devices/lab_pin.sym} 3240 4920 0 1 {name=l287 sig_type=std_logic lab=gp10}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 5600 0 0 {name=CT model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 5570 0 0 {name=l301 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 100 5630 0 0 {name=l302 sig_type=std_logic lab=botT}
@@ -831,37 +717,14 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 5650 0 1 {name=l309 sig_type=std_logic lab=botT}
-C {devices/lab_pin.sym} 1780 5680 0 0 {name=l310 sig_type=std_logic lab=gnT}
+C {devices/lab_pin.sym} 1780 5680 0 0 {name=l310 sig_type=std_logic lab=gpT}
 C {devices/lab_pin.sym} 1820 5710 0 1 {name=l311 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 5680 0 1 {name=l312 sig_type=std_logic lab=VSS}
 T {minimum width, 1 Cu} 1860 5500 0 0 0.25 0.25 {}
 T {minimum width} 1860 5660 0 0 0.25 0.25 {}
-C {sky130_stdcells/nand2_1.sym} 3000 5480 0 0 {name=XNANDT VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2940 5460 0 0 {name=l313 sig_type=std_logic lab=TRM}
-C {devices/lab_pin.sym} 2940 5500 0 0 {name=l314 sig_type=std_logic lab=gnbT}
-C {devices/lab_pin.sym} 3060 5480 0 1 {name=l315 sig_type=std_logic lab=pnT}
 C {sky130_stdcells/inv_1.sym} 3200 5480 0 0 {name=XIPT VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3160 5480 0 0 {name=l316 sig_type=std_logic lab=pnT}
-C {devices/lab_pin.sym} 3240 5480 0 1 {name=l317 sig_type=std_logic lab=pnbT}
-C {sky130_stdcells/inv_1.sym} 3400 5480 0 0 {name=XDPT VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3360 5480 0 0 {name=l318 sig_type=std_logic lab=pnbT}
-C {devices/lab_pin.sym} 3440 5480 0 1 {name=l319 sig_type=std_logic lab=gpT}
-C {sky130_stdcells/inv_1.sym} 3600 5480 0 0 {name=XFPT VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3560 5480 0 0 {name=l320 sig_type=std_logic lab=gpT}
-C {devices/lab_pin.sym} 3640 5480 0 1 {name=l321 sig_type=std_logic lab=gpbT}
-C {sky130_stdcells/nor2_1.sym} 3000 5720 0 0 {name=XNORT VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2940 5700 0 0 {name=l322 sig_type=std_logic lab=TRM}
-C {devices/lab_pin.sym} 2940 5740 0 0 {name=l323 sig_type=std_logic lab=gpbT}
-C {devices/lab_pin.sym} 3060 5720 0 1 {name=l324 sig_type=std_logic lab=nnT}
-C {sky130_stdcells/inv_1.sym} 3200 5720 0 0 {name=XINT VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3160 5720 0 0 {name=l325 sig_type=std_logic lab=nnT}
-C {devices/lab_pin.sym} 3240 5720 0 1 {name=l326 sig_type=std_logic lab=nnbT}
-C {sky130_stdcells/inv_1.sym} 3400 5720 0 0 {name=XDNT VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3360 5720 0 0 {name=l327 sig_type=std_logic lab=nnbT}
-C {devices/lab_pin.sym} 3440 5720 0 1 {name=l328 sig_type=std_logic lab=gnT}
-C {sky130_stdcells/inv_1.sym} 3600 5720 0 0 {name=XFNT VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 3560 5720 0 0 {name=l329 sig_type=std_logic lab=gnT}
-C {devices/lab_pin.sym} 3640 5720 0 1 {name=l330 sig_type=std_logic lab=gnbT}
+C {devices/lab_pin.sym} 3160 5480 0 0 {name=l316 sig_type=std_logic lab=TRM}
+C {devices/lab_pin.sym} 3240 5480 0 1 {name=l317 sig_type=std_logic lab=gpT}
 C {devices/capa.sym} 900 -160 0 0 {name=Cwtop
 m=1
 value=6f

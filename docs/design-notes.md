@@ -66,3 +66,12 @@ schematic (ngspice on the kit's devices, estimated wire loads), through `signoff
 - **SR latch flipping in reset.** At ss_cold a W 1 reset PMOS on the 1 pF latch nodes left LP low while xb rose,
   ML3 pulled xa down and the NAND latch flipped: cmp_offset saw a false flip 18 mV from the threshold. The
   latch-node reset PMOS are now W 4.
+
+## Run time (R7)
+
+- **Converter runs too long under full load.** The first whole sign-off ran eight converter transients at once,
+  and each calibration took about 25 minutes instead of 14 alone. Kit standard cells made up about 600 of the 750
+  transistors simulated: the DAC's break-before-make drivers, the controller's output buffers, the bench's pin
+  drivers and its output loads. The DAC's bits of 16 Cu and below now use one inverter for both switch gates, since
+  the crowbar through switches that small is a few fC. The bench's pins that stay low share one driver, and its
+  outputs are loaded by a buf_1's input capacitance: the cosimulated controller drives them through ideal bridges.
