@@ -119,3 +119,24 @@ def test_total_over_unit_known_and_doubled():
 def test_total_over_unit_refuses_a_falling_step():
     with pytest.raises(c.MeasureError):
         c.total_over_unit(1.2, 0.6, 1.2)
+
+
+def test_deck_drives_moving_pins_and_ties_held_ones_to_one_driver():
+    pins = {"rst_n": [(2, 1)], "en": [], "cal": [(4, 1)], "trim_we": []}
+    text = c.deck("probe", "header.spice", "netlist.spice", "0", pins, 1e-6, ["valid"], [], "out.dat")
+    lines = text.splitlines()
+    assert any(line.startswith("Vpin_rst_n rst_n_source 0 PWL(") for line in lines)
+    assert not any(line.startswith("Vpin_en ") for line in lines)
+    dut = next(line for line in lines if line.startswith("Xdut "))
+    fields = dut.split()
+    assert fields[8] == "rst_n" and fields[9] == "pins_low" and fields[10] == "cal"
+    assert sum(1 for line in lines if line.startswith("Xdrive_")) == 4
+
+
+def test_digital_pwl_edges_at_the_given_cycles():
+    text = c.digital_pwl([(2, 1), (5, 0)], 1e-6)
+    points = text[4:-1].split()
+    times = [float(t) for t in points[0::2]]
+    assert times[1] == pytest.approx(2 * c.TCLK)
+    assert times[3] == pytest.approx(5 * c.TCLK)
+    assert points[5] == "{vdd}" and points[9] == "0"
