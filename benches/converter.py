@@ -151,6 +151,8 @@ def digital_pwl(levels, tstop):
 
 
 def deck(title, header, netlist, vin_source, pins, tstop, saves, measures, outfile):
+    # Both decks must hold the same devices in the same order: the kit draws each device's mismatch in netlist
+    # order, so one device more in a deck hands the converter another mismatch sample.
     lines = [f"lilsarcal converter: {title}", "", "* INCLUDE",
              f".include {header}", f".include {netlist}",
              f".include {ROOT}/spice/sar_core.spice", f".include {ROOT}/spice/lilsarcal.spice",
@@ -166,15 +168,12 @@ def deck(title, header, netlist, vin_source, pins, tstop, saves, measures, outfi
              "Rcal vcal_source vcal 500",
              "Ibias vdd_bench ibias {ibias}",
              "Vclk clk_source 0 PULSE(0 {vdd} " + f"{TCLK / 2:.6g} 1n 1n {TCLK / 2 - 1e-9:.6g} {TCLK:.6g})"]
-    moving = [name for name, levels in pins.items() if levels]
-    for name in moving:
-        lines.append(f"Vpin_{name} {name}_source 0 {digital_pwl(pins[name], tstop)}")
-    lines.append("Vpin_low low_source 0 0")
+    for name, levels in pins.items():
+        lines.append(f"Vpin_{name} {name}_source 0 {digital_pwl(levels, tstop)}")
     lines.append("")
-    lines.append("* pins driven through kit buffers, as from the chip's logic; the pins held low share one")
-    for name in ["clk"] + moving:
+    lines.append("* pins driven through kit buffers, as from the chip's logic")
+    for name in ["clk"] + list(pins):
         lines.append(f"Xdrive_{name} {name}_source 0 0 vdd_bench vdd_bench {name} sky130_fd_sc_hd__buf_2")
-    lines.append("Xdrive_low low_source 0 0 vdd_bench vdd_bench pins_low sky130_fd_sc_hd__buf_2")
     lines.append("")
     lines.append("* unit capacitor for the Cu reference, ramped 1 V/us")
     lines.append("Vcu cu 0 PWL(0 0 1u 1)")
@@ -185,8 +184,7 @@ def deck(title, header, netlist, vin_source, pins, tstop, saves, measures, outfi
     dut_pins += [f"dout{i}" for i in range(9, -1, -1)] + ["valid", "cal_busy", "trim_we"]
     dut_pins += [f"trim_addr{i}" for i in range(3, -1, -1)] + [f"trim_wdata{i}" for i in range(5, -1, -1)]
     dut_pins += [f"trim_rdata{i}" for i in range(5, -1, -1)]
-    held = {name for name, levels in pins.items() if not levels}
-    lines.append("Xdut " + " ".join("pins_low" if pin in held else pin for pin in dut_pins) + " lilsarcal")
+    lines.append("Xdut " + " ".join(dut_pins) + " lilsarcal")
     outputs = [f"dout{i}" for i in range(10)] + ["valid", "cal_busy"] + [f"trim_rdata{i}" for i in range(6)]
     # The cosimulated controller drives these pins through ideal bridges, so the load is the input
     # capacitance of a buf_1 (2.1 fF in its Liberty) rather than the cell itself, which would only add run time.

@@ -121,16 +121,30 @@ def test_total_over_unit_refuses_a_falling_step():
         c.total_over_unit(1.2, 0.6, 1.2)
 
 
-def test_deck_drives_moving_pins_and_ties_held_ones_to_one_driver():
-    pins = {"rst_n": [(2, 1)], "en": [], "cal": [(4, 1)], "trim_we": []}
+def instance_lines(text):
+    return [line.split()[0] + " " + line.split()[-1] for line in text.splitlines() if line and line[0] in "XxCc"]
+
+
+def test_calibration_and_conversion_decks_hold_the_same_devices(tmp_path, monkeypatch):
+    decks = {}
+    monkeypatch.setattr(c, "run_ngspice", lambda workdir, name, text: decks.setdefault(name, text) and "")
+    with pytest.raises(c.MeasureError):
+        c.calibrate(tmp_path, "header.spice", "netlist.spice", 1.8)
+    with pytest.raises(c.MeasureError):
+        c.convert(tmp_path, "header.spice", "netlist.spice", 1.8, [32] * c.STEPS)
+    calibration, conversion = instance_lines(decks["calibration"]), instance_lines(decks["conversion"])
+    assert calibration == conversion
+    assert len(calibration) > 20
+
+
+def test_deck_drives_every_pin_through_its_own_buffer():
+    pins = {"rst_n": [(2, 1)], "en": [], "cal": [(4, 1)]}
     text = c.deck("probe", "header.spice", "netlist.spice", "0", pins, 1e-6, ["valid"], [], "out.dat")
     lines = text.splitlines()
-    assert any(line.startswith("Vpin_rst_n rst_n_source 0 PWL(") for line in lines)
-    assert not any(line.startswith("Vpin_en ") for line in lines)
-    dut = next(line for line in lines if line.startswith("Xdut "))
-    fields = dut.split()
-    assert fields[8] == "rst_n" and fields[9] == "pins_low" and fields[10] == "cal"
+    assert any(line.startswith("Vpin_en en_source 0 PWL(0 0") for line in lines)
     assert sum(1 for line in lines if line.startswith("Xdrive_")) == 4
+    dut = next(line for line in lines if line.startswith("Xdut ")).split()
+    assert dut[7:11] == ["clk", "rst_n", "en", "cal"]
 
 
 def test_digital_pwl_edges_at_the_given_cycles():
