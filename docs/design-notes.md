@@ -31,6 +31,12 @@ schematic (ngspice on the kit's devices, estimated wire loads), through `signoff
   "device already exists". Pin sources now carry a prefix of their own.
 - **Pins moving on the clock's rising edge.** The first timeline changed RST_N, CAL, EN and TRIM_WE exactly at
   rising CLK edges, a race in the cosimulated controller. Pins now move on falling edges.
+- **Calibration and conversion decks drew different mismatch samples.** To save run time, the pins held low in
+  a deck once shared one driver, so the calibration deck had seven buffers fewer than the conversion deck. The kit
+  draws mismatch device by device in netlist order, so the converter in the conversion deck was another sample
+  than the one calibrated: five mismatch samples at tt read 2, 4, 3, 1 and 5 LSB, each with a uniform offset (CI
+  sign-off run). Every pin now has its own driver in both decks, and a test holds the two decks' device lists
+  equal. The five samples then read 1 LSB each, with trim codes from 17 to 33 at step 1 (`signoff sim`, tt).
 - **Truncation tolerance under XSPICE.** ngspice lowers trtol to 1 wherever an A device is present; restoring 7
   halved the calibration transient's time but left about 0.3 mV of numerical jitter on TOP at the decisions
   (against 0.01 mV at trtol 1), comparable to the 0.385 mV trim step. The bench keeps trtol at 1.
@@ -73,5 +79,6 @@ schematic (ngspice on the kit's devices, estimated wire loads), through `signoff
   and each calibration took about 25 minutes instead of 14 alone. Kit standard cells made up about 600 of the 750
   transistors simulated: the DAC's break-before-make drivers, the controller's output buffers, the bench's pin
   drivers and its output loads. The DAC's bits of 16 Cu and below now use one inverter for both switch gates, since
-  the crowbar through switches that small is a few fC. The bench's pins that stay low share one driver, and its
-  outputs are loaded by a buf_1's input capacitance: the cosimulated controller drives them through ideal bridges.
+  the crowbar through switches that small is a few fC. The bench's outputs are loaded by a buf_1's input
+  capacitance, since the cosimulated controller drives them through ideal bridges. The whole sign-off then took
+  26 minutes, the longest converter run 17.8 minutes (CI sign-off run).
