@@ -57,7 +57,7 @@ not met, with its figure.
 |---|---|---|---|---|---|
 | conversion error after calibration, eight inputs (LSB) | 1 | 1 | 2 | 2 | schematic, converter bench |
 | conversion error, five mismatch samples at tt (LSB) | 1 in each | | | 2 | schematic, converter bench |
-| trim codes found, steps 1-10 | 24 23 23 24 24 25 25 24 24 25 | 23 22 23 24 25 25 26 26 26 26 | 24 23 23 23 24 24 24 24 24 24 | | schematic, converter bench |
+| trim codes found, steps 1-10 | 24 23 24 24 23 25 25 25 25 25 | 23 22 23 24 25 25 26 26 26 26 | 24 23 23 23 23 24 24 24 24 24 | | schematic, converter bench |
 | Cp on TOP (fF) and gain error (%) | 45.6, 0.167 | 45.8, 0.143 | 45.6, 0.198 | | schematic, converter bench (MSB step on TOP) |
 | comparator offset sigma, 30 samples (mV) | 1.87 | 1.93 | 1.86 | 2.5 | schematic, cmp_offset |
 | trim reach (mV) | 11.51 | 10.81 | 12.47 | at least 10 | schematic, cmp_trim |

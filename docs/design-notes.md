@@ -81,4 +81,5 @@ schematic (ngspice on the kit's devices, estimated wire loads), through `signoff
   drivers and its output loads. The DAC's bits of 16 Cu and below now use one inverter for both switch gates, since
   the crowbar through switches that small is a few fC. The bench's outputs are loaded by a buf_1's input
   capacitance, since the cosimulated controller drives them through ideal bridges. The whole sign-off then took
-  26 minutes, the longest converter run 17.8 minutes (CI sign-off run).
+  26 minutes, the longest converter run 17.8 minutes (CI sign-off run); after the calibration deck was made to
+  hold the conversion deck's devices, 22.9 minutes and 17.1 minutes (CI sign-off run on a clean clone).
