@@ -5,7 +5,6 @@ cmp_noise: preamplifier noise over the latch integration bandwidth, input-referr
 
 * PARAMETERS
 .param tck=71.4n
-.param gamma_latch=1
 
 * SOURCES
 vsupply vdd 0 {vdd}
@@ -52,11 +51,21 @@ frep rep_s 0 vrep_tail 0.5
 set num_threads=1
 save v(ckc) v(lp) v(ln) v(vdd) v(xcmp.op) v(xcmp.om)
 tran 0.1n 150n
-meas tran tckc when v(ckc)=0.9 rise=2
+* a measure that finds no crossing leaves its -1 standing, and the deck stops before printing a figure
+let tckc = -1
+let tlp = -1
+let tln = -1
+let vhalf = v(vdd)[0]/2
+set half_text = "$&vhalf"
+meas tran tckc when v(ckc)=$half_text rise=2
 let vtrip = v(vdd)[0] - 0.4
 set trip_text = "$&vtrip"
 meas tran tlp when v(lp)=$trip_text fall=2
 meas tran tln when v(ln)=$trip_text fall=2
+if tckc < 0 | tlp < 0 | tln < 0
+  echo no clock edge or latch-node fall found
+  quit 1
+end
 let tint = tlp - tckc
 if tln < tlp
   let tint = tln - tckc
@@ -81,8 +90,10 @@ setplot noise2
 let onoise = onoise_total
 let noise_mv_rms = 1000*onoise/$gain_text
 let boltzmann = 1.380649e-23
+* excess noise factor of the latch pair, 1: above the long-channel 2/3, for a 0.5 um device
+let gamma_latch = 1
 let kelvin = 273.15 + $temp
-let latch_noise_mv_rms = 1000*sqrt(4*boltzmann*kelvin*1/($gm_text*tran1.tint))/$gain_text
+let latch_noise_mv_rms = 1000*sqrt(4*boltzmann*kelvin*gamma_latch/($gm_text*tran1.tint))/$gain_text
 let tint_ns = 1e9*tran1.tint
 echo tint_ns=$&tint_ns
 echo kelvin=$&kelvin

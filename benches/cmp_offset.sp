@@ -5,15 +5,10 @@ cmp_offset: comparator input offset before trim, trim at code 32
 
 * PARAMETERS
 .param tck=71.4n
-.param ncoarse=40
-.param nfine=40
-.param coarse_lo=-12m
-.param coarse_hi=12m
-.param fine_lo=-1m
-.param fine_hi=1m
-.param ramp_lo=coarse_lo
-.param ramp_hi=coarse_hi
-.param ncyc=ncoarse
+* both searches ramp over 40 decisions: 24 mV coarse, then 1.6 mV about the coarse flip
+.param ncyc=40
+.param ramp_lo=-12m
+.param ramp_hi=12m
 .param tramp={ncyc*tck}
 
 * SOURCES
@@ -53,7 +48,10 @@ xload_n outn vss vss vdd vdd outn_load sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save v(outp) v(inp_src) v(vref_src)
-let step_coarse = 24e-3/40
+let ncyc = 40
+let step_coarse = 24e-3/ncyc
+let fine_half = 0.8e-3
+let step_fine = 2*fine_half/ncyc
 tran 1n 3.2u
 let tflip = -1
 meas tran tflip when v(outp)=0.9 rise=1 from=150n
@@ -65,8 +63,8 @@ meas tran vin_coarse find v(inp_src) at=tflip
 meas tran vref_coarse find v(vref_src) at=tflip
 let vcoarse = vin_coarse - vref_coarse
 let flip = vcoarse - step_coarse/2
-let lo = flip - 0.8e-3
-let hi = flip + 0.8e-3
+let lo = flip - fine_half
+let hi = flip + fine_half
 set lo_text = "$&lo"
 set hi_text = "$&hi"
 alterparam ramp_lo = $lo_text
@@ -82,7 +80,7 @@ end
 meas tran vin_fine find v(inp_src) at=tflip
 meas tran vref_fine find v(vref_src) at=tflip
 let vfine = vin_fine - vref_fine
-let offset_mv = (vfine - 1.6e-3/40/2)*1000
+let offset_mv = (vfine - step_fine/2)*1000
 echo offset_mv=$&offset_mv
 .endc
 .end

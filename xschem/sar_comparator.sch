@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 720 -30 0 1 {name=l4 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l5 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l7 sig_type=std_logic lab=VSS}
-T {bias diode, 10 uA} 660 60 0 0 0.2 0.2 {}
+T {bias diode at 10 uA; L 1, as the tails that copy it} 660 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MTAIL
 L=1
 W=48
@@ -203,7 +203,7 @@ C {devices/lab_pin.sym} 1020 230 0 1 {name=l40 sig_type=std_logic lab=ls}
 C {devices/lab_pin.sym} 980 260 0 0 {name=l41 sig_type=std_logic lab=CKC}
 C {devices/lab_pin.sym} 1020 290 0 1 {name=l42 sig_type=std_logic lab=lsrc}
 C {devices/lab_pin.sym} 1020 260 0 1 {name=l43 sig_type=std_logic lab=VSS}
-T {latch tail switch} 960 320 0 0 0.2 0.2 {}
+T {latch tail switch, W 4 at minimum L: a small drop beside MLBIAS, which sets the current} 960 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 260 0 0 {name=ML1
 L=0.5
 W=30
@@ -257,7 +257,7 @@ C {devices/lab_pin.sym} 1920 230 0 1 {name=l52 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 1880 260 0 0 {name=l53 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 1920 290 0 1 {name=l54 sig_type=std_logic lab=LP}
 C {devices/lab_pin.sym} 1920 260 0 1 {name=l55 sig_type=std_logic lab=VSS}
-T {regeneration, L 0.3 for matching} 1860 320 0 0 0.2 0.2 {}
+T {regeneration, W 4 L 0.3: area for matching} 1860 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 260 0 0 {name=ML4
 L=0.3
 W=4
@@ -275,7 +275,7 @@ C {devices/lab_pin.sym} 2220 230 0 1 {name=l56 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 2180 260 0 0 {name=l57 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 2220 290 0 1 {name=l58 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 2220 260 0 1 {name=l59 sig_type=std_logic lab=VSS}
-T {regeneration, L 0.3 for matching} 2160 320 0 0 0.2 0.2 {}
+T {regeneration, W 4 L 0.3: area for matching} 2160 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 260 0 0 {name=ML5
 L=0.3
 W=4
@@ -293,7 +293,7 @@ C {devices/lab_pin.sym} 2520 290 0 1 {name=l60 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 2480 260 0 0 {name=l61 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 2520 230 0 1 {name=l62 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2520 260 0 1 {name=l63 sig_type=std_logic lab=VDD}
-T {regeneration, L 0.3 for matching} 2460 320 0 0 0.2 0.2 {}
+T {regeneration, W 4 L 0.3: area for matching} 2460 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 520 0 0 {name=ML6
 L=0.3
 W=4
@@ -311,7 +311,7 @@ C {devices/lab_pin.sym} 420 550 0 1 {name=l64 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 380 520 0 0 {name=l65 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 420 490 0 1 {name=l66 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 520 0 1 {name=l67 sig_type=std_logic lab=VDD}
-T {regeneration, L 0.3 for matching} 360 580 0 0 0.2 0.2 {}
+T {regeneration, W 4 L 0.3: area for matching} 360 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 520 0 0 {name=MRA
 L=0.15
 W=1
@@ -329,7 +329,7 @@ C {devices/lab_pin.sym} 720 550 0 1 {name=l68 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 680 520 0 0 {name=l69 sig_type=std_logic lab=CKC}
 C {devices/lab_pin.sym} 720 490 0 1 {name=l70 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 720 520 0 1 {name=l71 sig_type=std_logic lab=VDD}
-T {reset} 660 580 0 0 0.2 0.2 {}
+T {reset of xa, minimum W: little load on the regenerating node} 660 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 520 0 0 {name=MRB
 L=0.15
 W=1
@@ -347,7 +347,7 @@ C {devices/lab_pin.sym} 1020 550 0 1 {name=l72 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 980 520 0 0 {name=l73 sig_type=std_logic lab=CKC}
 C {devices/lab_pin.sym} 1020 490 0 1 {name=l74 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1020 520 0 1 {name=l75 sig_type=std_logic lab=VDD}
-T {reset} 960 580 0 0 0.2 0.2 {}
+T {reset of xb, minimum W: little load on the regenerating node} 960 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 520 0 0 {name=MRP
 L=0.15
 W=4
@@ -388,7 +388,7 @@ C {sky130_stdcells/nand2_1.sym} 1900 520 0 0 {name=XSET VGND=VSS VNB=VSS VPB=VDD
 C {devices/lab_pin.sym} 1840 500 0 0 {name=l84 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 1840 540 0 0 {name=l85 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1960 520 0 1 {name=l86 sig_type=std_logic lab=q}
-T {SR latch holds through reset} 1860 580 0 0 0.2 0.2 {}
+T {SR latch holds through reset; nand2_1, one gate load each} 1860 580 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2_1.sym} 2200 520 0 0 {name=XRST VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2140 500 0 0 {name=l87 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 2140 540 0 0 {name=l88 sig_type=std_logic lab=q}
@@ -396,7 +396,7 @@ C {devices/lab_pin.sym} 2260 520 0 1 {name=l89 sig_type=std_logic lab=qb}
 C {sky130_stdcells/inv_2.sym} 2500 520 0 0 {name=XOUTP VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 2460 520 0 0 {name=l90 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 2540 520 0 1 {name=l91 sig_type=std_logic lab=OUTP}
-T {output buffers} 2460 580 0 0 0.2 0.2 {}
+T {output buffer, inv_2: drives the wire to the controller} 2460 580 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_2.sym} 400 780 0 0 {name=XOUTN VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 360 780 0 0 {name=l92 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 440 780 0 1 {name=l93 sig_type=std_logic lab=OUTN}
@@ -411,11 +411,11 @@ T {480 fF: sets the trim step} 960 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 780 0 0 {name=CBIAS model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 750 0 0 {name=l98 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 1300 810 0 0 {name=l99 sig_type=std_logic lab=VSS}
-T {bias decoupling} 1260 840 0 0 0.2 0.2 {}
+T {IBIAS decoupling, 10 x 10 um: holds the latch-tail gate through the clock edges} 1260 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 780 0 0 {name=CBIASN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 750 0 0 {name=l100 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1600 810 0 0 {name=l101 sig_type=std_logic lab=VSS}
-T {bias decoupling} 1560 840 0 0 0.2 0.2 {}
+T {nb decoupling, 10 x 10 um: holds the preamplifier tail gate} 1560 840 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1900 780 0 0 {name=CWIN value=5f m=1}
 C {devices/lab_pin.sym} 1900 750 0 0 {name=l102 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 1900 810 0 0 {name=l103 sig_type=std_logic lab=VSS}
@@ -444,3 +444,5 @@ C {devices/capa.sym} 1300 1040 0 0 {name=CWXB value=2f m=1}
 C {devices/lab_pin.sym} 1300 1010 0 0 {name=l114 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 1300 1070 0 0 {name=l115 sig_type=std_logic lab=VSS}
 T {wire estimate} 1260 1100 0 0 0.2 0.2 {}
+T {second half of the SR latch, nand2_1} 2160 580 0 0 0.2 0.2 {}
+T {output buffer, inv_2: drives the wire to the controller} 360 840 0 0 0.2 0.2 {}

@@ -99,9 +99,6 @@ C {devices/lab_pin.sym} 3440 120 0 1 {name=l28 sig_type=std_logic lab=gn1}
 C {sky130_stdcells/inv_1.sym} 3600 120 0 0 {name=XFN1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 3560 120 0 0 {name=l29 sig_type=std_logic lab=gn1}
 C {devices/lab_pin.sym} 3640 120 0 1 {name=l30 sig_type=std_logic lab=gnb1}
-T {PMOS on only once gn is low} 3700 -140 0 0 0.25 0.25 {}
-T {NMOS on only once gp is high} 3700 100 0 0 0.25 0.25 {}
-T {inv_8: 250 fF switch gate in 1 ns} 3700 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 560 0 0 {name=C2[255:0] model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 530 0 0 {name=l31 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 100 590 0 0 {name=l32 sig_type=std_logic lab=bot2}
@@ -733,3 +730,48 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 900 -190 0 0 {name=l331 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 900 -130 0 0 {name=l332 sig_type=std_logic lab=VSS}
 T {wire estimate: TOP on metal 4 over the shielding bottom plates} 940 -180 0 0 0.25 0.25 {}
+T {inv_1 drives both gates of this bit's switch, a few fF} 3300 3200 0 0 0.25 0.25 {}
+T {inv_1 drives both gates of this bit's switch, a few fF} 3300 3760 0 0 0.25 0.25 {}
+T {inv_1 drives both gates of this bit's switch, a few fF} 3300 4320 0 0 0.25 0.25 {}
+T {inv_1 drives both gates of this bit's switch, a few fF} 3300 4880 0 0 0.25 0.25 {}
+T {inv_1 drives both gates of this bit's switch, a few fF} 3300 5440 0 0 0.25 0.25 {}
+T {XNAND1, nand2_1: gp1 falls only once gn1 is low, so the PMOS waits for the NMOS to open} 3700 -140 0 0 0.2 0.2 {}
+T {XIP1, inv_1: restores the polarity ahead of the gate driver} 3700 -110 0 0 0.2 0.2 {}
+T {XDP1, inv_8: the 128 um PMOS switch gate, 250 fF in about 1 ns} 3700 -80 0 0 0.2 0.2 {}
+T {XFP1, inv_1: reports gp1 to the NOR, one gate load on the switch gate} 3700 -50 0 0 0.2 0.2 {}
+T {XNOR1, nor2_1: gn1 rises only once gp1 is high, so the NMOS waits for the PMOS to open} 3700 -20 0 0 0.2 0.2 {}
+T {XIN1, inv_1: restores the polarity ahead of the gate driver} 3700 10 0 0 0.2 0.2 {}
+T {XDN1, inv_8: the 24 um NMOS switch gate, the same cell as the PMOS side so both paths take the same delay} 3700 40 0 0 0.2 0.2 {}
+T {XFN1, inv_1: reports gn1 to the NAND, one gate load on the switch gate} 3700 70 0 0 0.2 0.2 {}
+T {XNAND2, nand2_1: gp2 falls only once gn2 is low, so the PMOS waits for the NMOS to open} 3700 420 0 0 0.2 0.2 {}
+T {XIP2, inv_1: restores the polarity ahead of the gate driver} 3700 450 0 0 0.2 0.2 {}
+T {XDP2, inv_8: the 64 um PMOS switch gate, sized down with the bit} 3700 480 0 0 0.2 0.2 {}
+T {XFP2, inv_1: reports gp2 to the NOR, one gate load on the switch gate} 3700 510 0 0 0.2 0.2 {}
+T {XNOR2, nor2_1: gn2 rises only once gp2 is high, so the NMOS waits for the PMOS to open} 3700 540 0 0 0.2 0.2 {}
+T {XIN2, inv_1: restores the polarity ahead of the gate driver} 3700 570 0 0 0.2 0.2 {}
+T {XDN2, inv_8: the 12 um NMOS switch gate, the same cell as the PMOS side so both paths take the same delay} 3700 600 0 0 0.2 0.2 {}
+T {XFN2, inv_1: reports gn2 to the NAND, one gate load on the switch gate} 3700 630 0 0 0.2 0.2 {}
+T {XNAND3, nand2_1: gp3 falls only once gn3 is low, so the PMOS waits for the NMOS to open} 3700 980 0 0 0.2 0.2 {}
+T {XIP3, inv_1: restores the polarity ahead of the gate driver} 3700 1010 0 0 0.2 0.2 {}
+T {XDP3, inv_4: the 32 um PMOS switch gate, sized down with the bit} 3700 1040 0 0 0.2 0.2 {}
+T {XFP3, inv_1: reports gp3 to the NOR, one gate load on the switch gate} 3700 1070 0 0 0.2 0.2 {}
+T {XNOR3, nor2_1: gn3 rises only once gp3 is high, so the NMOS waits for the PMOS to open} 3700 1100 0 0 0.2 0.2 {}
+T {XIN3, inv_1: restores the polarity ahead of the gate driver} 3700 1130 0 0 0.2 0.2 {}
+T {XDN3, inv_4: the 6 um NMOS switch gate, the same cell as the PMOS side so both paths take the same delay} 3700 1160 0 0 0.2 0.2 {}
+T {XFN3, inv_1: reports gn3 to the NAND, one gate load on the switch gate} 3700 1190 0 0 0.2 0.2 {}
+T {XNAND4, nand2_1: gp4 falls only once gn4 is low, so the PMOS waits for the NMOS to open} 3700 1540 0 0 0.2 0.2 {}
+T {XIP4, inv_1: restores the polarity ahead of the gate driver} 3700 1570 0 0 0.2 0.2 {}
+T {XDP4, inv_4: the 16 um PMOS switch gate, sized down with the bit} 3700 1600 0 0 0.2 0.2 {}
+T {XFP4, inv_1: reports gp4 to the NOR, one gate load on the switch gate} 3700 1630 0 0 0.2 0.2 {}
+T {XNOR4, nor2_1: gn4 rises only once gp4 is high, so the NMOS waits for the PMOS to open} 3700 1660 0 0 0.2 0.2 {}
+T {XIN4, inv_1: restores the polarity ahead of the gate driver} 3700 1690 0 0 0.2 0.2 {}
+T {XDN4, inv_4: the 3 um NMOS switch gate, the same cell as the PMOS side so both paths take the same delay} 3700 1720 0 0 0.2 0.2 {}
+T {XFN4, inv_1: reports gn4 to the NAND, one gate load on the switch gate} 3700 1750 0 0 0.2 0.2 {}
+T {XNAND5, nand2_1: gp5 falls only once gn5 is low, so the PMOS waits for the NMOS to open} 3700 2100 0 0 0.2 0.2 {}
+T {XIP5, inv_1: restores the polarity ahead of the gate driver} 3700 2130 0 0 0.2 0.2 {}
+T {XDP5, inv_2: the 8 um PMOS switch gate, sized down with the bit} 3700 2160 0 0 0.2 0.2 {}
+T {XFP5, inv_1: reports gp5 to the NOR, one gate load on the switch gate} 3700 2190 0 0 0.2 0.2 {}
+T {XNOR5, nor2_1: gn5 rises only once gp5 is high, so the NMOS waits for the PMOS to open} 3700 2220 0 0 0.2 0.2 {}
+T {XIN5, inv_1: restores the polarity ahead of the gate driver} 3700 2250 0 0 0.2 0.2 {}
+T {XDN5, inv_2: the 1.5 um NMOS switch gate, the same cell as the PMOS side so both paths take the same delay} 3700 2280 0 0 0.2 0.2 {}
+T {XFN5, inv_1: reports gn5 to the NAND, one gate load on the switch gate} 3700 2310 0 0 0.2 0.2 {}

@@ -845,26 +845,53 @@ C {devices/lab_pin.sym} 3580 1440 0 0 {name=l184 sig_type=std_logic lab=phi_b}
 C {devices/lab_pin.sym} 3620 1470 0 1 {name=l185 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3620 1440 0 1 {name=l186 sig_type=std_logic lab=VSS}
 T {PHASE DRIVERS} 840 -140 0 0 0.4 0.4 {}
-T {input buffer} 1040 -10 0 0 0.25 0.25 {}
-T {boot switch on} 1040 310 0 0 0.25 0.25 {}
-T {boot switch off} 1040 630 0 0 0.25 0.25 {}
-T {input side opens after TOP} 1040 950 0 0 0.25 0.25 {}
-T {drives MID tie} 1040 1590 0 0 0.25 0.25 {}
-T {PMOS gates of VIN switch, 1.4 pF} 1040 2230 0 0 0.25 0.25 {}
-T {NMOS gates of VIN switch} 1040 2870 0 0 0.25 0.25 {}
+T {SMP buffer, 2 um: a light load on the controller's buffer} 1040 -10 0 0 0.25 0.25 {}
+T {phi, 4 um: drives MPB4, MNB5 and the next inverter} 1040 310 0 0 0.25 0.25 {}
+T {phi_b, 4 um: drives MNB1, MNB8 and the delay stage} 1040 630 0 0 0.25 0.25 {}
+T {minimum width: a slow stage, so the input side opens after TOP} 1040 950 0 0 0.25 0.25 {}
+T {phid, 4 um: drives the MID tie and both select NANDs} 1040 1590 0 0 0.25 0.25 {}
+T {en_vin_b NAND, 8 um: PMOS gates of the VIN switch, 1.4 pF} 1040 2230 0 0 0.25 0.25 {}
+T {en_vin, 8 um: NMOS gate of the VIN switch and the well switches} 1040 2870 0 0 0.25 0.25 {}
 T {INPUT SELECT} 1740 -140 0 0 0.4 0.4 {}
 T {LVT, carries VIN below 0.8 V, 60 um for the Ron spread at ss_cold} 1940 -10 0 0 0.25 0.25 {}
-T {LVT, well on MID, carries VIN above 0.8 V, 240 um with the NMOS} 1940 150 0 0 0.25 0.25 {}
-T {VCAL only at 0.6 V} 1940 310 0 0 0.25 0.25 {}
-T {MID to VREF in hold, no VDS on the TOP switch} 1940 630 0 0 0.25 0.25 {}
+T {LVT, well on MID, carries VIN above 0.8 V, 240 um with the NMOS; L 0.35 is the LVT PMOS minimum} 1940 150 0 0 0.25 0.25 {}
+T {VCAL only at 0.6 V, where both halves conduct: 16 um, about a quarter of the VIN NMOS} 1940 310 0 0 0.25 0.25 {}
+T {MID to VREF in hold, no VDS on the TOP switch; 8 um} 1940 630 0 0 0.25 0.25 {}
 T {WELL SWITCHES} 2640 -140 0 0 0.4 0.4 {}
-T {well to VDD when off} 2840 -10 0 0 0.25 0.25 {}
-T {well follows MID in track} 2840 150 0 0 0.25 0.25 {}
+T {well to VDD when off; minimum width, the well is its only load} 2840 -10 0 0 0.25 0.25 {}
+T {well follows MID in track; minimum width} 2840 150 0 0 0.25 0.25 {}
 T {BOOTSTRAPPED TOP SWITCH} 3540 -140 0 0 0.4 0.4 {}
-T {only device on TOP, regular Vt, shared drain} 3740 -10 0 0 0.25 0.25 {}
+T {only device on TOP, regular Vt, shared drain; 10 um keeps the total Ron under 350 ohm at ss_cold} 3740 -10 0 0 0.25 0.25 {}
 T {boost cap, 10x the gate load} 3740 150 0 0 0.25 0.25 {}
-T {recharge in hold} 3740 310 0 0 0.25 0.25 {}
-T {well on cap_top above VDD} 3740 470 0 0 0.25 0.25 {}
-T {cap onto gate in track} 3740 630 0 0 0.25 0.25 {}
-T {cap bottom onto MID} 3740 1110 0 0 0.25 0.25 {}
-T {cascode, gate reaches VIN + VDD} 3740 1270 0 0 0.25 0.25 {}
+T {recharge in hold: bottom plate to VSS; 2 um} 3740 310 0 0 0.25 0.25 {}
+T {recharges cap_top to VDD in hold, well on cap_top above VDD; 2 um} 3740 470 0 0 0.25 0.25 {}
+T {cap onto gate in track; 4 um} 3740 630 0 0 0.25 0.25 {}
+T {cap bottom onto MID in track; 4 um} 3740 1110 0 0 0.25 0.25 {}
+T {cascode, gate reaches VIN + VDD; 2 um, as MNB8} 3740 1270 0 0 0.25 0.25 {}
+T {SMP buffer, 1 um: half the PMOS} 1040 150 0 0 0.25 0.25 {}
+T {phi, 2 um: half the PMOS} 1040 470 0 0 0.25 0.25 {}
+T {phi_b, 2 um: half the PMOS} 1040 790 0 0 0.25 0.25 {}
+T {minimum width, as MP4} 1040 1110 0 0 0.25 0.25 {}
+T {delay chain, 2 um} 1040 1270 0 0 0.25 0.25 {}
+T {delay chain, 1 um} 1040 1430 0 0 0.25 0.25 {}
+T {phid, 2 um: half the PMOS} 1040 1750 0 0 0.25 0.25 {}
+T {SEL inverter, 1 um: one NAND input, steady within a frame} 1040 1910 0 0 0.25 0.25 {}
+T {SEL inverter, 0.5 um: half the PMOS} 1040 2070 0 0 0.25 0.25 {}
+T {second NAND input, 8 um as MP8A} 1040 2390 0 0 0.25 0.25 {}
+T {series pull-down, 8 um each: as one 4 um device} 1040 2550 0 0 0.25 0.25 {}
+T {series pull-down, 8 um as MN8A} 1040 2710 0 0 0.25 0.25 {}
+T {en_vin, 4 um: half the PMOS} 1040 3030 0 0 0.25 0.25 {}
+T {en_cal_b NAND, 2 um: the 32 um VCAL PMOS gate} 1040 3190 0 0 0.25 0.25 {}
+T {second NAND input, 2 um as MP10A} 1040 3350 0 0 0.25 0.25 {}
+T {series pull-down, 2 um each} 1040 3510 0 0 0.25 0.25 {}
+T {series pull-down, 2 um as MN10A} 1040 3670 0 0 0.25 0.25 {}
+T {en_cal, 2 um: the 16 um VCAL NMOS gate} 1040 3830 0 0 0.25 0.25 {}
+T {en_cal, 1 um: half the PMOS} 1040 3990 0 0 0.25 0.25 {}
+T {VCAL PMOS, 32 um at the LVT minimum L: calibration samples only 0.6 V} 1940 470 0 0 0.25 0.25 {}
+T {well to MID in track, PMOS half; minimum width} 2840 310 0 0 0.25 0.25 {}
+T {VCAL well to VDD when off; minimum width} 2840 470 0 0 0.25 0.25 {}
+T {VCAL well follows MID in track; minimum width} 2840 630 0 0 0.25 0.25 {}
+T {VCAL well to MID in track, PMOS half; minimum width} 2840 790 0 0 0.25 0.25 {}
+T {pgate to VDD in hold, MPB3 off; minimum width, one gate load} 3740 790 0 0 0.25 0.25 {}
+T {pgate to cap_bot in track, MPB3 on; minimum width} 3740 950 0 0 0.25 0.25 {}
+T {gate to VSS in hold through MNB7; 2 um} 3740 1430 0 0 0.25 0.25 {}

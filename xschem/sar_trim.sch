@@ -18,7 +18,7 @@ C {devices/iopin.sym} -200 360 0 0 {name=p10 lab=VSS}
 C {sky130_stdcells/inv_1.sym} 400 0 0 0 {name=XINV0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 360 0 0 0 {name=l1 sig_type=std_logic lab=T0}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l2 sig_type=std_logic lab=tb0}
-T {switch drive} 360 60 0 0 0.2 0.2 {}
+T {switch drive, inv_1: 2 unit gates, one code change a step} 360 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=MSP0
 L=0.35
 W=0.84
@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 1020 30 0 1 {name=l7 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l8 sig_type=std_logic lab=T0}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l9 sig_type=std_logic lab=c0}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l10 sig_type=std_logic lab=VDD}
-T {to LN when T0 = 0} 960 60 0 0 0.2 0.2 {}
+T {to LN when T0 = 0, the same unit switch} 960 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=C0 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l11 sig_type=std_logic lab=c0}
 C {devices/lab_pin.sym} 1300 30 0 0 {name=l12 sig_type=std_logic lab=VSS}
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 2220 30 0 1 {name=l19 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l20 sig_type=std_logic lab=T1}
 C {devices/lab_pin.sym} 2220 -30 0 1 {name=l21 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 2220 0 0 1 {name=l22 sig_type=std_logic lab=VDD}
-T {to LN when T1 = 0} 2160 60 0 0 0.2 0.2 {}
+T {to LN when T1 = 0, the same unit switch} 2160 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 0 0 0 {name=C1[1:0] model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 -30 0 0 {name=l23 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 2500 30 0 0 {name=l24 sig_type=std_logic lab=VSS}
@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 1020 290 0 1 {name=l31 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 980 260 0 0 {name=l32 sig_type=std_logic lab=T2}
 C {devices/lab_pin.sym} 1020 230 0 1 {name=l33 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 1020 260 0 1 {name=l34 sig_type=std_logic lab=VDD}
-T {to LN when T2 = 0} 960 320 0 0 0.2 0.2 {}
+T {to LN when T2 = 0, the same unit switch} 960 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 260 0 0 {name=C2[3:0] model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 230 0 0 {name=l35 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 1300 290 0 0 {name=l36 sig_type=std_logic lab=VSS}
@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} 2220 290 0 1 {name=l43 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 2180 260 0 0 {name=l44 sig_type=std_logic lab=T3}
 C {devices/lab_pin.sym} 2220 230 0 1 {name=l45 sig_type=std_logic lab=c3}
 C {devices/lab_pin.sym} 2220 260 0 1 {name=l46 sig_type=std_logic lab=VDD}
-T {to LN when T3 = 0} 2160 320 0 0 0.2 0.2 {}
+T {to LN when T3 = 0, the same unit switch} 2160 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 260 0 0 {name=C3[7:0] model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 230 0 0 {name=l47 sig_type=std_logic lab=c3}
 C {devices/lab_pin.sym} 2500 290 0 0 {name=l48 sig_type=std_logic lab=VSS}
@@ -226,7 +226,7 @@ C {devices/lab_pin.sym} 1020 550 0 1 {name=l55 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 980 520 0 0 {name=l56 sig_type=std_logic lab=T4}
 C {devices/lab_pin.sym} 1020 490 0 1 {name=l57 sig_type=std_logic lab=c4}
 C {devices/lab_pin.sym} 1020 520 0 1 {name=l58 sig_type=std_logic lab=VDD}
-T {to LN when T4 = 0} 960 580 0 0 0.2 0.2 {}
+T {to LN when T4 = 0, the same unit switch} 960 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 520 0 0 {name=C4[15:0] model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 490 0 0 {name=l59 sig_type=std_logic lab=c4}
 C {devices/lab_pin.sym} 1300 550 0 0 {name=l60 sig_type=std_logic lab=VSS}
@@ -269,7 +269,7 @@ C {devices/lab_pin.sym} 2220 550 0 1 {name=l67 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 2180 520 0 0 {name=l68 sig_type=std_logic lab=T5}
 C {devices/lab_pin.sym} 2220 490 0 1 {name=l69 sig_type=std_logic lab=c5}
 C {devices/lab_pin.sym} 2220 520 0 1 {name=l70 sig_type=std_logic lab=VDD}
-T {to LN when T5 = 0} 2160 580 0 0 0.2 0.2 {}
+T {to LN when T5 = 0, the same unit switch} 2160 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 520 0 0 {name=C5[31:0] model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 490 0 0 {name=l71 sig_type=std_logic lab=c5}
 C {devices/lab_pin.sym} 2500 550 0 0 {name=l72 sig_type=std_logic lab=VSS}
@@ -282,3 +282,8 @@ C {devices/capa.sym} 700 780 0 0 {name=CWLN value=5f m=1}
 C {devices/lab_pin.sym} 700 750 0 0 {name=l75 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 700 810 0 0 {name=l76 sig_type=std_logic lab=VSS}
 T {wire estimate} 660 840 0 0 0.2 0.2 {}
+T {switch drive, inv_1: 4 unit gates, one code change a step} 1560 60 0 0 0.2 0.2 {}
+T {switch drive, inv_1: 8 unit gates, one code change a step} 360 320 0 0 0.2 0.2 {}
+T {switch drive, inv_1: 16 unit gates, one code change a step} 1560 320 0 0 0.2 0.2 {}
+T {switch drive, inv_1: 32 unit gates, one code change a step} 360 580 0 0 0.2 0.2 {}
+T {switch drive, inv_1: 64 unit gates, one code change a step} 1560 580 0 0 0.2 0.2 {}

@@ -1,20 +1,21 @@
 # Design notes
 
 Each entry is a design failure met while building lilsarcal, with its cause and the fix. Figures come from the
-schematic (ngspice on the kit's devices, estimated wire loads), through `signoff sim` at the corner named.
+schematic (ngspice on the kit's devices, estimated wire loads). Each names its run: a bench through `signoff sim`
+at the corner named, the CI sign-off run, or a scratch run outside the benches.
 
 ## Sampler
 
 - **Input switch too narrow at ss_cold.** The Ron spread over 0-1.2 V was 74.5 ohm at ss_cold against the
-  80 ohm line, with the input transmission gate peaking at 81 ohm near 0.9 V. We widened the VIN switches (low-Vt
-  NMOS 40 to 60 um, low-Vt PMOS 160 to 240 um), and the spread is now 53.6 ohm (sampler bench, ss_cold).
+  80 ohm line, with the input transmission gate peaking at 81 ohm near 0.9 V. The VIN switches were widened
+  (low-Vt NMOS 40 to 60 um, low-Vt PMOS 160 to 240 um), and the spread is now 53.6 ohm (sampler bench, ss_cold).
 - **Transmission gate on TOP.** A regular-Vt transmission gate onto TOP keeps the dead zone near 0.9-1.0 V at
   ss_cold, 1.7 V, and its PMOS conducts below threshold with TOP at VDD + 0.1 V during the MSB trial. The switch
   onto TOP is therefore one regular-Vt NMOS whose gate is bootstrapped to the middle node plus VDD in track.
   TOP still sees exactly one drain, the gate oxide never sees more than VDD, and the input select ahead of it
   stays a pair of transmission gates.
 - **Ron read from a continuous track.** The first sampler bench tracked for about 10 us while ramping VIN. At
-  ff_hot the bootstrap capacitor drooped over that time, which read as Ron rising with VIN (spread 77.6 ohm).
+  ff_hot the bootstrap capacitor drooped over that time, which read as Ron rising with VIN (spread 77.6 ohm, first sampler bench).
   The bench now samples each VIN step afresh, 150 ns of hold and 350 ns of track, as in a conversion.
 - **A comparison in ngspice control code.** `let x = a > b` in a .control block is a redirection to a file, so
   the bench's end-of-run check always passed. It now uses `gt`.
@@ -44,14 +45,16 @@ schematic (ngspice on the kit's devices, estimated wire loads), through `signoff
 ## Comparator
 
 - **Preamplifier output near 0.4 V.** Regular-Vt PMOS diode loads of W = 3, L = 1 needed about 1.4 V of
-  source-gate voltage at 20 uA. Low-Vt loads put the outputs at 0.93-1.55 V over the corners.
+  source-gate voltage at 20 uA. Low-Vt loads put the outputs at 0.93-1.55 V over the corners (scratch operating-point
+  runs).
 - **Trim reach of +-40 mV instead of +-12 mV.** The trim array made up most of the latch-node capacitance. A fixed
   MIM capacitor on each latch node and a current-limited latch tail brought the reach down; moving the trim to the
-  latch's outer nodes made it worse (+-52 mV) and was undone.
+  latch's outer nodes made it worse (+-52 mV) and was undone (cmp_trim).
 - **Trim step spread of 1.9x between ss_cold and ff_hot (R3).** A latch tail mirrored from IBIAS let the overdrive
-  follow temperature. A resistor now sets the tail's overdrive and the latch pair is low-Vt, for a spread of 1.24.
+  follow temperature. A resistor now sets the tail's overdrive and the latch pair is low-Vt, for a spread of 1.24
+  (cmp_trim at the three corners).
 - **Non-binary carries at ss_cold.** Width-scaled trim switches (0.42 to 13 um) behaved differently near cut-off
-  (31 to 32 stepped 0.16 mV). Identical low-Vt unit switches, repeated by the kit device's multiplier with the body
+  (31 to 32 stepped 0.16 mV, cmp_trim at ss_cold). Identical low-Vt unit switches, repeated by the kit device's multiplier with the body
   at VDD, keep the carries binary.
 - **Offset sigma of 4.1 mV.** Short load PMOS and small latch cross pairs dominated. L = 1 loads and W = 4, L = 0.3
   cross pairs gave 2.51 mV over 30 samples at tt, still 0.01 mV over the row.
@@ -66,9 +69,10 @@ schematic (ngspice on the kit's devices, estimated wire loads), through `signoff
   sensitivities times the kit's mismatch coefficients put the LVT PMOS loads first (diodes 1.58 mV, cross pair
   1.19 mV, at 10.9 mV um and 0.50 and 0.29 of the input), then the input pair (1.56 mV). The loads are now L 2
   (area doubled, lower gm/Id) with the cross pair at 0.5 of the diode, so the gain stays 4.6 and the trim step
-  with it; their gates replace the 230 fF output MIMs (preamp tau 6.1 ns at tt). Sigma is 1.87/1.93/1.86 mV.
+  with it; their gates replace the 230 fF output MIMs (preamp tau 6.1 ns at tt, scratch transient). Sigma is 1.87/1.93/1.86 mV (cmp_offset at tt / ss_cold / ff_hot,
+  CI sign-off run).
 - **Gain raised with the loads.** L 2 at the old 0.6 ratio lifted the gain to 5.9; the fixed latch MIM cut to
-  233 fF to hold the step left the trim DNL at 26 % and step_max at 0.56 mV (ff_hot). Reverted to gain 4.6.
+  233 fF to hold the step left the trim DNL at 26 % and step_max at 0.56 mV (cmp_trim, ff_hot). Reverted to gain 4.6.
 - **SR latch flipping in reset.** At ss_cold a W 1 reset PMOS on the 1 pF latch nodes left LP low while xb rose,
   ML3 pulled xa down and the NAND latch flipped: cmp_offset saw a false flip 18 mV from the threshold. The
   latch-node reset PMOS are now W 4.
