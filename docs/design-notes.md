@@ -86,4 +86,4 @@ at the corner named, the CI sign-off run, or a scratch run outside the benches.
   the crowbar through switches that small is a few fC. The bench's outputs are loaded by a buf_1's input
   capacitance, since the cosimulated controller drives them through ideal bridges. The whole sign-off then took
   26 minutes, the longest converter run 17.8 minutes (CI sign-off run); after the calibration deck was made to
-  hold the conversion deck's devices, 22.9 minutes and 17.1 minutes (CI sign-off run on a clean clone).
+  hold the conversion deck's devices, 22.9 minutes and 17.1 minutes, and 19.8 and 15.5 minutes in the next (CI sign-off runs on clean clones).
