@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl synth ctrl-bench ctrl-test ctrl-reset test sim-tt signoff clean
+.PHONY: all netlists rtl synth ctrl-bench ctrl-test ctrl-reset ctrl-flow test sim-tt signoff clean
 all: netlists rtl synth
 
 netlists: $(NETLISTS)
@@ -36,9 +36,9 @@ build/synth/sar_ctrl.spice: build/synth/sar_ctrl.json rtl/spice_ports.py spice/s
 # The testbench ends after a fixed count of clock cycles at most and calls $stop on a failure, which
 # ctrl-bench prints the failure count for sign-off to judge and fails only when no count came out;
 # ctrl-test also demands that the count be zero
-ctrl-bench: rtl/sar_ctrl.sv rtl/sar_ctrl_tb.sv
+ctrl-bench: rtl/sar_ctrl.sv model/lilsarcal_model.sv rtl/sar_ctrl_tb.sv
 	@mkdir -p build/rtl
-	$(IVERILOG) -s sar_ctrl_tb -o build/rtl/sar_ctrl_tb.vvp rtl/sar_ctrl.sv rtl/sar_ctrl_tb.sv
+	$(IVERILOG) -s sar_ctrl_tb -o build/rtl/sar_ctrl_tb.vvp rtl/sar_ctrl.sv model/lilsarcal_model.sv rtl/sar_ctrl_tb.sv
 	vvp -N build/rtl/sar_ctrl_tb.vvp > build/rtl/sar_ctrl_tb.log || true
 	cat build/rtl/sar_ctrl_tb.log
 	grep -q '^failures=' build/rtl/sar_ctrl_tb.log
@@ -88,6 +88,48 @@ LAYOUT_PLOTS := $(patsubst layout/%.tcl,doc/%.png,$(wildcard layout/*.tcl))
 doc-layout: $(LAYOUT_PLOTS)
 doc/%.png: build/layout/%.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@
+
+# CONTROLLER FLOW
+# sar_ctrl through the stock OpenROAD flow (sky130hd, slow and fast corners), afresh in build/flow, then its
+# three figures on stdout: violations after routing and the worse corner's setup and hold slack.
+ctrl-flow:
+	rm -rf build/flow
+	@mkdir -p build/flow
+	flow/run_flow.sh > build/flow/run.log 2>&1 || { tail -n 40 build/flow/run.log >&2; exit 1; }
+	$(PYTHON) flow/flow_figures.py build/flow
+
+# MODEL
+# The real-number model around the controller RTL, in Icarus and in Verilator. run_model.py runs both and
+# prints the figures; model-check holds the transitions it takes from decision levels against a bisection.
+MODEL_SOURCES := model/lilsarcal_model.sv model/lilsarcal_model_tb.sv rtl/sar_ctrl.sv
+MODEL_TYPICAL := tests/cases/model_params_typical.txt
+
+.PHONY: model model-check model-typical
+all: model
+
+model: build/model/lilsarcal_model_tb.vvp build/model/Vlilsarcal_model_tb
+
+build/model/lilsarcal_model_tb.vvp: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	$(IVERILOG) -s lilsarcal_model_tb -o $@ $^
+
+build/model/Vlilsarcal_model_tb: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	verilator --binary --timing --top-module lilsarcal_model_tb -Mdir build/model/verilator \
+	  -o $(abspath $@) $^ > build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
+
+model-check: model
+	$(PYTHON) model/run_model.py check $(MODEL_TYPICAL) --out build/model/check
+
+model-typical: model
+	$(PYTHON) model/run_model.py measure $(MODEL_TYPICAL) --draws 100 --seed 1 --out build/model/typical
+
+# DATASHEET CURVES
+# From the run folders of the last `signoff run signoff/lilsarcal.toml`: the model's DNL, INL and spectrum, the
+# trim curve and the comparator's memory at the three corners, as small PNGs in doc/
+.PHONY: doc-plots
+doc-plots: doc/plots.py
+	$(PYTHON) doc/plots.py build/signoff/lilsarcal/spec doc
 
 # CHECKS
 test: all ctrl-test

@@ -1,4 +1,8 @@
 * PARAMETERS
+* code_first, code_stop and center_first come from benches/cmp_trim.py, which runs the 64 codes in parts
+.csparam code_first={code_first}
+.csparam code_stop={code_stop}
+.csparam center_first={center_first}
 .param tck=71.4n
 .param ndec=10
 .param ramp_lo=-32m
@@ -48,18 +52,20 @@ xload_n outn vss vss vdd vdd outn_load sky130_fd_sc_hd__buf_2
 * each search window is one ramp of 10 decisions after two 1 mV below it, so every decision follows
 * a low one; OUTP low after the first ramp decision and high at its end mark a flip inside. A flip
 * narrows the window fivefold around it, a miss widens it fourfold; the next code starts from the
-* last step
+* last step. The largest time step is 0.5 ns: at 1 ns the decisions moved (0.13 mV at code 0, tt), at
+* 0.5 ns every threshold stayed within one 22 uV ramp step of the 0.2 ns run.
 
 * CONTROL
+.option klu
 .control
 set num_threads=1
 save v(outp) v(inp_src) v(vref_src)
 let th = vector(64)
-let code = 0
-let center = 0
+let code = code_first
+let center = center_first
 let half = 14e-3
 let passes = 0
-while code < 64
+while code < code_stop
   let bits = code
   let i = 0
   while i < 6
@@ -77,7 +83,7 @@ while code < 64
   alterparam ramp_lo = $lo_text
   alterparam ramp_hi = $hi_text
   reset
-  tran 0.2n 0.9u
+  tran 0.2n 0.9u 0 0.5n
   let passes = passes + 1
   meas tran out_first find v(outp) at=198n
   meas tran out_max max v(outp) from=198n
@@ -92,7 +98,7 @@ while code < 64
     if half < 0.12e-3
       set code_text = "$&code"
       let th[$code_text] = flip
-      if code > 0
+      if code > code_first
         let center = 2*flip - th[code - 1]
       else
         let center = flip + 0.4e-3
@@ -117,33 +123,9 @@ while code < 64
     quit 1
   end
 end
-let steps = vector(63)
-let k = 0
-while k < 63
-  let steps[k] = th[k + 1] - th[k]
-  let k = k + 1
-end
-let mean_step = (th[63] - th[0])/63
-let cover_mv = -1000*th[0]
-if 1000*th[63] < cover_mv
-  let cover_mv = 1000*th[63]
-end
-let step_max_mv = 1000*vecmax(steps)
-let step_min_mv = 1000*vecmin(steps)
-let step_mean_mv = 1000*mean_step
-let dnl_pct = 100*vecmax(abs(steps/mean_step - 1))
-let vos0_mv = 1000*th[0]
-let vos63_mv = 1000*th[63]
 echo passes=$&passes
-echo vos0_mv=$&vos0_mv
-echo vos63_mv=$&vos63_mv
-echo cover_mv=$&cover_mv
-echo step_max_mv=$&step_max_mv
-echo step_min_mv=$&step_min_mv
-echo step_mean_mv=$&step_mean_mv
-echo trim_dnl_pct=$&dnl_pct
-let k = 0
-while k < 64
+let k = code_first
+while k < code_stop
   let vos_mv = 1000*th[k]
   echo code $&k vos $&vos_mv
   let k = k + 1

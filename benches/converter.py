@@ -247,7 +247,9 @@ def deck(title, header, netlist, vin_source, pins, tstop, saves, measures, outfi
     lines.append(".meas tran cu_current AVG i(vcu) FROM=0.2u TO=0.8u")
     lines += measures
     vectors = " ".join(f"v({name})" for name in saves)
-    lines += ["", ".control", "set num_threads=1", f"save {vectors} i(vcu)",
+    # KLU: the extracted comparator and trim array (fingers, coupling capacitors) make a matrix of about 3900
+    # equations, which the sparse default factors and loads about 1.6 times slower (tt, first 3 us of calibration)
+    lines += ["", ".option klu", ".control", "set num_threads=1", f"save {vectors} i(vcu)",
               f"tran 2n {tstop:.6g}", f"linearize {vectors}",
               f"wrdata {outfile} {vectors}",
               "quit", ".endc", ".end"]
@@ -363,8 +365,81 @@ def read_conversions(path, saves, points, moves, vdd, count):
     return results, ratio
 
 
+# MODEL AGREEMENT
+
+def agreement_parameters(results, codes, ratio, unit, units, vref, vcal, temp, trim_step=0.4e-3):
+    """Model parameters from this bench's own transients: Ctot / Cu and Cu from the first conversion, the
+    sampling error of each conversion as the lag table, and a comparator whose threshold at each step's preloaded
+    code is where calibration left it: at the residue of the calibration pattern (VCAL sampled, 512 units of the
+    DAC on VREF), since those are the codes calibration found for this comparator at this corner. The trim
+    curve is a straight line of trim_step a code, which only places those thresholds."""
+    lag = sorted((vin, error) for vin, _, error, _ in results)
+    p = {"vref": vref, "vcal": vcal, "temperature": temp, "cu_f": unit, "ctot_over_cu": ratio}
+    p.update({f"units_{k}": units[k] for k in range(1, STEPS + 1)})
+    p["units_trm"] = units["trm"]
+    p["lag_n"] = len(lag)
+    for i, (vin, error) in enumerate(lag):
+        p[f"lag_vin_{i}"] = vin
+        p[f"lag_v_{i}"] = error
+    p["offset_sigma"] = 0.0
+    if len(codes) != STEPS or not all(0 <= c < 64 for c in codes):
+        raise MeasureError(f"{STEPS} trim codes from 0 to 63 expected, got {codes}")
+    residue = vcal + interpolate(lag, vcal) + 2 ** (BITS - 1) * vref / ratio - vref
+    p.update({f"offset_sys_{k}": residue - (codes[k - 1] - 32) * trim_step for k in range(1, STEPS + 1)})
+    p.update({"memory_v": 0.0, "noise_rms": 0.0})
+    p.update({f"trim_v_{k}": (k - 32) * trim_step for k in range(64)})
+    p["trim_unit_sigma_rel"] = 0.0
+    return p
+
+
+def interpolate(points, x):
+    """Linear interpolation in (x, y) points sorted by x, held at the end values outside them."""
+    if not points:
+        raise MeasureError("no points to interpolate")
+    if x <= points[0][0]:
+        return points[0][1]
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if x0 <= x <= x1:
+            return y0 if x1 == x0 else y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    return points[-1][1]
+
+
+def model_codes(output, count):
+    """The model's codes, in input order, from run_model.py agree's output."""
+    codes = {}
+    for line in output.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0].startswith("model_code_") and fields[1] == "=":
+            try:
+                codes[int(fields[0][len("model_code_"):])] = int(fields[2])
+            except ValueError:
+                raise MeasureError(f"unparsed line {line.strip()!r}") from None
+    if sorted(codes) != list(range(1, count + 1)):
+        raise MeasureError(f"{len(codes)} model codes for {count} inputs")
+    return [codes[k] for k in range(1, count + 1)]
+
+
+def model_agree(workdir, netlist, results, codes, ratio, unit):
+    import model  # the model bench's helpers: unit counts from the netlist, header values
+
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    p = agreement_parameters(results, codes, ratio, unit, model.dac_units(Path(netlist).read_text()),
+                             model.header_value(header, "vref"), model.header_value(header, "vcal"),
+                             float(os.environ["SIGNOFF_TEMP"]))
+    params = workdir / "agree_params.txt"
+    params.write_text(model.parameter_text(p))
+    inputs = ",".join(f"{vin:.6f}" for vin, _, _, _ in results)
+    run = subprocess.run([sys.executable, str(ROOT / "model" / "run_model.py"), "agree", str(params),
+                          "--codes", ",".join(str(c) for c in codes), "--inputs", inputs,
+                          "--out", str(workdir / "agree")], capture_output=True, text=True)
+    (workdir / "agree.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise MeasureError(f"the model failed to convert: {run.stderr.strip()[-300:]}")
+    return model_codes(run.stdout, len(results))
+
+
 def main():
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         if not os.environ.get(name):
             raise MeasureError(f"{name} is not set: run this through signoff")
     workdir = Path(os.environ["SIGNOFF_DIR"])
@@ -399,6 +474,13 @@ def main():
     print(f"sample_err_max_mv = {worst_magnitude([r[2] for r in results]) * 1e3:.3f}")
     print(f"residue_max_lsb = {worst_magnitude([r[3] for r in results]):.3f}")
     print(f"err_max_lsb = {error_max(found, ideals)}")
+
+    # The model converts the same inputs at the same corner, where no mismatch sample is asked
+    if not os.environ.get("SIGNOFF_SEED"):
+        modelled = model_agree(workdir, netlist, results, codes, ratio, unit)
+        for k, code in enumerate(modelled, 1):
+            print(f"model_code_{k} = {code}")
+        print(f"model_diff_lsb = {error_max(modelled, found)}")
 
 
 if __name__ == "__main__":

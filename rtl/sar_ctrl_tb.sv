@@ -1,5 +1,5 @@
 `timescale 1ns / 1ps
-// Self-checking testbench of sar_ctrl around a behavioural converter with planted per-step comparator offsets.
+// Self-checking testbench of sar_ctrl around the real-number converter model with planted per-step comparator offsets.
 module sar_ctrl_tb;
 
   localparam real PERIOD     = 71.4;     // 14 MHz
@@ -8,16 +8,16 @@ module sar_ctrl_tb;
   localparam real LSB        = VREF / 1024.0;
   localparam real TRIM_STEP  = 0.385e-3; // input-referred threshold step per trim code
   localparam real OFFSET_MAX = 9.0e-3;   // planted offsets stay inside the trim reach
-  localparam real DECIDE     = 4.0;      // CKC rise to DEC, ns
+  localparam real DECIDE     = 5.0;      // CKC rise to a settled DEC from the model, ns
   localparam int  STEPS      = 10;
   localparam int  CAL_CYCLES = 570;
-  localparam int  CYCLE_LIMIT = 10000;   // about three times a full run
+  localparam int  CYCLE_LIMIT = 16000;   // about twice a full run
 
   logic        CLK = 1'b0;
   logic        RST_N;
   logic        EN = 1'b0;
   logic        CAL = 1'b0;
-  logic        DEC = 1'b0;
+  logic        DEC;
   logic        TRIM_WE = 1'b0;
   logic [3:0]  TRIM_ADDR = '0;
   logic [5:0]  TRIM_WDATA = '0;
@@ -26,7 +26,11 @@ module sar_ctrl_tb;
   logic [5:0]  T, TRIM_RDATA;
   logic [9:0]  DOUT;
 
+  real         vin = 0.0;
+
   sar_ctrl dut (.*);
+
+  lilsarcal_model model (.SMP, .SEL, .B, .TRM, .CKC, .T, .VIN(vin), .DEC);
 
   realtime toggle = 0.0;  // time of the last CLK edge
 
@@ -48,38 +52,56 @@ module sar_ctrl_tb;
     end
   endtask
 
-  // BEHAVIOURAL CONVERTER
-  // Ideal DAC on a top-plate-sampled array: V(TOP) = Vsampled + D * LSB. The comparator flips at
-  // V(TOP) - VREF = offset of the bit cycle + (code - 32) * TRIM_STEP and holds DEC through its reset.
-  real        vin = 0.0;
-  real        held = 0.0;
-  real        offset [1:STEPS];
-  int         bit_cycle = 0;
-  bit         decision [1:STEPS];
+  // CONVERTER MODEL
+  // Ideal DAC (Ctot = 1024 Cu, no mismatch), no sampling error, noise or memory, a linear trim of TRIM_STEP a code
+  // about code 32, and each step's offset planted in offset_sys, so V(TOP) = Vsampled + D * LSB and the
+  // comparator flips at V(TOP) - VREF = offset of the bit cycle + (code - 32) * TRIM_STEP.
+  bit decision [1:STEPS];  // the model's DEC after each CKC rise of a frame
 
-  function automatic int dac_word();
-    int word = TRM;
-    for (int k = 1; k <= STEPS; k++)
-      word += B[k] << (STEPS - k);
-    return word;
-  endfunction
+  task automatic set(string name, real value);
+    string fault;
+    fault = model.set_parameter(name, value);
+    check(fault == "", {"model parameter: ", fault});
+  endtask
+
+  task automatic configure_model();
+    string fault;
+    set("vref", VREF);
+    set("vcal", VCAL);
+    set("ctot_over_cu", 1024.0);
+    set("cu_f", 27.0e-15);
+    set("cu_sigma_rel", 0.0);
+    for (int k = 1; k <= STEPS; k++) begin
+      set($sformatf("units_%0d", k), real'(1 << (STEPS - k)));
+      set($sformatf("offset_sys_%0d", k), 0.0);
+    end
+    set("units_trm", 1.0);
+    set("lag_n", 2.0);
+    set("lag_vin_0", 0.0);
+    set("lag_v_0", 0.0);
+    set("lag_vin_1", VREF);
+    set("lag_v_1", 0.0);
+    set("offset_sigma", 0.0);
+    set("memory_v", 0.0);
+    set("noise_rms", 0.0);
+    for (int c = 0; c < 64; c++)
+      set($sformatf("trim_v_%0d", c), (real'(c) - 32.0) * TRIM_STEP);
+    set("trim_unit_sigma_rel", 0.0);
+    set("temperature", 27.0);
+    fault = model.check_parameters();
+    check(fault == "", {"model parameters: ", fault});
+    model.start_draw(0, 0, 1'b0);
+    model.set_noise(1'b0);
+  endtask
+
+  // Offset of step k; the model reads offset_sys at every decision
+  task automatic plant(int k, real offset);
+    model.offset_sys[k] = offset;
+  endtask
 
   function automatic real threshold(int k, logic [5:0] code);
-    return offset[k] + (real'(code) - 32.0) * TRIM_STEP;
+    return model.threshold(k, code) - model.pattern_residue(k);
   endfunction
-
-  always @(negedge SMP) begin
-    held = SEL ? VCAL : vin;
-    bit_cycle = 0;
-  end
-
-  always @(posedge CKC) begin
-    bit_cycle++;
-    if (bit_cycle <= STEPS) begin
-      decision[bit_cycle] = held + dac_word() * LSB - VREF > threshold(bit_cycle, T);
-      DEC <= #(DECIDE) decision[bit_cycle];
-    end
-  end
 
   // MIRROR OF THE TRIM REGISTERS
   logic [5:0] expect_code [1:STEPS];
@@ -87,7 +109,8 @@ module sar_ctrl_tb;
   int         cal_step = 1;
   int         cal_trial = 5;
 
-  initial
+  // Reset returns every register to mid-scale
+  always @(negedge RST_N)
     for (int k = 1; k <= STEPS; k++)
       expect_code[k] = 6'd32;
 
@@ -146,41 +169,52 @@ module sar_ctrl_tb;
   bit result_ready = 1'b0;
 
   always @(posedge CKC) begin
+    int pulse;
     check($realtime == toggle && !CLK, "CKC rises on a falling CLK edge");
     #0.001;
     pulses++;
-    check(edges == 3 + pulses, $sformatf("CKC pulse %0d in bit cycle %0d", pulses, edges - 3));
-    check(!SMP, "CKC only after sampling");
-    check(SEL == frame_cal && CAL_BUSY == frame_cal, "SEL and CAL_BUSY steady in a frame");
-    if (pulses <= STEPS)
-      check(T == expect_code[pulses],
-            $sformatf("T = %0d in bit cycle %0d, expected %0d", T, pulses, expect_code[pulses]));
-    if (frame_cal) begin
-      logic [10:1] want;
-      want = pattern(cal_step);
-      if (pulses >= cal_step)
-        want[cal_step] = 1'b1;
-      check(pulses <= cal_step, "calibration frame ends after bit cycle k");
-      check(B == want && TRM == (cal_step > 1),
-            $sformatf("calibration step %0d bit cycle %0d: B %b TRM %b", cal_step, pulses, B, TRM));
+    pulse = pulses;
+    // a reset that lands in the same edge stops the frame, which the reset checks cover
+    if (RST_N) begin
+      check(edges == 3 + pulses, $sformatf("CKC pulse %0d in bit cycle %0d", pulses, edges - 3));
+      check(!SMP, "CKC only after sampling");
+      check(SEL == frame_cal && CAL_BUSY == frame_cal, "SEL and CAL_BUSY steady in a frame");
+      if (pulses <= STEPS)
+        check(T == expect_code[pulses],
+              $sformatf("T = %0d in bit cycle %0d, expected %0d", T, pulses, expect_code[pulses]));
+      if (frame_cal) begin
+        logic [10:1] want;
+        want = pattern(cal_step);
+        if (pulses >= cal_step)
+          want[cal_step] = 1'b1;
+        check(pulses <= cal_step, "calibration frame ends after bit cycle k");
+        check(B == want && TRM == (cal_step > 1),
+              $sformatf("calibration step %0d bit cycle %0d: B %b TRM %b", cal_step, pulses, B, TRM));
+      end else begin
+        bit ok;
+        ok = B[pulses] && !TRM;
+        for (int k = 1; k < pulses; k++)
+          ok &= B[k] == !decision[k];
+        for (int k = pulses + 1; k <= STEPS; k++)
+          ok &= !B[k];
+        check(ok, $sformatf("conversion bit cycle %0d: B %b", pulses, B));
+      end
+    end
+
+    // The model's decision, read once DEC has settled
+    #(DECIDE);
+    if (pulse <= STEPS && RST_N) begin
+      decision[pulse] = DEC;
 
       // Trial resolved in the mirror: DEC = 1 keeps the bit, the next bit goes on trial
-      if (pulses == cal_step) begin
-        expect_code[cal_step][cal_trial] = decision[cal_step];
+      if (frame_cal && pulse == cal_step) begin
+        expect_code[cal_step][cal_trial] = DEC;
         if (cal_trial > 0)
           expect_code[cal_step][cal_trial - 1] = 1'b1;
       end
-    end else begin
-      bit ok;
-      ok = B[pulses] && !TRM;
-      for (int k = 1; k < pulses; k++)
-        ok &= B[k] == !decision[k];
-      for (int k = pulses + 1; k <= STEPS; k++)
-        ok &= !B[k];
-      check(ok, $sformatf("conversion bit cycle %0d: B %b", pulses, B));
 
-      // SAR result of the model, for VALID
-      if (pulses == STEPS) begin
+      // SAR result of the decisions, for VALID
+      if (!frame_cal && pulse == STEPS) begin
         int word;
         word = 0;
         for (int k = 1; k <= STEPS; k++)
@@ -220,8 +254,11 @@ module sar_ctrl_tb;
       expect_code[k] = 6'd32;
   end
 
+  // A calibration cut short by reset is not counted
   always @(negedge CAL_BUSY) begin
     int cycles;
+    if (cal_running && !RST_N)
+      cal_running = 1'b0;
     if (cal_running) begin
       cycles = $rtoi(($realtime - cal_start) / PERIOD + 0.5);
       cal_runs++;
@@ -292,18 +329,19 @@ module sar_ctrl_tb;
   endfunction
 
   int          seed = 7;
+  real         offset [1:STEPS];
   int          n;
   int          code;
   int          errors;
   int          residue_uv;
   int          latency;
   logic [5:0]  data;
+  logic [5:0]  kept;
   logic [5:0]  found [1:STEPS];
 
   initial begin
     void'($value$plusargs("seed=%d", seed));
-    for (int k = 1; k <= STEPS; k++)
-      offset[k] = 0.0;
+    configure_model();
 
     // Reset
     #1;
@@ -326,6 +364,14 @@ module sar_ctrl_tb;
       read_trim(a, data);
       check(data == (a < STEPS ? 6'((a * 23 + 5) % 64) : 6'd0),
             $sformatf("TRIM_RDATA %0d at address %0d", data, a));
+    end
+
+    // Ten codes and their complements, so that every bit of every register is seen at 0 and 1
+    for (int a = 0; a < STEPS; a++)
+      write_trim(a, ~6'((a * 23 + 5) % 64));
+    for (int a = 0; a < STEPS; a++) begin
+      read_trim(a, data);
+      check(data == ~6'((a * 23 + 5) % 64), $sformatf("TRIM_RDATA %0d at address %0d, complement", data, a));
     end
     for (int a = 0; a < STEPS; a++)
       write_trim(a, 6'd32);
@@ -370,9 +416,11 @@ module sar_ctrl_tb;
     check(!SMP && !CAL_BUSY, "idle after calibration with EN low");
     EN = 1'b1;
 
-    // Planted offsets, calibration requested mid-frame and started at the boundary
-    for (int k = 1; k <= STEPS; k++)
-      offset[k] = $dist_uniform(seed, -9000, 9000) * 1.0e-6;
+    // Planted offsets inside the trim's reach, calibration requested mid-frame and started at the boundary
+    for (int k = 1; k <= STEPS; k++) begin
+      offset[k] = real'((k * 7919 + seed * 104729) % 18001 - 9000) * 1.0e-6;
+      plant(k, offset[k]);
+    end
     vin = 0.0;
     @(posedge SMP);
     cycles(6);
@@ -382,7 +430,7 @@ module sar_ctrl_tb;
     check(edges == 0 && SMP && !result_ready, "calibration starts at a frame boundary");
     CAL = 1'b0;
     cycles(40);
-    write_trim(0, 6'd5);  // ignored while CAL_BUSY
+    write_trim(0, 6'd5);  // ignored while CAL_BUSY; the mirror and the T checks catch it taking effect
     @(negedge CAL_BUSY);
     @(posedge SMP);
     check(!SEL, "conversion resumes after calibration");
@@ -435,6 +483,61 @@ module sar_ctrl_tb;
       check(code == n, $sformatf("restored codes: input code %0d read %0d", n, code));
     end
 
+    // CAL for one cycle inside a conversion frame: the frame ends with its result, then calibration starts
+    n = 700;
+    vin = (n + 0.5) * LSB;
+    @(negedge SMP);
+    cycles(3);
+    CAL = 1'b1;
+    @(negedge CLK);
+    CAL = 1'b0;
+    @(posedge CAL_BUSY);
+    #0.01;
+    check(edges == 0 && SMP && VALID && DOUT == n,
+          $sformatf("one-cycle CAL: frame result %0d (VALID %b) before calibration, input code %0d", DOUT, VALID, n));
+
+    // Trim writes during calibration are ignored: step 1 is done, step 10 not yet started, step 2 under search
+    cycles(40);
+    read_trim(0, kept);
+    write_trim(0, ~kept);
+    write_trim(9, 6'd63);
+    write_trim(1, 6'd5);
+    read_trim(0, data);
+    check(data == kept, $sformatf("write during calibration: step 1 code %0d, was %0d", data, kept));
+    read_trim(9, data);
+    check(data == 6'd32, $sformatf("write during calibration: step 10 code %0d before its search", data));
+    @(negedge CAL_BUSY);
+    for (int k = 1; k <= STEPS; k++) begin
+      read_trim(k - 1, data);
+      check(data == found[k], $sformatf("step %0d code %0d after writes in calibration, first run %0d",
+                                        k, data, found[k]));
+    end
+
+    // Reset during calibration: every output and register back to reset, and conversions resume
+    @(negedge CLK);
+    CAL = 1'b1;
+    @(posedge CAL_BUSY);
+    @(negedge CLK);
+    CAL = 1'b0;
+    cycles(200);
+    #(PERIOD / 4.0);  // with CKC high, in the middle of a decision
+    RST_N = 1'b0;
+    #1;
+    no_unknown("in a reset during calibration");
+    reset_state("in a reset during calibration");
+    #(2 * PERIOD);
+    @(negedge CLK);
+    RST_N = 1'b1;
+    cycles(3);
+    check(!CAL_BUSY && !SEL && SMP, "conversion, not calibration, after a reset during calibration");
+    for (int a = 0; a < STEPS; a++)
+      write_trim(a, found[a + 1]);
+    for (int i = 0; i < 8; i++) begin
+      n = sweep_code(i, 8) ^ 10'h2aa;
+      convert(n, code);
+      check(code == n, $sformatf("restored after a reset during calibration: input code %0d read %0d", n, code));
+    end
+
     // CAL high through reset starts calibration right after it
     EN = 1'b0;
     CAL = 1'b1;
@@ -454,7 +557,7 @@ module sar_ctrl_tb;
       check(data == found[k], $sformatf("step %0d code %0d, first run %0d", k, data, found[k]));
     end
 
-    check(cal_runs == 3, $sformatf("%0d calibrations", cal_runs));
+    check(cal_runs == 4, $sformatf("%0d calibrations", cal_runs));
     $display("frames: %0d conversion, %0d calibration, %0d results", frames_convert, frames_cal, valid_frames);
     $display("checks=%0d", checks);
     finish(failures);

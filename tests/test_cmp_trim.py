@@ -1,0 +1,77 @@
+"""Trim curve figures: known curves, a wide step, the lesser side of the reach either way, bad part output."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import cmp_trim as c  # noqa: E402
+
+
+def linear(step=0.4, shift=0.1):
+    return {k: (k - 32) * step + shift for k in range(64)}
+
+
+def test_linear_curve_known_answer():
+    f = c.trim_figures(linear())
+    assert f["vos0_mv"] == pytest.approx(-12.7)
+    assert f["vos63_mv"] == pytest.approx(12.5)
+    assert f["cover_mv"] == pytest.approx(12.5)
+    assert f["step_max_mv"] == pytest.approx(0.4)
+    assert f["step_min_mv"] == pytest.approx(0.4)
+    assert f["step_mean_mv"] == pytest.approx(0.4)
+    assert f["trim_dnl_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_one_wide_step_is_the_largest_and_sets_the_dnl():
+    curve = linear()
+    for k in range(40, 64):
+        curve[k] += 0.2
+    f = c.trim_figures(curve)
+    assert f["step_max_mv"] == pytest.approx(0.6)
+    assert f["step_min_mv"] == pytest.approx(0.4)
+    mean = (curve[63] - curve[0]) / 63
+    assert f["trim_dnl_pct"] == pytest.approx(100 * (0.6 / mean - 1))
+
+
+@pytest.mark.parametrize("shift,cover", [(0.1, 12.5), (0.8, 12.0)])
+def test_cover_is_the_lesser_side_either_way(shift, cover):
+    assert c.trim_figures(linear(shift=shift))["cover_mv"] == pytest.approx(cover)
+
+
+def test_a_falling_curve_or_a_missing_code_fails():
+    with pytest.raises(c.MeasureError):
+        c.trim_figures(linear(step=-0.4))
+    curve = linear()
+    del curve[17]
+    with pytest.raises(c.MeasureError):
+        c.trim_figures(curve)
+
+
+def test_parts_cover_every_code_once():
+    ranges = c.parts()
+    codes = [k for first, stop in ranges for k in range(first, stop)]
+    assert codes == list(range(64))
+    assert c.parts(3) == [(0, 22), (22, 44), (44, 64)]
+
+
+PART = "passes=5\ncode 16 vos -6.1\ncode 17 vos -5.7\n"
+
+
+def test_read_part_known_answer():
+    found, passes = c.read_part(PART, 16, 18)
+    assert found == {16: -6.1, 17: -5.7}
+    assert passes == 5
+
+
+@pytest.mark.parametrize("text", [
+    "passes=5\ncode 16 vos -6.1\n",                          # a code missing
+    "passes=5\ncode 16 vos -6.1\ncode 17 vos x\n",           # garbled
+    "passes=5\ncode 16 vos -6.1\ncode 16 vos -6.1\ncode 17 vos -5.7\n",  # twice
+    "code 16 vos -6.1\ncode 17 vos -5.7\n",                  # no pass count
+    "",                                                      # nothing
+])
+def test_read_part_refuses_bad_output(text):
+    with pytest.raises(c.MeasureError):
+        c.read_part(text, 16, 18)
