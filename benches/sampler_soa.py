@@ -19,12 +19,14 @@ DEVICES = {
     "mnb1": ["cap_bot", "phi_b", "vss", "vss"],
     "mpb2": ["cap_top", "gate", "vdd", "cap_top"],
     "mpb3": ["gate", "pgate", "cap_top", "cap_top"],
-    "mpb4": ["pgate", "phi", "vdd", "vdd"],
-    "mnb5": ["pgate", "phi", "cap_bot", "vss"],
-    "mnb6": ["cap_bot", "gate", "mid", "vss"],
-    "mnb7": ["gate", "vdd", "gate_c", "vss"],
+    "mpb4": ["pgate", "gate_c", "vdd", "vdd"],
+    "mpb5": ["cap_bot", "phi_b", "pgate", "pgate"],
+    "mnb6": ["cap_bot", "gate", "mid", "cap_bot"],
+    "mnb7": ["gate", "vdd", "gate_c", "gate_c"],
     "mnb8": ["gate_c", "phi_b", "vss", "vss"],
-    "msw": ["top", "gate", "mid", "vss"],
+    "mpb9": ["gate_c", "phi_b", "vdd", "vdd"],
+    "cgc": ["gate_c", "vss"],
+    "msw": ["top", "gate", "mid", "cap_bot"],
 }
 
 RUN_END = 21.149e-6

@@ -46,8 +46,10 @@ def test_terminal_max_refuses_missing_and_unequal_waveforms():
 
 def test_ratings_of_a_known_file():
     found = s.ratings(CASES / "soa_four_points.dat")
-    assert found["msw"] == pytest.approx(2.4)
-    assert found["mnb7"] == pytest.approx(2.4)
+    # the switch's body is on cap_bot and the cascode's on gate_c: the 2.4 V gate against VSS is no longer
+    # theirs; TOP at 1.9 V against a grounded gate and VDD against gate_c at 0 V are
+    assert found["msw"] == pytest.approx(1.9)
+    assert found["mnb7"] == pytest.approx(1.8)
     assert found["cb"] == pytest.approx(1.8)
     assert found["mnb8"] == pytest.approx(1.8)
     assert set(found) == set(s.DEVICES)

@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 920 190 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 160 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 900 320 0 0 {name=MP2
 L=0.15
-W=4
+W=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 920 290 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 320 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 900 480 0 0 {name=MN2
 L=0.15
-W=2
+W=0.5
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 920 510 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 480 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 900 640 0 0 {name=MP3
 L=0.15
-W=4
+W=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 920 610 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 640 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=MN3
 L=0.15
-W=2
+W=0.5
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -696,13 +696,13 @@ spiceprefix=X
 C {devices/lab_pin.sym} 3620 -30 0 1 {name=l149 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 3580 0 0 0 {name=l150 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 3620 30 0 1 {name=l151 sig_type=std_logic lab=MID}
-C {devices/lab_pin.sym} 3620 0 0 1 {name=l152 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3620 0 0 1 {name=l152 sig_type=std_logic lab=cap_bot}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 160 0 0 {name=CB model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3600 130 0 0 {name=l153 sig_type=std_logic lab=cap_top}
 C {devices/lab_pin.sym} 3600 190 0 0 {name=l154 sig_type=std_logic lab=cap_bot}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 320 0 0 {name=MNB1
 L=0.15
-W=2
+W=0.5
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -756,7 +756,7 @@ C {devices/lab_pin.sym} 3620 610 0 1 {name=l165 sig_type=std_logic lab=cap_top}
 C {devices/lab_pin.sym} 3620 640 0 1 {name=l166 sig_type=std_logic lab=cap_top}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 800 0 0 {name=MPB4
 L=0.15
-W=1
+W=0.42
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -769,12 +769,12 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 3620 830 0 1 {name=l167 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 3580 800 0 0 {name=l168 sig_type=std_logic lab=phi}
+C {devices/lab_pin.sym} 3580 800 0 0 {name=l168 sig_type=std_logic lab=gate_c}
 C {devices/lab_pin.sym} 3620 770 0 1 {name=l169 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3620 800 0 1 {name=l170 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 960 0 0 {name=MNB5
+C {sky130_fd_pr/pfet_01v8.sym} 3600 960 0 0 {name=MPB5
 L=0.15
-W=1
+W=0.42
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -783,13 +783,13 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 mult=1
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 3620 930 0 1 {name=l171 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 3580 960 0 0 {name=l172 sig_type=std_logic lab=phi}
+C {devices/lab_pin.sym} 3580 960 0 0 {name=l172 sig_type=std_logic lab=phi_b}
 C {devices/lab_pin.sym} 3620 990 0 1 {name=l173 sig_type=std_logic lab=cap_bot}
-C {devices/lab_pin.sym} 3620 960 0 1 {name=l174 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3620 960 0 1 {name=l174 sig_type=std_logic lab=pgate}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 1120 0 0 {name=MNB6
 L=0.15
 W=4
@@ -807,11 +807,11 @@ spiceprefix=X
 C {devices/lab_pin.sym} 3620 1090 0 1 {name=l175 sig_type=std_logic lab=cap_bot}
 C {devices/lab_pin.sym} 3580 1120 0 0 {name=l176 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 3620 1150 0 1 {name=l177 sig_type=std_logic lab=MID}
-C {devices/lab_pin.sym} 3620 1120 0 1 {name=l178 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3620 1120 0 1 {name=l178 sig_type=std_logic lab=cap_bot}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 1280 0 0 {name=MNB7
 L=0.15
-W=2
-nf=1
+W=4
+nf=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -825,10 +825,10 @@ spiceprefix=X
 C {devices/lab_pin.sym} 3620 1250 0 1 {name=l179 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 3580 1280 0 0 {name=l180 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3620 1310 0 1 {name=l181 sig_type=std_logic lab=gate_c}
-C {devices/lab_pin.sym} 3620 1280 0 1 {name=l182 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3620 1280 0 1 {name=l182 sig_type=std_logic lab=gate_c}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 1440 0 0 {name=MNB8
 L=0.15
-W=2
+W=8
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -844,10 +844,34 @@ C {devices/lab_pin.sym} 3620 1410 0 1 {name=l183 sig_type=std_logic lab=gate_c}
 C {devices/lab_pin.sym} 3580 1440 0 0 {name=l184 sig_type=std_logic lab=phi_b}
 C {devices/lab_pin.sym} 3620 1470 0 1 {name=l185 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3620 1440 0 1 {name=l186 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 1600 0 0 {name=MPB9
+L=0.15
+W=4
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 1630 0 1 {name=l187 sig_type=std_logic lab=gate_c}
+C {devices/lab_pin.sym} 3580 1600 0 0 {name=l188 sig_type=std_logic lab=phi_b}
+C {devices/lab_pin.sym} 3620 1570 0 1 {name=l189 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3620 1600 0 1 {name=l190 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 1760 0 0 {name=CGC model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3600 1730 0 0 {name=l191 sig_type=std_logic lab=gate_c}
+C {devices/lab_pin.sym} 3600 1790 0 0 {name=l192 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 4160 0 0 {name=CPB model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 4130 0 0 {name=l193 sig_type=std_logic lab=phi_b}
+C {devices/lab_pin.sym} 900 4190 0 0 {name=l194 sig_type=std_logic lab=VSS}
 T {PHASE DRIVERS} 840 -140 0 0 0.4 0.4 {}
 T {SMP buffer, 2 um: a light load on the controller's buffer} 1040 -10 0 0 0.25 0.25 {}
-T {phi, 4 um: drives MPB4, MNB5 and the next inverter} 1040 310 0 0 0.25 0.25 {}
-T {phi_b, 4 um: drives MNB1, MNB8 and the delay stage} 1040 630 0 0 0.25 0.25 {}
+T {phi, 1 um: drives only the phi_b inverter} 1040 310 0 0 0.25 0.25 {}
+T {phi_b, 1 um into CPB: edges of about 0.5 ns at ff_hot, so the bootstrap nodes are kicked less past VDD; drives MNB1, MPB5, MNB8, MPB9 and the delay stage} 1040 630 0 0 0.25 0.25 {}
 T {minimum width: a slow stage, so the input side opens after TOP} 1040 950 0 0 0.25 0.25 {}
 T {phid, 4 um: drives the MID tie and both select NANDs} 1040 1590 0 0 0.25 0.25 {}
 T {en_vin_b NAND, 8 um: PMOS gates of the VIN switch, 1.4 pF} 1040 2230 0 0 0.25 0.25 {}
@@ -861,16 +885,16 @@ T {WELL SWITCHES} 2640 -140 0 0 0.4 0.4 {}
 T {well to VDD when off; minimum width, the well is its only load} 2840 -10 0 0 0.25 0.25 {}
 T {well follows MID in track; minimum width} 2840 150 0 0 0.25 0.25 {}
 T {BOOTSTRAPPED TOP SWITCH} 3540 -140 0 0 0.4 0.4 {}
-T {only device on TOP, regular Vt, shared drain; 10 um keeps the total Ron under 350 ohm at ss_cold} 3740 -10 0 0 0.25 0.25 {}
+T {only device on TOP, regular Vt, shared drain; 10 um keeps the total Ron under 350 ohm at ss_cold; body on cap_bot (MID in track, VSS in hold): isolated p-well in deep n-well} 3740 -10 0 0 0.25 0.25 {}
 T {boost cap, 10x the gate load} 3740 150 0 0 0.25 0.25 {}
-T {recharge in hold: bottom plate to VSS; 2 um} 3740 310 0 0 0.25 0.25 {}
+T {recharge in hold: bottom plate to VSS; 0.5 um, so cap_bot (the body of MSW and MNB6) moves only after the gate has fallen; cap_bot is within 1 mV of VSS 15 ns into the 150 ns hold} 3740 310 0 0 0.25 0.25 {}
 T {recharges cap_top to VDD in hold, well on cap_top above VDD; 2 um} 3740 470 0 0 0.25 0.25 {}
 T {cap onto gate in track; 4 um} 3740 630 0 0 0.25 0.25 {}
-T {cap bottom onto MID in track; 4 um} 3740 1110 0 0 0.25 0.25 {}
-T {cascode, gate reaches VIN + VDD; 2 um, as MNB8} 3740 1270 0 0 0.25 0.25 {}
+T {cap bottom onto MID in track; 4 um; body on cap_bot: isolated p-well in deep n-well} 3740 1110 0 0 0.25 0.25 {}
+T {cascode, gate reaches VIN + VDD; 4 um in two fingers on one drain, which halves the gate node's junction onto gate_c; body on its source gate_c: isolated p-well in deep n-well} 3740 1270 0 0 0.25 0.25 {}
 T {SMP buffer, 1 um: half the PMOS} 1040 150 0 0 0.25 0.25 {}
-T {phi, 2 um: half the PMOS} 1040 470 0 0 0.25 0.25 {}
-T {phi_b, 2 um: half the PMOS} 1040 790 0 0 0.25 0.25 {}
+T {phi, 0.5 um: half the PMOS} 1040 470 0 0 0.25 0.25 {}
+T {phi_b, 0.5 um: half the PMOS} 1040 790 0 0 0.25 0.25 {}
 T {minimum width, as MP4} 1040 1110 0 0 0.25 0.25 {}
 T {delay chain, 2 um} 1040 1270 0 0 0.25 0.25 {}
 T {delay chain, 1 um} 1040 1430 0 0 0.25 0.25 {}
@@ -892,6 +916,9 @@ T {well to MID in track, PMOS half; minimum width} 2840 310 0 0 0.25 0.25 {}
 T {VCAL well to VDD when off; minimum width} 2840 470 0 0 0.25 0.25 {}
 T {VCAL well follows MID in track; minimum width} 2840 630 0 0 0.25 0.25 {}
 T {VCAL well to MID in track, PMOS half; minimum width} 2840 790 0 0 0.25 0.25 {}
-T {pgate to VDD in hold, MPB3 off; minimum width, one gate load} 3740 790 0 0 0.25 0.25 {}
-T {pgate to cap_bot in track, MPB3 on; minimum width} 3740 950 0 0 0.25 0.25 {}
-T {gate to VSS in hold through MNB7; 2 um} 3740 1430 0 0 0.25 0.25 {}
+T {pgate to VDD in hold, MPB3 off; gate on gate_c, so pgate rises as the gate discharges and MPB5 is on before it lets go; minimum width} 3740 790 0 0 0.25 0.25 {}
+T {pgate to cap_bot in track, MPB3 on; a PMOS stops pgate a threshold above VSS, so MPB4 never sees VDD - VIN; well on pgate; minimum width} 3740 950 0 0 0.25 0.25 {}
+T {gate to VSS in hold through MNB7; 8 um, so the switch onto TOP opens before MNB1 pulls its body down} 3740 1430 0 0 0.25 0.25 {}
+T {gate_c to VDD in track, so MNB7 and MNB8 see at most VDD; 4 um holds gate_c as the gate rises and as phi_b starts to rise} 3740 1590 0 0 0.25 0.25 {}
+T {about 12 fF against the kicks onto gate_c of the rising gate (through MNB7's drain junction) and of phi_b; it also slows the fall of gate_c, so MNB7 keeps under VDD drain to source} 3740 1750 0 0 0.25 0.25 {}
+T {about 30 fF: phi_b is kicked past the rails by phi less than 20 mV at ff_hot, and its edges slow} 1040 4150 0 0 0.25 0.25 {}

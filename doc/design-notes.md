@@ -19,15 +19,27 @@ at the corner named, the CI sign-off run, or a scratch run outside the benches.
   The bench now samples each VIN step afresh, 150 ns of hold and 350 ns of track, as in a conversion.
 - **A comparison in ngspice control code.** `let x = a > b` in a .control block is a redirection to a file, so
   the bench's end-of-run check always passed. It now uses `gt`.
-- **Bootstrap devices above their rating (open).** With VIN swept from -0.1 to 1.3 V, the switch onto TOP (MSW),
-  the bottom-plate switch MNB6 and the cascode MNB7 carry the bootstrapped gate, up to VIN + 0.9 VDD, against a
-  body at VSS: 2.94 / 2.87 / 2.98 V gate to body at tt / ss_cold / ff_hot (sampler bench, row sampler_soa,
-  limit 1.95 V). Their gate-source and drain-source voltages stay within VDD; the substrate terminal is what
-  breaks the row. The node between MNB7 and MNB8 (gate_c) floats in track and is kicked above VDD as the gate
-  rises, 2.86 V at ff_hot in every track, so MNB8 sees it drain to source. MPB3, MPB4 and MNB5 see edge spikes
-  of 2.0-2.26 V lasting under 0.1 ns. Not mended yet; a fix is to put MSW, MNB6 and MNB7 in isolated p-wells
-  (deep n-well) tied to their low-side node and to hold gate_c at a defined level in track. The row stands in
-  signoff/pending until then.
+- **Bootstrap devices above their rating.** With VIN swept from -0.1 to 1.3 V, the switch onto TOP (MSW), the
+  bottom-plate switch MNB6 and the cascode MNB7 carried the bootstrapped gate against a body at VSS: 2.87 V at
+  ss_cold against the row sampler_soa's 1.95 V (sampler bench, ss_cold, schematic with the body at VSS). Fix: MSW
+  and MNB6 sit in isolated p-wells (deep n-well) on the bottom plate cap_bot, MID in track and VSS in hold; MNB7's
+  well is on its source gate_c, which a new PMOS (MPB9) holds at VDD in track; a PMOS (MPB5) replaces MNB5 so
+  pgate stops a threshold above VSS; MPB4's gate is on gate_c. That alone read 1.907 / 1.906 / 2.147 V at tt /
+  ss_cold / ff_hot (sampler bench, schematic with the switched bodies only).
+- **Edge kicks past VDD at ff_hot.** The 2.147 V above came partly from the bench's coarse steps across fast
+  edges, but with a 2 ps step limit the same circuit still read 2.006 V (scratch run of the bench's sources,
+  ff_hot, VIN 1.3 V): phi rising kicked phi_b to 1.966 V through the phi_b inverter's overlaps, phi_b rising
+  kicked gate_c to 2.006 V through MNB8 and MPB9, and MNB8 pulled gate_c down faster than the gate fell, giving
+  MNB7 1.987 V drain to source. Fix: a 30 fF MIM capacitor (CPB) on phi_b with its inverter halved to 1/0.5 um
+  (edges of 0.4-0.5 ns at ff_hot), a 12 fF MIM capacitor (CGC) on gate_c, and MPB9 at 4 um. The slower hold edge
+  let MNB1 pull cap_bot, MSW's body, down before the switch opened, which raised the spread of the sampling charge
+  to 1.15 mV; MNB1 went to 0.5 um and MNB8 to 8 um, so the switch opens first. Largest voltage across two
+  terminals: 1.919 / 1.907 / 1.917 V at tt / ss_cold / ff_hot (sampler bench); 1.922 V with a 5 ps step limit
+  (scratch run, ff_hot). Ron 126 / 144 / 154 ohm, its spread 20 / 44 / 15 ohm, leakage 0.14 / 0.22 / 0.09 nA
+  (sampler bench). The cost is sampling charge: TOP's step 1 ns before to 15 ns after SMP falls, over VIN -0.1 to
+  1.3 V at ss_cold, varies by 0.53 mV against 0.39 mV with the body at VSS and 0.89 mV with the switched bodies
+  alone (the bench's deck rerun with gear on each schematic). The sampler stays schematic: a layout of it needs
+  the deep n-well under MSW, MNB6 and MNB7 and the two new capacitors.
 
 ## DAC
 
@@ -211,3 +223,43 @@ says otherwise.
   capacitance, since the cosimulated controller drives them through ideal bridges. The whole sign-off then took
   26 minutes, the longest converter run 17.8 minutes (CI sign-off run); after the calibration deck was made to
   hold the conversion deck's devices, 22.9 minutes and 17.1 minutes, and 19.8 and 15.5 minutes in the next (CI sign-off runs on clean clones).
+
+## Controller flow
+
+- **Strobe latency traced through its enable register.** CKC is a clock generated on its port. Without
+  -combinational, OpenSTA also traced CLK's rise through ckc_enable's register and the gate as the strobe's
+  latency, and in the flow's two-corner session it set the fast corner's latency against slow data: the trim
+  code's setup slack to the strobe read 0.23 ns in the flow's final report and 1.31 ns timed one corner at a
+  time (first make ctrl-flow runs). Fix: -combinational on CKC, and the figures are timed one corner a session
+  in OpenSTA (flow/flow_figures.py). The flow's own repair still sees the mixed latency: it reports setup misses
+  (RSZ-0062, T[5] at -0.017 ns against its margin) that the per-corner timing does not show.
+- **Delay cells as port buffers.** The flow's buffer_ports picked clkdlybuf4s15_1, and SMP and CKC kept it:
+  0.7 ns and a 0.43 ns edge at the slow corner, on the strobe too (make ctrl-flow). Fix: BUFFER_PORTS_ARGS
+  names buf_4.
+- **Strobe without clock uncertainty.** set_clock_uncertainty on all clocks came before CKC was created, so
+  paths to the strobe carried none and the DAC word's setup slack read 1.155 ns instead of 0.955 ns (scratch
+  OpenSTA run, slow corner). The uncertainty now follows both clocks.
+- **Strobe enable not timed (open).** OpenSTA infers no gating check on the nor2b gate that forms CKC, refuses an
+  output delay relative to the clock defined on CKC, and ends ckc_enable's path there, so check_setup lists CKC
+  as unconstrained. The enable has from CLK's rise to its fall to settle (35.7 ns); its race against CLK's rise
+  at the gate is argued in the RTL, not timed.
+
+## Real-number model
+
+- **Simulators drew different noise.** Icarus took SMP's first change, from unknown to 0 at time zero, as the end
+  of a sampling window and drew a kT/C sample that Verilator did not, so every later draw differed (first model
+  runs). The model now samples only after SMP has been seen high.
+- **One draw depended on the one before.** The comparator's last decision carried the memory term into the next
+  draw's first decision. Each draw now starts from reset with the last decision cleared.
+- **Transitions by bisection were too slow.** Bisecting each of the 1023 code edges through the controller cost
+  10.6 s a draw in Icarus. The bench now walks the comparator's decision levels, about 520 conversions a draw,
+  exact to 0.001 LSB; `make model-check` holds it against a bisection (within 0.012 LSB, 0.09 LSB at the MSB edge,
+  which depends on the previous frame's last decision).
+- **Icarus limits.** A case on strings, "\r", function output arguments, a queue inside an automatic task (a
+  crash) and dist/before as names were each rewritten.
+- **Which kit statistics for the MIM units.** The first runner read the mismatch term of the kit's older
+  ngspice model files (2.8 %um on czero, 0.81 % for a 3.5 um unit), which gave the model a DNL of 0.83 LSB at tt
+  with block-simulation parameters (model bench, tt). The benches simulate the kit's combined, continuous models,
+  whose term is sw_mm_cmim = 0.47 %um (0.129 % for the unit); the converter's mismatch samples draw from those.
+  The model now reads the same models, so its DAC mismatch is that of the transistor runs: DNL 0.435 LSB at tt
+  (same parameters, 100 draws).
