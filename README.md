@@ -91,6 +91,25 @@ Build everything and run the project's own tests (this is what CI calls before s
 
     make test
 
+Run the real-number model (Icarus and Verilator around the controller's RTL) on a parameter file, 100 seeded
+draws, and print its DNL, INL and SNDR; the `model` bench of the sign-off makes its parameter file from block
+simulations at each corner:
+
+    make model
+    python3 model/run_model.py measure tests/cases/model_params_typical.txt --draws 100 --seed 1 --out build/model/typical
+
+Put the controller through the stock OpenROAD flow (sky130hd, slow and fast corners, 5 % derate) and print its
+routing violations and worst setup and hold slack:
+
+    make ctrl-flow
+
+After a whole sign-off run, redraw the datasheet's curves (doc/*.png) from its run folders, and the layout plots
+from the drawn blocks:
+
+    make doc-plots doc-layout
+
+The datasheet is doc/datasheet.md.
+
 ## Sign-off
 
 The project needs `signoff`, its sign-off command, on PATH. `.ci/run` builds everything from source, runs
