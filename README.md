@@ -49,34 +49,47 @@ mode would otherwise carry into every code.
 ## Results
 
 The comparator and the trim array are drawn (layout/, Magic) and every bench of signoff/lilsarcal.toml simulates
-their C-only extraction; the sampler, the DAC and the controller's cells stay schematic. The extracted figures
-below come from one whole sign-off run of the drawn blocks (`signoff run signoff/lilsarcal.toml`, 49.5 minutes on
-a loaded machine). The schematic figures come from `signoff sim ... --schematic` runs of the same comparator
-before its layout key was added. The real-number model is not built yet, so the model's rows are not measured.
-signoff/pending lists every row that is not met, with its figure.
+their C-only extraction; the sampler, the DAC and the controller's cells stay schematic. The extracted and model
+figures below come from the clean-clone sign-off run of commit 325f373 (`.ci/run`, exit 1: lilsarcal.toml FAIL on
+model_dnl at ff_hot, which was not yet listed as pending, and the DAC fault that it hides; sar_comparator.toml
+PASS; sar_trim.toml OPEN). The model's figures are the worst of 100 seeded draws of the real-number model, fed by
+block simulations of the extracted comparator and trim at the same corner. The schematic figures of the comparator
+come from `signoff sim ... --schematic` runs before its layout key was added. signoff/pending lists every row that
+is not met, with its figure. The datasheet (doc/datasheet.md) has the same figures with the pins, timing and
+curves.
 
 | figure | tt | ss_cold | ff_hot | limit | source, run |
 |---|---|---|---|---|---|
-| conversion error after calibration, eight inputs (LSB) | 1 | 1 | 2 | 2 | extracted, whole sign-off run |
-| conversion error, five mismatch samples at tt (LSB) | 1 in each | | | 2 | extracted, whole sign-off run |
-| conversion error after calibration, eight inputs (LSB) | 1 | 1 | 1 | 2 | schematic, converter `--schematic` |
-| trim codes found, steps 1-10 | 21 25 25 25 25 25 25 25 25 25 | 8 26 26 26 26 26 26 26 26 26 | 23 25 25 25 25 25 25 25 25 25 | | extracted, whole sign-off run |
-| Cp on TOP (fF) and gain error (%) | 45.6, 0.167 | 45.7, 0.143 | 45.3, 0.197 | budget 0.16 % | extracted, whole sign-off run |
-| largest sampling error / end residue (mV / LSB) | 0.80 / 2.95 | 0.59 / 2.43 | 0.97 / 3.18 | | extracted, whole sign-off run |
-| comparator offset sigma, 30 samples (mV) | 2.44 | 2.48 | 2.39 | 2.5 | extracted, whole sign-off run |
-| comparator memory, threshold spread over VREF +- 0.6 V (mV) | 0.005 | 0.145 | 0.054 | 0.2 | extracted, whole sign-off run |
+| conversion error after calibration, eight inputs (LSB) | 1 | 1 | 1 | 2 | extracted, sign-off run of 325f373 |
+| conversion error, five mismatch samples at tt (LSB) | 1 in each | | | 2 | extracted, same run |
+| model code less transistor code, same eight inputs (LSB) | 1 | 1 | 1 | 1 | model against extracted, same run |
+| conversion error after calibration, eight inputs (LSB) | 1 | 1 | 1 | 2 | schematic, converter `--schematic`, before the layouts |
+| trim codes found, step 1 / steps 2-10 | 20 / 25 | 7 / 25 | 22 / 25 | | extracted, same run |
+| Cp on TOP (fF) and gain error (%) | 45.6, 0.167 | 45.9, 0.143 | 45.4, 0.197 | budget 0.16 % | extracted, same run |
+| DNL after calibration (LSB) | 0.69 | 0.39 | 0.83, missed | 0.7 | model, same run |
+| INL after calibration, endpoint (LSB) | 0.71 | 0.39 | 0.82 | 1.0 | model, same run |
+| SNDR, 1024-point sine near Nyquist (dB) | 59.07 | 59.98 | 58.78 | 54 | model, same run |
+| Icarus and Verilator identical, draw by draw | yes | yes | yes | | model, same run |
+| comparator offset sigma, 30 samples (mV) | 2.39-2.48 over the corners | | | 2.5 | extracted, same run |
+| comparator memory, threshold spread over VREF +- 0.6 V (mV) | 0.005 | 0.145 | 0.054 | 0.2 | extracted, same run |
 | comparator memory (mV) | 0.045 | 0.044 | 0.058 | 0.2 | schematic, cmp_memory `--schematic` |
-| trim reach (mV) | 12.83 | 10.68 | 14.79 | at least 10 | extracted, whole sign-off run |
-| largest trim step (mV) | 0.46 | 0.39 | 0.53, missed | 0.47 | extracted, whole sign-off run |
-| largest major-carry trim step, 10 samples (mV) | 0.410 | | | 0.47 | extracted, whole sign-off run |
-| comparator noise, preamplifier / latch share (mV rms) | | | 0.130 / 0.014 | 0.47 | .noise estimate on the extracted comparator, whole sign-off run |
-| sampler Ron, largest / peak-to-peak (ohm) | 140 / 31 | 158 / 54 | 172 / 32 | 350 / 80 | schematic, whole sign-off run |
-| leakage into TOP in hold (nA) | 0.051 | 0.021 | 0.061 | 3 | schematic, whole sign-off run |
-| bootstrap device, largest voltage across two terminals (V) | 2.94, missed | 2.87, missed | 2.98, missed | 1.95 | schematic, whole sign-off run |
-| supply current, logic included (uA) | 94.1 | | | 150 | extracted core with the synthesised controller, whole sign-off run |
-| supply shares: comparator, controller, buffers, sampler, DAC drivers, trim (uA) | 74.3, 17.2, 1.2, 0.6, 0.5, 0.3 | | | | same run |
+| trim reach (mV) | 12.84 | 10.69 | 14.75 | at least 10 | extracted, same run |
+| largest trim step (mV) | 0.47 | 0.38 | 0.53, missed | 0.47 | extracted, same run |
+| largest trim step, drawn array with the comparator's schematic (mV) | 0.41-0.49 over the corners, 0.49 at ff_hot, missed | | | 0.47 | sar_trim.toml, same run |
+| largest major-carry trim step, 10 samples (mV) | 0.39-0.41 | | | 0.47 | extracted, same run |
+| comparator noise, preamplifier / latch share (mV rms) | | | 0.130 / 0.014 | 0.47 | .noise estimate on the extracted comparator, same run |
+| sampler Ron, largest / peak-to-peak (ohm) | 126 / 20 | 144 / 44 | 154 / 15 | 350 / 80 | schematic, same run |
+| leakage into TOP in hold (nA) | 0.14 | 0.22 | 0.09 | 3 | schematic, same run |
+| bootstrap device, largest voltage across two terminals (V) | 1.919 | 1.907 | 1.917 | 1.95 | schematic, same run |
+| supply current, logic included (uA) | 94.3 | | | 150 | extracted core with the synthesised controller, same run |
+| supply shares: comparator, controller, buffers, sampler, DAC drivers, trim (uA) | 74.3, 17.2, 1.2, 0.7, 0.5, 0.3 | | | | same run |
 | reference current (uA) | 19.5 | | | reported | same run |
-| controller bench failures, unknown outputs after reset | 0, 0 | | | 0 | RTL in Icarus |
+| controller bench failures, unknown outputs after reset | 0, 0 | | | 0 | RTL around the model in Icarus, same run |
+| controller flow: violations, setup / hold slack (ns) | 0, 0.923 / 0.146 | | | 0, at least 0 | stock OpenROAD flow, same run |
+
+Run times of that run (8 cores, the two analog configurations beside lilsarcal.toml): lilsarcal.toml 47 minutes,
+with the longest converter run 32.1 minutes and the supply run 15.1 minutes; sar_comparator.toml 3.3 minutes;
+sar_trim.toml 4.7 minutes; 48 minutes in all. The 30-minute aim is missed (see the review status, R7).
 
 The crossings (slow and hot, fast at 1.7 V and hot, and the crossed passives) are run by `make crossings`
 outside CI; their results, failures included, are in doc/crossings.md.

@@ -35,8 +35,8 @@ converter bench reads only when it is set; CI never sets it, so the CI converter
 
 Run: `make -j3 crossing-blocks CROSSING_BENCHES="cmp_offset cmp_trim cmp_noise cmp_memory trim_carry"` on commit
 ecf25ee, with the comparator's memory fix and with the drawn comparator and trim array extracted (C only), as every
-bench of signoff/lilsarcal.toml simulates them. The sampler bench was not in this run; its results below are from
-the run of its own section. Rows that miss their limit are marked "missed".
+bench of signoff/lilsarcal.toml simulates them. The sampler bench was not in this run; its own run follows the
+table. Rows that miss their limit are marked "missed".
 
 | figure | ss_hot | ff_1v7_hot | ss_cold_passives_low | ff_hot_passives_high | limit |
 |---|---|---|---|---|---|
@@ -48,6 +48,19 @@ the run of its own section. Rows that miss their limit are marked "missed".
 | largest major-carry trim step, 5 samples (mV) | 0.542-0.582, 5 missed | 0.430-0.450 | 0.300 | 0.557-0.597, 5 missed | 0.47 |
 | comparator noise, preamplifier / latch (mV rms) | 0.135 / 0.013 | 0.130 / 0.014 | 0.100 / 0.008 | 0.131 / 0.013 | 0.47 (preamplifier) |
 | comparator memory, threshold spread over VREF +- 0.6 V (mV) | 0.034 | 0.046 | 0.061 | 0.005 | 0.2 |
+
+The sampler bench at the crossings, run after the others (`make -j2 crossing-blocks CROSSING_BENCHES=sampler`,
+commit 2380878, the sampler with its switched wells; schematic):
+
+| figure | ss_hot | ff_1v7_hot | ss_cold_passives_low | ff_hot_passives_high | limit |
+|---|---|---|---|---|---|
+| sampler Ron, largest (ohm) | 175.1 | 172.0 | 144.0 | 152.5 | 350 |
+| sampler Ron, peak-to-peak (ohm) | 25.8 | 21.4 | 43.7 | 14.1 | 80 |
+| leakage into TOP in hold (nA) | 0.105 | 0.078 | 0.183 | 0.034 | 3 |
+| bootstrap, largest voltage across two terminals (V) | 1.914 | 1.913 | 1.906 | 1.917 | 1.95 |
+
+The sampler meets every row at every crossing, its bootstrap rating included, which failed at every crossing
+before the well change.
 
 The memory fix holds at every crossing (0.005 to 0.061 mV against 0.2 mV).
 
@@ -64,6 +77,15 @@ ff_hot_passives_high, sample 1's fine search found no flip in its window, so the
 search window, not the comparator, is what failed there, and it is not mended here.
 
 ## Results of the converter
+
+With the drawn blocks extracted, the memory fix and the sampler's well change, the converter was run again at ff,
+1.7 V, 125 C only (`make build/crossings/ff_1v7_hot/converter.txt`, commit 2380878): trim codes 23 / 25 (step 1 /
+steps 2-10), errors 0 0 0 0 0 1 1 1 LSB on the eight inputs and 1, 1 LSB at 1.15 V and 1.19 V (codes 982 and 1016),
+largest error 1 LSB (limit 2), Ctot / Cu 1026.02 (gain error 0.197 %), largest sampling error 1.03 mV, model code
+less transistor code at most 1 LSB. The R6 case now holds with a margin of 1 LSB. The other three crossings' converter
+runs were not repeated with the present design; the table below is from the run before the memory fix and the
+layouts.
+
 
 All four converter runs were made (`make -j2 crossing-converters`, schematic, same design as the block runs,
 10-15 minutes a run, two at once): calibration with VIN at 0 V, then the eight inputs, and at ff_1v7_hot the two
@@ -92,5 +114,5 @@ LSB high in the lower, since the search then stops one trial further. Every resi
 calibrated threshold sits below VREF by what calibration trims in at 0.6 V: the sampled VCAL's own error and the
 Cp shortfall of 512 units.
 
-model_agree is printed as not measured in every run, since the real-number model is not built, so signoff sim
-exits non-zero and the crossing-converters target fails on each run for that row alone.
+In that earlier run model_agree was printed as not measured, since the real-number model was not built, so signoff
+sim exited non-zero and the crossing-converters target failed on each run for that row alone.

@@ -223,6 +223,19 @@ says otherwise.
   capacitance, since the cosimulated controller drives them through ideal bridges. The whole sign-off then took
   26 minutes, the longest converter run 17.8 minutes (CI sign-off run); after the calibration deck was made to
   hold the conversion deck's devices, 22.9 minutes and 17.1 minutes, and 19.8 and 15.5 minutes in the next (CI sign-off runs on clean clones).
+- **The drawn blocks doubled the converter run.** Extraction splits the comparator's devices into fingers and the
+  trim array into one switch a unit (126 switches against 12 multiplied devices in the schematic), and adds
+  coupling capacitors: 3875 equations against 3090, and the device load time rose by about 1.7 (first 3 us of the
+  calibration transient at tt, one core, three such runs side by side: 74 s extracted, 43 s schematic). KLU cut
+  the extracted run to 47 s (0.64) in the same conditions, with the same timepoints. The supply deck with KLU ran past 22 minutes of CPU where it took 11 without,
+  so it keeps the default solver. The converter still took 32.1 minutes a run in the clean-clone sign-off run of
+  325f373, eight runs beside the model's and the supply's (load above 16 on 8 cores), and the whole sign-off 48
+  minutes. Not mended.
+- **cmp_trim took 11 minutes a run.** Its 0.2 ns time-step ceiling set about 4500 points a 0.9 us pass, 67
+  passes a curve. At 1 ns the decisions moved (code 0's threshold by 0.13 mV, tt); at 0.5 ns every threshold stayed
+  within one 22 uV ramp step of the 0.2 ns run, and the run took 5.2 minutes (KLU as well). The 64 codes now run as
+  four parts of 16 codes side by side (benches/cmp_trim.py): 1.5 minutes alone at tt, 3.7 minutes in the sign-off
+  run of 325f373.
 
 ## Controller flow
 
@@ -263,3 +276,15 @@ says otherwise.
   whose term is sw_mm_cmim = 0.47 %um (0.129 % for the unit); the converter's mismatch samples draw from those.
   The model now reads the same models, so its DAC mismatch is that of the transistor runs: DNL 0.435 LSB at tt
   (same parameters, 100 draws).
+- **DNL at ff_hot (open).** The sign-off run of 325f373 gave 0.69 / 0.39 / 0.83 LSB at tt / ss_cold / ff_hot
+  (model bench, limit 0.7). The residual offset after calibration reaches 0.72 mV a step at ff_hot: the binary
+  search leaves up to one trim step (0.47 mV mean at ff_hot) by its own quantisation, and a noisy trial near the
+  threshold (0.131 mV rms) sends the search to the wrong half. DNL at a code edge is the difference of two steps'
+  residuals (R2). The worst of 100 draws is a tail figure: with the same draws, the ff_hot parameters gave 0.48 LSB
+  with the sampling-error table of the sampler before its well change and 0.81 LSB with a flat -1 mV table
+  (scratch runs of the model), so the design sits at the limit rather than past it by one cause. On the same
+  ff_hot parameters and draws, 0.7 times the noise (0.091 mV rms) gives 0.47 LSB, and a trim curve scaled to a
+  0.40 mV mean step gives 0.70 LSB (scratch runs of the model): comparator noise is the stronger lever, and R2's
+  0.12 mV budget is not enough for 0.7 LSB at the worst of 100 draws. The fix lies in less comparator noise at the
+  hot corner (a larger preamplifier gain or load, at the cost of its recovery in the half cycle) or a smaller
+  step there (the step's spread, R3, L3); no circuit attempt is recorded yet.

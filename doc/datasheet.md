@@ -1,0 +1,200 @@
+# lilsarcal datasheet
+
+10-bit, 1 MS/s, single-ended SAR ADC hard macro in SKY130 with per-step comparator offset calibration.
+
+Every figure below names the run that made it and whether it comes from the real-number model, the schematic or
+the extracted layout (the comparator and the trim array are drawn; the sampler, the DAC and the controller's cells
+stay schematic). Rows that are not met stand in signoff/pending with their figures.
+
+## Features
+
+- 0 to 1.2 V single-ended input from a 500 ohm source, 1.2 V reference, 1 LSB = 1.17 mV
+- 1 MS/s at a 14 MHz clock: 14 cycles a conversion, 4 of them sampling
+- top-plate-sampled binary capacitive DAC of 1024 unit MIM capacitors (3.5 um x 3.5 um)
+- preamplifier and StrongARM latch comparator, one input held at VREF
+- a 6-bit capacitive trim on the latch, with one code for each of the ten bit decisions, found at start-up by an
+  on-chip calibration of 570 cycles, readable and writable through a trim port
+- 1.7 to 1.9 V supply, -40 to 125 C
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V supply and ground |
+| VIN | analog in | input, 0 to 1.2 V, from a source of 500 ohm or less |
+| VCAL | analog in | 0.6 V level, sampled during calibration |
+| VREF | analog in | 1.2 V reference, from a buffer of 20 ohm or less |
+| IBIAS | analog in | 10 uA bias current into the macro |
+| CLK | in | 14 MHz clock |
+| RST_N | in | asynchronous reset, active low; the trim codes reset to 32 |
+| EN | in | converts continuously while high |
+| CAL | in | a rising edge starts calibration |
+| DOUT[9:0] | out | result of the last conversion |
+| VALID | out | high for one cycle when DOUT changes |
+| CAL_BUSY | out | high during calibration |
+| TRIM_WE, TRIM_ADDR[3:0], TRIM_WDATA[5:0] | in | writes trim register TRIM_ADDR (0 is the MSB step) at a rising CLK edge; ignored during calibration |
+| TRIM_RDATA[5:0] | out | trim register TRIM_ADDR, read at any time |
+
+## Operating conditions
+
+| quantity | min | typical | max | unit |
+|---|---|---|---|---|
+| VDD | 1.7 | 1.8 | 1.9 | V |
+| temperature | -40 | 27 | 125 | C |
+| VREF | | 1.2 | | V |
+| VCAL | | 0.6 | | V |
+| IBIAS | | 10 | | uA |
+| CLK | | 14 | | MHz |
+| VIN | 0 | | 1.2 | V |
+
+The corners of the sign-off are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and
+ff_hot (ff, 1.9 V, 125 C, resistors and capacitors low).
+
+## Timing
+
+A conversion frame is 14 CLK cycles. SMP (sampling) is high for cycles 0 to 3 and falls on the falling CLK edge
+of cycle 3; TOP then holds VIN. Bit cycles 1 to 10 are cycles 4 to 13: bit k of the DAC word is set on the rising
+edge that starts bit cycle k, the comparator decides on CKC, the inverted clock, half a cycle later, and the
+decision clears the bit again at the end of the cycle where TOP stands above VREF. DOUT = 1023 - D, and VALID is
+high for one cycle at the start of the next frame. With EN held high, frames follow each other without a gap
+(1 MS/s at 14 MHz).
+
+## Calibration
+
+A rising edge on CAL starts calibration at the end of the frame that is running (at once when the converter is
+idle); CAL_BUSY is high until it ends.
+For each of the ten bit steps k, the controller samples VCAL = 0.6 V and switches the DAC to a pattern whose
+nominal residue is zero: bits 2 to 10 other than bit k, and TRM, are set from bit cycle 1, and bit k is set in
+bit cycle k (for step 1, bit 1 alone), 512 units in all, so TOP arrives at VREF with bit k switching in bit cycle
+k, as in step k of a conversion, and the comparator sees that step's reference and kickback transient. The
+comparator then decides in bit cycle k against step k's trim code. Six such frames, one a trial bit from 5 down
+to 0, binary-search the code: a decision that TOP is above the threshold keeps the trial bit. Step k's frame
+lasts 4 + k cycles, so calibration takes 6 x (40 + 55) = 570 cycles (40.7 us at 14 MHz).
+
+The ten codes stay in their registers until reset or the next calibration. They can be read through
+TRIM_ADDR / TRIM_RDATA (for example to store them off the macro) and written back through TRIM_WE, TRIM_ADDR and
+TRIM_WDATA to restore them without calibrating; writes during calibration are ignored. Reset sets every code to
+32, the middle of the range.
+
+## How the calibration suits a single-ended 1.8 V design
+
+- **One comparator input sits at VREF.** The DAC's top plate TOP carries the input and the DAC steps, and the
+  comparator compares it with VREF = 1.2 V itself, so no second array or common-mode feedback is needed. The
+  price is that the comparator works at a 1.2 V common mode on a 1.8 V supply: its NMOS input pair and the
+  loads above it share the 0.6 V between the common mode and VDD (0.5 V at the slow corner's 1.7 V), and its
+  offset is not the small, symmetric offset of a differential design at mid-supply.
+- **The offset moves from step to step.** Only TOP moves. In bit cycle k it steps by about VREF / 2^k as the DAC
+  switches, half a cycle before the decision, and the preamplifier and the latch carry that step's transient and
+  the kickback of the last decision into the comparison. Each step therefore has its own offset. In a
+  conversion, step 1 follows the sampling phase and the other steps follow a decision one cycle before, so
+  step 1's code sits apart from the others (the codes the converter bench found are listed under Results).
+- **Each step is calibrated under its own conditions.** The calibration frame of step k reproduces step k's
+  switching with a pattern of zero nominal residue on the same array, the same reference and the same clock, so
+  the code it finds cancels the offset together with the step's transient. The ten codes are applied at their
+  own steps in every conversion.
+- **What calibration cannot remove.**
+  - Gain: the top-plate parasitic capacitance Cp adds to the array's total, so a step of the DAC moves TOP by
+    1024 / (Ctot / Cu) of its nominal size; calibration makes each threshold sit at the pattern's residue, but
+    does not change the scale. Ctot / Cu is given under Results.
+  - Memory: what remains of the comparator's memory of its previous decision changes the threshold with the
+    previous input. The calibration replays one history a step, so any spread over histories stays in the codes.
+    The comparator shorts its preamplifier outputs after each decision to hold this below 0.2 mV.
+  - Noise: each of the six trial decisions is a single noisy decision, so a trial near the threshold can go the
+    wrong way; the search then ends up to about a step away from the best code. With the binary search's own
+    quantisation this leaves a residual offset of a few tenths of an LSB a step, which the model gives as DNL.
+  - Sampling error: the sampler's charge injection and its lag against VIN vary with VIN; calibration removes only
+    their value at VCAL.
+
+## When to calibrate again
+
+Calibrate after power-up (or restore stored codes through the trim port), and again when the die temperature has
+moved far from the temperature of the last calibration. The trim step grows with temperature, so a code found at
+one temperature sets a different threshold at another. The comparator threshold against the trim code at tt and
+1.8 V, at three temperatures (`signoff sim signoff/lilsarcal.toml cmp_trim --corner tt --at temp=T`, extracted
+comparator and trim array, one run each):
+
+| temperature (C) | mean trim step (mV) | threshold at code 20 (mV) | threshold at code 25 (mV) | threshold at code 32 (mV) |
+|---|---|---|---|---|
+| -40 | 0.344 | -3.84 | -2.18 | 0.10 |
+| 27 | 0.408 | -4.52 | -2.54 | 0.18 |
+| 125 | 0.513 | -5.62 | -3.14 | 0.25 |
+
+At tt the calibration found code 20 for step 1 and 25 for the other steps (converter bench, tt, whole sign-off
+run). Calibrated at 27 C, a move to 125 C shifts step 1's threshold by -1.10 mV and the others' by -0.60 mV; the
+common part is an offset of the whole transfer curve, but the difference, 0.50 mV (0.43 LSB), moves the code
+edges where step 1 decides against the others, the major carry at mid-scale first. A move to -40 C gives a
+difference of 0.32 mV (0.27 LSB). These are nominal runs: a comparator whose mismatch offset moves its codes
+further from 32 sees a larger share, about |code - 32| x (step change) for every step alike, which again cancels
+between steps except where their codes differ. The step grows by about 0.001 mV a code for each degree
+((0.513 - 0.344) mV over 165 C), so the added error between two steps is about (code gap) x 0.001 mV x (change in
+C). Taking 0.2 LSB (0.23 mV) of added DNL as the budget: with step 1 five codes from the others, as at tt, calibrate
+again after about 45 C; with the 18-code gap found at ss_cold (codes 7 and 25), after about 13 C. Read the codes
+back after calibrating (TRIM_RDATA) to know the gap of a given part.
+
+## Results
+
+Figures of the clean-clone sign-off run of commit 325f373 (`.ci/run`: `signoff run signoff/lilsarcal.toml`,
+`signoff/sar_comparator.toml` and `signoff/sar_trim.toml`), one run at each corner unless samples are named.
+"Extracted": the transistor benches simulate the drawn comparator and trim array from their C-only extraction,
+with the sampler, the DAC and the logic's cells as schematics. "Model": the real-number model (Icarus and
+Verilator, identical figures) fed by block simulations of the extracted comparator and trim at the same corner,
+worst of 100 seeded draws of mismatch and noise, each calibrated with noisy decisions.
+
+| figure | tt | ss_cold | ff_hot | limit | source |
+|---|---|---|---|---|---|
+| conversion error after calibration, eight inputs (LSB) | 1 | 1 | 1 | 2 | extracted |
+| conversion error, five mismatch samples at tt (LSB) | 1 in each | | | 2 | extracted |
+| model against transistors, same eight inputs (LSB) | 1 | 1 | 1 | 1 | model and extracted |
+| trim codes found, steps 1 / 2-10 | 20 / 25 | 7 / 25 | 22 / 25 | | extracted |
+| Ctot / Cu, gain error (%) | 1025.71, 0.167 | 1025.47, 0.143 | 1026.02, 0.197 | | extracted |
+| DNL after calibration (LSB) | 0.69 | 0.39 | 0.83, missed | 0.7 | model |
+| INL after calibration, endpoint (LSB) | 0.71 | 0.39 | 0.82 | 1.0 | model |
+| SNDR, 1024-point sine at 499 kHz, -0.5 dBFS (dB) | 59.07 | 59.98 | 58.78 | 54 | model |
+| residual offset after calibration, largest step (mV) | 0.65 | 0.61 | 0.72 | | model |
+| comparator offset sigma before trim, 30 samples (mV) | 2.39-2.48 over the corners, 2.48 at ss_cold | | | 2.5 | extracted |
+| trim reach (mV) | 12.84 | 10.69 | 14.75 | at least 10 | extracted |
+| largest / mean trim step (mV) | 0.47 / 0.408 | 0.38 / 0.343 | 0.53 / 0.470, missed | 0.47 | extracted |
+| largest major-carry trim step, 10 samples at tt (mV) | 0.39-0.41 | | | 0.47 | extracted |
+| comparator noise, preamplifier / latch (mV rms) | | | 0.130 / 0.014 | 0.47 | .noise estimate, extracted |
+| comparator memory, threshold spread over VREF +- 0.6 V (mV) | 0.005 | 0.145 | 0.054 | 0.2 | extracted |
+| sampler Ron, largest / peak-to-peak (ohm) | 126 / 20 | 144 / 44 | 154 / 15 | 350 / 80 | schematic |
+| leakage into TOP in hold (nA) | 0.14 | 0.22 | 0.09 | 3 | schematic |
+| bootstrap device, largest voltage across two terminals (V) | 1.919 | 1.907 | 1.917 | 1.95 | schematic |
+| supply current at 1 MS/s, logic included (uA) | 94.3 | | | 150 | extracted core, synthesised controller |
+| of which comparator, controller, buffers, sampler, DAC drivers, trim (uA) | 74.3, 17.2, 1.2, 0.7, 0.5, 0.3 | | | | same run |
+| reference current (uA) | 19.5 | | | reported | same run |
+| controller flow: routing violations, worst setup / hold slack (ns) | 0, 0.923 / 0.146 | | | 0, 0 / 0 | stock OpenROAD flow, ss -40 C 1.60 V and ff -40 C 1.95 V, 5 % derate |
+
+Two rows are missed and stand in signoff/pending with their causes: the largest trim step at ff_hot (the step's
+spread over temperature and the MIM corner) and the model's DNL at ff_hot (noisy trial decisions against that
+large step). The crossings of supply, temperature and the passives are in the crossings record of this folder.
+
+## Curves
+
+Made by `make doc-plots` (doc/plots.py) from the run folders of the sign-off run named above, and by
+`make doc-layout` (layout/plot.py) from the drawn blocks.
+
+![DNL and INL](model_dnl_inl.png)
+
+DNL and INL of the draw with the largest |DNL| over the three corners (model, ff_hot, draw 70 of 100).
+
+![Spectrum](model_spectrum.png)
+
+Spectrum of the same draw's 1024-point coherent sine near Nyquist (model).
+
+![Trim curve](trim_curve.png)
+
+Comparator threshold against the trim code, and the step between adjacent codes, at the three corners (cmp_trim,
+extracted). The dashed line is the 0.47 mV limit on the step.
+
+![Comparator memory](cmp_memory.png)
+
+Comparator threshold after a previous decision at VREF + vprev, the input stepping as the DAC switches, at the
+three corners (cmp_memory, extracted); the grey band is +-0.2 mV.
+
+![Comparator layout](sar_comparator.png)
+
+![Trim array layout](sar_trim.png)
+
+The drawn comparator (8775 um2) and trim array (2763 um2), both with zero DRC errors and an LVS match
+(`signoff run signoff/sar_comparator.toml`, `signoff run signoff/sar_trim.toml`).
