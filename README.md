@@ -52,7 +52,9 @@ The comparator and the trim array are drawn (layout/, Magic) and every bench of 
 their C-only extraction; the sampler, the DAC and the controller's cells stay schematic. The extracted and model
 figures below come from the clean-clone sign-off run of commit 325f373 (`.ci/run`, exit 1: lilsarcal.toml FAIL on
 model_dnl at ff_hot, which was not yet listed as pending, and the DAC fault that it hides; sar_comparator.toml
-PASS; sar_trim.toml OPEN). The model's figures are the worst of 100 seeded draws of the real-number model, fed by
+PASS; sar_trim.toml OPEN). The clean-clone run of commit 2380878, with those two rows in signoff/pending and no
+circuit or bench changed, printed the same figures and exited 0: lilsarcal.toml OPEN, sar_comparator.toml PASS,
+sar_trim.toml OPEN. The model's figures are the worst of 100 seeded draws of the real-number model, fed by
 block simulations of the extracted comparator and trim at the same corner. The schematic figures of the comparator
 come from `signoff sim ... --schematic` runs before its layout key was added. signoff/pending lists every row that
 is not met, with its figure. The datasheet (doc/datasheet.md) has the same figures with the pins, timing and
@@ -87,9 +89,11 @@ curves.
 | controller bench failures, unknown outputs after reset | 0, 0 | | | 0 | RTL around the model in Icarus, same run |
 | controller flow: violations, setup / hold slack (ns) | 0, 0.923 / 0.146 | | | 0, at least 0 | stock OpenROAD flow, same run |
 
-Run times of that run (8 cores, the two analog configurations beside lilsarcal.toml): lilsarcal.toml 47 minutes,
-with the longest converter run 32.1 minutes and the supply run 15.1 minutes; sar_comparator.toml 3.3 minutes;
-sar_trim.toml 4.7 minutes; 48 minutes in all. The 30-minute aim is missed (see the review status, R7).
+Run times (8 cores, the two analog configurations beside lilsarcal.toml): in the run of 325f373, lilsarcal.toml
+47 minutes, with the longest converter run 32.1 minutes and the supply run 15.1 minutes; sar_comparator.toml 3.3
+minutes; sar_trim.toml 4.7 minutes; 48 minutes in all. In the run of 2380878, with a crossing converter run and
+model runs sharing the cores, 54.4 minutes for lilsarcal.toml (converter 38.8 minutes a run) and 55 minutes in
+all. The 30-minute aim is missed (see the review status, R7).
 
 The crossings (slow and hot, fast at 1.7 V and hot, and the crossed passives) are run by `make crossings`
 outside CI; their results, failures included, are in doc/crossings.md.

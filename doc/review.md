@@ -14,7 +14,7 @@ of the documentation folder. "Extracted" and model figures come from the clean-c
 | R4 | fixed | calibration with VIN at 0 V, then error of at most 1 LSB at tt and 2 LSB at ff_hot; leakage into TOP at most 0.061 nA at ff_hot (limit 3 nA) | converter bench (calibration with VIN at 0 V) and sampler bench, `signoff run` in CI |
 | R5 | fixed | Ron at most 158 ohm over 0-1.2 V at ss_cold, 1.7 V (limit 350 ohm) | sampler bench at ss_cold, `signoff run` in CI |
 | R6 | shown at the crossing | the TOP switch is an NMOS that stays off with TOP at VDD + 0.1 V (leakage 0.078 nA at ff, 1.7 V, 125 C; limit 3 nA); at ff, 1.7 V, 125 C the converter reads 1.15 V and 1.19 V 1 LSB high (limit 2), extracted comparator and trim | sampler bench and converter at that crossing, `make crossings` (doc/crossings.md) |
-| R7 | open: the sign-off takes 48 minutes against 30 | clean-clone sign-off run of 325f373, 48 min in all: lilsarcal 47 min (converter 32.1 min a run, eight at once, budget 15; supply 15.1 min; model 7.5 min a corner; cmp_trim 3.7 min a run, now four ngspice parts side by side, budget 3; cmp_offset 1.7 min a run, 90 runs), sar_comparator 3.3 min and sar_trim 4.7 min beside it (budget 5 together). KLU cut a converter transient to 0.64 of its time (first 3 us of calibration, tt, three runs side by side) | CI log, which prints each bench's time |
+| R7 | open: the sign-off takes 48 minutes against 30 | clean-clone run of 2380878, exit 0, 55 min with other simulations sharing the cores (converter 38.8 min a run); clean-clone sign-off run of 325f373, 48 min in all: lilsarcal 47 min (converter 32.1 min a run, eight at once, budget 15; supply 15.1 min; model 7.5 min a corner; cmp_trim 3.7 min a run, now four ngspice parts side by side, budget 3; cmp_offset 1.7 min a run, 90 runs), sar_comparator 3.3 min and sar_trim 4.7 min beside it (budget 5 together). KLU cut a converter transient to 0.64 of its time (first 3 us of calibration, tt, three runs side by side) | CI log, which prints each bench's time |
 | R8 | fixed | the model takes Ctot / Cu from the converter's MSB step and from its own block transient (1025.5-1026.0); model code less transistor code at most 1 / 1 / 1 LSB on the eight inputs (limit 1) | model_agree in the converter bench, clean-clone sign-off run of 325f373 |
 | S1 | fixed | Ron peak-to-peak 20 / 44 / 15 ohm (limit 80 ohm); the model takes the sampling error at five inputs from its block transient at each corner | sampler bench (sampler_ron_spread) and the model bench, clean-clone sign-off run of 325f373 |
 | S2 | fixed | largest major-carry step 0.39-0.41 mV over ten samples (limit 0.47 mV), extracted; the model draws each trim bit's mismatch from the kit's MIM statistics (0.22 % for a 2 x 2 um unit) | trim_carry and the model bench, clean-clone sign-off run of 325f373 |
