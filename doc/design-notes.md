@@ -276,6 +276,11 @@ says otherwise.
   whose term is sw_mm_cmim = 0.47 %um (0.129 % for the unit); the converter's mismatch samples draw from those.
   The model now reads the same models, so its DAC mismatch is that of the transistor runs: DNL 0.435 LSB at tt
   (same parameters, 100 draws).
+- **Model agreement two codes low.** The first agreement run in the converter bench placed each step's threshold
+  at zero at its preloaded code, and the model read 1-2 codes below the transistors on the eight inputs (tt,
+  model_diff_lsb 2, from the converter run's own figures). Calibration sets each threshold at the residue of its
+  calibration pattern, VCAL plus its sampling error plus 512 units over Ctot / Cu less VREF, not at zero. The
+  bench now places the thresholds there: model_diff_lsb 1 at tt, and 1 / 1 / 1 in the clean-clone run of 2380878.
 - **DNL at ff_hot (open).** The sign-off run of 325f373 gave 0.69 / 0.39 / 0.83 LSB at tt / ss_cold / ff_hot
   (model bench, limit 0.7). The residual offset after calibration reaches 0.72 mV a step at ff_hot: the binary
   search leaves up to one trim step (0.47 mV mean at ff_hot) by its own quantisation, and a noisy trial near the
