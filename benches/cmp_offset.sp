@@ -5,8 +5,9 @@ cmp_offset: comparator input offset before trim, trim at code 32
 
 * PARAMETERS
 .param tck=71.4n
-* both searches ramp over 40 decisions: 24 mV coarse, then 1.6 mV about the coarse flip
-.param ncyc=40
+* a coarse ramp of 24 mV over 24 decisions (1 mV a decision), then a fine one of 2 mV about the coarse flip over
+* 20 decisions (0.1 mV a decision: 29 uV rms of quantisation against the 2.5 mV limit)
+.param ncyc=24
 .param ramp_lo=-12m
 .param ramp_hi=12m
 .param tramp={ncyc*tck}
@@ -48,11 +49,10 @@ xload_n outn vss vss vdd vdd outn_load sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save v(outp) v(inp_src) v(vref_src)
-let ncyc = 40
-let step_coarse = 24e-3/ncyc
-let fine_half = 0.8e-3
-let step_fine = 2*fine_half/ncyc
-tran 1n 3.2u
+let step_coarse = 24e-3/24
+let fine_half = 1e-3
+let step_fine = 2*fine_half/20
+tran 1n 1.9u
 let tflip = -1
 meas tran tflip when v(outp)=0.9 rise=1 from=150n
 if tflip < 0
@@ -69,8 +69,9 @@ set lo_text = "$&lo"
 set hi_text = "$&hi"
 alterparam ramp_lo = $lo_text
 alterparam ramp_hi = $hi_text
+alterparam ncyc = 20
 reset
-tran 1n 3.2u
+tran 1n 1.65u
 let tflip = -1
 meas tran tflip when v(outp)=0.9 rise=1 from=150n
 if tflip < 0

@@ -91,7 +91,7 @@ while n < 6
   alterparam ramp_lo = $lo_text
   alterparam ramp_hi = $hi_text
   reset
-  tran 0.2n 0.9u
+  tran 0.5n 0.9u
   let passes = passes + 1
   meas tran out_first find v(outp) at=198n
   meas tran out_max max v(outp) from=198n

@@ -1,12 +1,12 @@
 # DEVICES: name model W L fingers drain gate source (sizes as in xschem/sar_comparator.sch)
 set devices {
-    M1      nfet_01v8      10    1     4  om    INP   tail
-    M2      nfet_01v8      10    1     4  op    INN   tail
-    M3      pfet_01v8_lvt  25.5  2     4  om    om    VDD
-    M4      pfet_01v8_lvt  25.5  2     4  op    op    VDD
-    M5      pfet_01v8_lvt  12.9  2     4  om    op    VDD
-    M6      pfet_01v8_lvt  12.9  2     4  op    om    VDD
-    MTAIL   nfet_01v8      48    1     8  tail  nb    VSS
+    M1      nfet_01v8      20    0.5   4  om    INP   tail
+    M2      nfet_01v8      20    0.5   4  op    INN   tail
+    M3      pfet_01v8_lvt  51    2     8  om    om    VDD
+    M4      pfet_01v8_lvt  51    2     8  op    op    VDD
+    M5      pfet_01v8_lvt  22    2     4  om    op    VDD
+    M6      pfet_01v8_lvt  22    2     4  op    om    VDD
+    MTAIL   nfet_01v8      96    1     16 tail  nb    VSS
     MBIAS   nfet_01v8      12    1     2  nb    nb    VSS
     MLBIAS  nfet_01v8      12    1     2  lsrc  IBIAS VSS
     MLCLK   nfet_01v8      4     0.15  1  ls    CKC   lsrc
@@ -29,8 +29,8 @@ set devices {
 
 # CAPACITORS AND RESISTOR: name W L top bottom side (cap_mim_m3_1, res_high_po_0p35)
 set capacitors {
-    CFP     15.5  15.5  LP     VSS  west
-    CFN     15.5  15.5  LN     VSS  east
+    CFP     16    16    LP     VSS  west
+    CFN     16    16    LN     VSS  east
     CBIASN  10    10    nb     VSS  west
     CBIAS   10    10    IBIAS  VSS  west
     CT      3     3     tm     VSS  west

@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 720 0 0 1 {name=l7 sig_type=std_logic lab=VSS}
 T {bias diode at 10 uA; L 1, as the tails that copy it} 660 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MTAIL
 L=1
-W=48
+W=96
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -59,10 +59,10 @@ C {devices/lab_pin.sym} 1020 -30 0 1 {name=l8 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l9 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l11 sig_type=std_logic lab=VSS}
-T {4x: 40 uA preamp tail} 960 60 0 0 0.2 0.2 {}
+T {8x: 80 uA preamp tail; twice the gm at the same gain halves the noise power} 960 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=M1
-L=1
-W=10
+L=0.5
+W=20
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -77,10 +77,10 @@ C {devices/lab_pin.sym} 1320 -30 0 1 {name=l12 sig_type=std_logic lab=om}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l13 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 1320 30 0 1 {name=l14 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l15 sig_type=std_logic lab=VSS}
-T {WL 10 um2: offset} 1260 60 0 0 0.2 0.2 {}
+T {20 / 0.5: WL 10 um2 for offset, gm for noise at 40 uA} 1260 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M2
-L=1
-W=10
+L=0.5
+W=20
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -95,10 +95,10 @@ C {devices/lab_pin.sym} 1620 -30 0 1 {name=l16 sig_type=std_logic lab=op}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l17 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l18 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l19 sig_type=std_logic lab=VSS}
-T {WL 10 um2: offset} 1560 60 0 0 0.2 0.2 {}
+T {20 / 0.5: WL 10 um2 for offset, gm for noise at 40 uA} 1560 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 0 0 0 {name=M3
 L=2
-W=25.5
+W=51
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -113,10 +113,10 @@ C {devices/lab_pin.sym} 1920 30 0 1 {name=l20 sig_type=std_logic lab=om}
 C {devices/lab_pin.sym} 1880 0 0 0 {name=l21 sig_type=std_logic lab=om}
 C {devices/lab_pin.sym} 1920 -30 0 1 {name=l22 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1920 0 0 1 {name=l23 sig_type=std_logic lab=VDD}
-T {LVT diode load, L 2: offset halved, gates band-limit} 1860 60 0 0 0.2 0.2 {}
+T {LVT diode load, L 2, twice W for 40 uA: offset halved, gates band-limit} 1860 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 0 0 0 {name=M4
 L=2
-W=25.5
+W=51
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -131,10 +131,10 @@ C {devices/lab_pin.sym} 2220 30 0 1 {name=l24 sig_type=std_logic lab=op}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l25 sig_type=std_logic lab=op}
 C {devices/lab_pin.sym} 2220 -30 0 1 {name=l26 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2220 0 0 1 {name=l27 sig_type=std_logic lab=VDD}
-T {LVT diode load, L 2: offset halved, gates band-limit} 2160 60 0 0 0.2 0.2 {}
+T {LVT diode load, L 2, twice W for 40 uA: offset halved, gates band-limit} 2160 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 0 0 0 {name=M5
 L=2
-W=12.9
+W=22
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -149,10 +149,10 @@ C {devices/lab_pin.sym} 2520 30 0 1 {name=l28 sig_type=std_logic lab=om}
 C {devices/lab_pin.sym} 2480 0 0 0 {name=l29 sig_type=std_logic lab=op}
 C {devices/lab_pin.sym} 2520 -30 0 1 {name=l30 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2520 0 0 1 {name=l31 sig_type=std_logic lab=VDD}
-T {cross pair, 0.5 of the diode: gain 4.6} 2460 60 0 0 0.2 0.2 {}
+T {cross pair, 0.43 of the diode: gain 4.6 with the shorter input pair} 2460 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 260 0 0 {name=M6
 L=2
-W=12.9
+W=22
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -167,7 +167,7 @@ C {devices/lab_pin.sym} 420 290 0 1 {name=l32 sig_type=std_logic lab=op}
 C {devices/lab_pin.sym} 380 260 0 0 {name=l33 sig_type=std_logic lab=om}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l34 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 260 0 1 {name=l35 sig_type=std_logic lab=VDD}
-T {cross pair, 0.5 of the diode: gain 4.6} 360 320 0 0 0.2 0.2 {}
+T {cross pair, 0.43 of the diode: gain 4.6 with the shorter input pair} 360 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 260 0 0 {name=MLBIAS
 L=1
 W=12
@@ -400,14 +400,14 @@ T {output buffer, inv_2: drives the wire to the controller} 2460 580 0 0 0.2 0.2
 C {sky130_stdcells/inv_2.sym} 400 780 0 0 {name=XOUTN VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 360 780 0 0 {name=l92 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 440 780 0 1 {name=l93 sig_type=std_logic lab=OUTN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 780 0 0 {name=CFP model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 780 0 0 {name=CFP model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 750 0 0 {name=l94 sig_type=std_logic lab=LP}
 C {devices/lab_pin.sym} 700 810 0 0 {name=l95 sig_type=std_logic lab=VSS}
-T {480 fF: sets the trim step} 660 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 780 0 0 {name=CFN model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+T {512 fF: sets the trim step, between the largest step at ff_hot and the reach at ss_cold} 660 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 780 0 0 {name=CFN model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 750 0 0 {name=l96 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 1000 810 0 0 {name=l97 sig_type=std_logic lab=VSS}
-T {480 fF: sets the trim step} 960 840 0 0 0.2 0.2 {}
+T {512 fF: sets the trim step, between the largest step at ff_hot and the reach at ss_cold} 960 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 780 0 0 {name=CBIAS model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 750 0 0 {name=l98 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 1300 810 0 0 {name=l99 sig_type=std_logic lab=VSS}

@@ -111,7 +111,20 @@ at the corner named, the CI sign-off run, or a scratch run outside the benches.
   xa and xb into a NOR latch. The spread is 0.045 / 0.044 / 0.058 mV (cmp_memory, schematic), and the trim's
   mean step moved from 0.335 / 0.288 / 0.393 to 0.373 / 0.346 / 0.409 mV (cmp_trim), because the shorter
   amplification time at ss_cold lowers the preamplifier's effective gain there most.
-- **Trim step at ff_hot once drawn (open, three attempts).** With both blocks drawn the largest trim step is
+- **Preamplifier noise at the hot corner (model DNL).** The model's DNL at ff_hot read 0.83 LSB against 0.7 (model
+  bench, clean-clone sign-off run of 325f373), with 0.131 mV rms of comparator noise in its decisions. Of that,
+  0.130 mV was the preamplifier and 0.014 mV the latch (cmp_noise, ff_hot, extracted). The preamplifier's pole at
+  9.8 MHz, not the latch's 59 MHz integration bandwidth, bounds the noise (scratch .ac/.noise run of the cmp_noise
+  deck), so the input-referred noise power goes as kT gamma F / (gm1 tau): for an amplification time tau that the
+  half cycle fixes, only the input pair's gm lowers it. The tail is now 80 uA (8x the bias), the input pair
+  20 / 0.5 (the same 10 um2 of gate for offset and input capacitance, more gm/Id), the loads twice as wide, and the
+  cross pair at 0.43 of the diode, so that the gain stays 4.6 and the trim step with it. Noise is 0.0997 mV at
+  ff_hot (cmp_noise, extracted, `signoff sim`), and the model's DNL at ff_hot 0.44 LSB (model bench, ff_hot,
+  `signoff sim`, extracted, before the latch-capacitor change below). The memory spread fell to 0.010 / 0.007 /
+  0.050 mV (cmp_memory, extracted). The supply current rose from 94.3 to 129.6 uA at tt (supply bench, scratch
+  configuration with the comparator's schematic; limit 150). Scratch runs on the schematic: 1.5x the current gave
+  0.113-0.116 mV; twice the pair's width at L 1 gave 0.098 mV but doubled the gate area on TOP.
+- **Trim step at ff_hot once drawn (met at the fifth attempt).** With both blocks drawn the largest trim step is
   0.53 mV at ff_hot (row trim_step, 0.47 mV) while the reach at ss_cold is 10.68 mV (row trim_cover, 10 mV),
   cmp_trim on the extracted comparator and trim array. The mean step runs from 0.343 mV at ss_cold to 0.471 mV at
   ff_hot, a ratio of 1.37 against 1.18 on the schematic, and the bow of the trim curve makes the end steps 12-14 %
@@ -126,9 +139,14 @@ at the corner named, the CI sign-off run, or a scratch run outside the benches.
   3. The comparator drawn with the trim array left as a schematic, to find the share of each layout: 0.50 mV at
      ff_hot, reach 10.27 mV at ss_cold. A longer timer on the schematic (3 x 3.6 um) left the ss_cold step where
      it was (mean 0.348 mV) and raised ff_hot's largest step to 0.46 mV.
-  No scaling of the latch-node capacitance meets both rows: a factor s on the step needs 0.53 s <= 0.47 and
-  10.68 s >= 10, that is s <= 0.887 and s >= 0.936. The step's spread over temperature and the MIM corner has to
-  shrink (R3, L3), which is a change of the latch bias, not of sizes.
+  No scaling of the latch-node capacitance met both rows then: a factor s on the step needed 0.53 s <= 0.47 and
+  10.68 s >= 10, that is s <= 0.887 and s >= 0.936.
+  4. The preamplifier of twice the current above: 0.48 mV at ff_hot and 10.65 mV at ss_cold (cmp_trim,
+     extracted), a reach over step of 22.2 against the 21.3 that both rows need. A cross pair at 0.44 of the diode
+     (gain 4.57 against 4.46 at ff_hot) cut the reach to 10.49 mV and left the largest step at 0.48 mV: the largest steps are the end codes
+     1-3 and 61-63, where the preamplifier's output swing compresses its gain.
+  5. CFP and CFN from 15.5 to 16 um square (480 to 512 fF, about 32 fF more on each latch node): 0.46 mV at ff_hot
+     and a reach of 10.29 mV at ss_cold (cmp_trim, extracted, `signoff sim`), both rows met with 2-3 % margin.
 - **Step 1 is not equalised (open).** The equaliser's timer starts on a falling CKC edge. CKC is held low
   through sampling, so no edge comes with the MSB trial, and the preamplifier enters step 1 still carrying the
   sampling phase, when TOP tracks VIN. Calibration replays that with TOP at VCAL, so step 1's code sits away from
@@ -161,7 +179,8 @@ Figures here come from the extracted comparator (layout/sar_comparator.tcl, Magi
   schematic estimated 3 fF, and 15 fF on xa and xb against 2 fF. About 22 fF of the latch-node figure is Magic's
   coupling between the two plates of the 15.5 x 15.5 um MIM capacitor at its edges (21.9 fF with the capacitor
   extracted alone), on top of the kit's device model. With the current latch the reach is 10.27 mV and the largest
-  step 0.37 mV (same bench). The margin is thin; resizing CFP/CFN for the extracted load would restore it.
+  step 0.37 mV (same bench). The margin was thin; CFP and CFN are now 16 um square (Comparator, trim step at
+  ff_hot).
 - **Offset sigma margin.** The extracted comparator reads 2.45 / 2.48 / 2.37 mV at tt / ss_cold / ff_hot
   (cmp_offset, 30 samples, seed 1) against 2.5, where the schematic reads 1.87 mV at tt. The kit scales threshold
   mismatch as 1/sqrt(WL) device by device, so splitting a device into fingers keeps its expected sigma, but the
@@ -237,6 +256,13 @@ says otherwise.
   four parts of 16 codes side by side (benches/cmp_trim.py): 1.5 minutes alone at tt, 3.7 minutes in the sign-off
   run of 325f373.
 
+- **cmp_offset and trim_carry in the sign-off.** cmp_offset ran 90 times (30 samples at three corners), each with
+  two ramps of 40 decisions, and its runs spanned 11.8 minutes of the sign-off (clean-clone run of 2380878). The
+  ramps are now 24 decisions of 1 mV and 20 of 0.1 mV: two tt samples moved by 51 and 28 uV, within the new
+  step, and a run took 32 s of CPU instead of 51 (extracted, `signoff sim`). trim_carry's 0.2 ns time-step
+  ceiling is now 0.5 ns, as cmp_trim's: the carry steps of two tt samples stayed within 0.02 mV (0.377 to
+  0.357 mV at the 47-48 carry of one), and the run took 90 s instead of 137 s.
+
 ## Controller flow
 
 - **Strobe latency traced through its enable register.** CKC is a clock generated on its port. Without
@@ -281,7 +307,7 @@ says otherwise.
   model_diff_lsb 2, from the converter run's own figures). Calibration sets each threshold at the residue of its
   calibration pattern, VCAL plus its sampling error plus 512 units over Ctot / Cu less VREF, not at zero. The
   bench now places the thresholds there: model_diff_lsb 1 at tt, and 1 / 1 / 1 in the clean-clone run of 2380878.
-- **DNL at ff_hot (open).** The sign-off run of 325f373 gave 0.69 / 0.39 / 0.83 LSB at tt / ss_cold / ff_hot
+- **DNL at ff_hot (mended in the comparator).** The sign-off run of 325f373 gave 0.69 / 0.39 / 0.83 LSB at tt / ss_cold / ff_hot
   (model bench, limit 0.7). The residual offset after calibration reaches 0.72 mV a step at ff_hot: the binary
   search leaves up to one trim step (0.47 mV mean at ff_hot) by its own quantisation, and a noisy trial near the
   threshold (0.131 mV rms) sends the search to the wrong half. DNL at a code edge is the difference of two steps'
@@ -292,4 +318,5 @@ says otherwise.
   0.40 mV mean step gives 0.70 LSB (scratch runs of the model): comparator noise is the stronger lever, and R2's
   0.12 mV budget is not enough for 0.7 LSB at the worst of 100 draws. The fix lies in less comparator noise at the
   hot corner (a larger preamplifier gain or load, at the cost of its recovery in the half cycle) or a smaller
-  step there (the step's spread, R3, L3); no circuit attempt is recorded yet.
+  step there (the step's spread, R3, L3). The preamplifier now runs at twice the current (Comparator, preamplifier
+  noise at the hot corner), and the model reads 0.44 LSB at ff_hot.
