@@ -43,45 +43,71 @@ xload_p outp vss vss vdd vdd outp_load sky130_fd_sc_hd__buf_2
 xload_n outn vss vss vdd vdd outn_load sky130_fd_sc_hd__buf_2
 
 * MEASURES
-* the first rise of OUTP after the first two cycles marks the flip; the decision saw the input half a step lower on average
+* A decision is OUTP's level 2 ns before CKC falls, when the controller registers it at CLK's rise: a runt on OUTP
+* while the latch resolves is not a decision. The first high decision of a ramp marks the flip, timed at OUTP's
+* rise in that cycle; the decision saw the input half a step lower on average. A high decision before the ramp
+* starts puts the threshold below the window.
 
 * CONTROL
 .control
 set num_threads=1
 save v(outp) v(inp_src) v(vref_src)
-let step_coarse = 24e-3/24
+* tck as in .param; the coarse pass, then the fine pass about its flip
+let tck = 71.4e-9
+let ndec = 24
+let step = 24e-3/24
 let fine_half = 1e-3
-let step_fine = 2*fine_half/20
-tran 1n 1.9u
-let tflip = -1
-meas tran tflip when v(outp)=0.9 rise=1 from=150n
-if tflip < 0
-  echo coarse search found no flip
-  quit 1
+let tstop = 1.9e-6
+let pass = 0
+while pass < 2
+  tran 1n $&tstop
+  let tbefore = 2*tck - 2e-9
+  meas tran out_before find v(outp) at=$&tbefore
+  if out_before > 0.9
+    echo threshold below the window in pass $&pass
+    quit 1
+  end
+  let kflip = -1
+  let k = 2
+  while k < ndec + 2
+    let tend = (k + 1)*tck - 2e-9
+    meas tran out_end find v(outp) at=$&tend
+    if out_end > 0.9
+      let kflip = k
+      break
+    end
+    let k = k + 1
+  end
+  if kflip < 0
+    echo no flip in pass $&pass
+    quit 1
+  end
+  let tfrom = (kflip + 0.5)*tck
+  let tflip = -1
+  meas tran tflip when v(outp)=0.9 rise=1 from=$&tfrom
+  if tflip < 0
+    echo no rise of OUTP in the flip cycle of pass $&pass
+    quit 1
+  end
+  meas tran vin_flip find v(inp_src) at=tflip
+  meas tran vref_flip find v(vref_src) at=tflip
+  let flip = vin_flip - vref_flip - step/2
+  if pass = 0
+    let lo = flip - fine_half
+    let hi = flip + fine_half
+    set lo_text = "$&lo"
+    set hi_text = "$&hi"
+    alterparam ramp_lo = $lo_text
+    alterparam ramp_hi = $hi_text
+    alterparam ncyc = 20
+    reset
+    let ndec = 20
+    let step = 2*fine_half/20
+    let tstop = 1.65e-6
+  end
+  let pass = pass + 1
 end
-meas tran vin_coarse find v(inp_src) at=tflip
-meas tran vref_coarse find v(vref_src) at=tflip
-let vcoarse = vin_coarse - vref_coarse
-let flip = vcoarse - step_coarse/2
-let lo = flip - fine_half
-let hi = flip + fine_half
-set lo_text = "$&lo"
-set hi_text = "$&hi"
-alterparam ramp_lo = $lo_text
-alterparam ramp_hi = $hi_text
-alterparam ncyc = 20
-reset
-tran 1n 1.65u
-let tflip = -1
-meas tran tflip when v(outp)=0.9 rise=1 from=150n
-if tflip < 0
-  echo fine search found no flip
-  quit 1
-end
-meas tran vin_fine find v(inp_src) at=tflip
-meas tran vref_fine find v(vref_src) at=tflip
-let vfine = vin_fine - vref_fine
-let offset_mv = (vfine - step_fine/2)*1000
+let offset_mv = flip*1000
 echo offset_mv=$&offset_mv
 .endc
 .end

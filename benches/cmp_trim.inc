@@ -50,9 +50,10 @@ xload_n outn vss vss vdd vdd outn_load sky130_fd_sc_hd__buf_2
 
 * MEASURES
 * each search window is one ramp of 10 decisions after two 1 mV below it, so every decision follows
-* a low one; OUTP low after the first ramp decision and high at its end mark a flip inside. A flip
-* narrows the window fivefold around it, a miss widens it fourfold; the next code starts from the
-* last step. The largest time step is 0.5 ns: at 1 ns the decisions moved (0.13 mV at code 0, tt), at
+* a low one; OUTP low after the first ramp decision and high at a later one mark a flip inside. A
+* decision is OUTP 2 ns before CKC falls, when the controller registers it: a runt on OUTP while the
+* latch resolves is not one. A flip narrows the window fivefold around it, a miss widens it fourfold;
+* the next code starts from the last step. The largest time step is 0.5 ns: at 1 ns the decisions moved (0.13 mV at code 0, tt), at
 * 0.5 ns every threshold stayed within one 22 uV ramp step of the 0.2 ns run.
 
 * CONTROL
@@ -85,10 +86,22 @@ while code < code_stop
   reset
   tran 0.2n 0.9u 0 0.5n
   let passes = passes + 1
-  meas tran out_first find v(outp) at=198n
-  meas tran out_max max v(outp) from=198n
-  if out_first < 0.9 & out_max > 0.9
-    meas tran tflip when v(outp)=0.9 rise=1 from=198n
+  * decisions: OUTP 2 ns before CKC falls, as the controller registers it; cycles 2-11 hold the ramp
+  meas tran out_first find v(outp) at=212.2n
+  let kflip = -1
+  let k = 3
+  while k < 12
+    let tend = (k + 1)*71.4e-9 - 2e-9
+    meas tran out_end find v(outp) at=$&tend
+    if out_end > 0.9
+      let kflip = k
+      break
+    end
+    let k = k + 1
+  end
+  if out_first < 0.9 & kflip > 0
+    let tfrom = (kflip + 0.5)*71.4e-9
+    meas tran tflip when v(outp)=0.9 rise=1 from=$&tfrom
     meas tran vin_flip find v(inp_src) at=tflip
     meas tran vref_flip find v(vref_src) at=tflip
     set flip_text = "$&vin_flip"

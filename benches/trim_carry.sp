@@ -52,8 +52,9 @@ xload_n outn vss vss vdd vdd outn_load sky130_fd_sc_hd__buf_2
 * MEASURES
 * thresholds at codes 15, 16, 31, 32, 47, 48 by narrowing ramps of 10 decisions after two 1 mV below
 * the window, so every decision follows a low one; OUTP low after the first ramp decision and high at
-* its end mark a flip inside. A flip narrows the window fivefold around it, a miss widens it
-* fourfold; a code next to the last one starts from the last step
+* a later one mark a flip inside. A decision is OUTP 2 ns before CKC falls, when the controller
+* registers it: a runt on OUTP while the latch resolves is not one. A flip narrows the window fivefold
+* around it, a miss widens it fourfold; a code next to the last one starts from the last step
 
 * CONTROL
 .control
@@ -93,10 +94,22 @@ while n < 6
   reset
   tran 0.5n 0.9u
   let passes = passes + 1
-  meas tran out_first find v(outp) at=198n
-  meas tran out_max max v(outp) from=198n
-  if out_first < 0.9 & out_max > 0.9
-    meas tran tflip when v(outp)=0.9 rise=1 from=198n
+  * decisions: OUTP 2 ns before CKC falls, as the controller registers it; cycles 2-11 hold the ramp
+  meas tran out_first find v(outp) at=212.2n
+  let kflip = -1
+  let k = 3
+  while k < 12
+    let tend = (k + 1)*71.4e-9 - 2e-9
+    meas tran out_end find v(outp) at=$&tend
+    if out_end > 0.9
+      let kflip = k
+      break
+    end
+    let k = k + 1
+  end
+  if out_first < 0.9 & kflip > 0
+    let tfrom = (kflip + 0.5)*71.4e-9
+    meas tran tflip when v(outp)=0.9 rise=1 from=$&tfrom
     meas tran vin_flip find v(inp_src) at=tflip
     meas tran vref_flip find v(vref_src) at=tflip
     set flip_text = "$&vin_flip"
