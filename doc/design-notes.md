@@ -124,6 +124,18 @@ at the corner named, the CI sign-off run, or a scratch run outside the benches.
   0.050 mV (cmp_memory, extracted). The supply current rose from 94.3 to 129.6 uA at tt (supply bench, scratch
   configuration with the comparator's schematic; limit 150). Scratch runs on the schematic: 1.5x the current gave
   0.113-0.116 mV; twice the pair's width at L 1 gave 0.098 mV but doubled the gate area on TOP.
+- **Runts on OUTP taken for decisions (benches).** At ff, 125 C with the capacitors high, cmp_offset found no flip
+  in the fine window for two of five samples (crossing run of the block benches). OUTP showed a runt above 0.9 V
+  in a cycle whose decision was low, 4.4 mV below the threshold (sample 1, scratch transient): while the latch
+  resolves, xa and xb fall together before they part, and both inputs of the NOR latch can pass their threshold
+  for a moment. The coarse ramp took the runt for the flip, and the fine window then sat above the threshold.
+  The same first-rise measure had read offsets of -9 to -11 mV at ff_hot on the schematic (scratch runs). The
+  controller registers DEC at CLK's rise, as CKC falls, so a runt in the middle of the evaluation is not a
+  decision; cmp_offset, cmp_trim and trim_carry now read each decision 2 ns before CKC falls and time the flip in
+  the first high one. cmp_offset at ff_hot then gave 30 of 30 samples and a sigma of 1.65 mV (extracted,
+  `signoff sim`); cmp_trim at ff_hot and ss_cold gave the same figures as before, and trim_carry at tt the same
+  largest step (0.357 mV, two samples). The runt itself stays in the circuit: it reaches the controller's DEC
+  between clock edges.
 - **Trim step at ff_hot once drawn (met at the fifth attempt).** With both blocks drawn the largest trim step is
   0.53 mV at ff_hot (row trim_step, 0.47 mV) while the reach at ss_cold is 10.68 mV (row trim_cover, 10 mV),
   cmp_trim on the extracted comparator and trim array. The mean step runs from 0.343 mV at ss_cold to 0.471 mV at
