@@ -50,50 +50,46 @@ mode would otherwise carry into every code.
 
 The comparator and the trim array are drawn (layout/, Magic) and every bench of signoff/lilsarcal.toml simulates
 their C-only extraction; the sampler, the DAC and the controller's cells stay schematic. The extracted and model
-figures below come from the clean-clone sign-off run of commit 325f373 (`.ci/run`, exit 1: lilsarcal.toml FAIL on
-model_dnl at ff_hot, which was not yet listed as pending, and the DAC fault that it hides; sar_comparator.toml
-PASS; sar_trim.toml OPEN). The clean-clone run of commit 2380878, with those two rows in signoff/pending and no
-circuit or bench changed, printed the same figures and exited 0: lilsarcal.toml OPEN, sar_comparator.toml PASS,
-sar_trim.toml OPEN. The model's figures are the worst of 100 seeded draws of the real-number model, fed by
-block simulations of the extracted comparator and trim at the same corner. The schematic figures of the comparator
-come from `signoff sim ... --schematic` runs before its layout key was added. signoff/pending lists every row that
-is not met, with its figure. The datasheet (doc/datasheet.md) has the same figures with the pins, timing and
-curves.
+figures below come from the clean-clone sign-off run of commit 33d85f0 (`.ci/run`, exit 0: lilsarcal.toml,
+sar_comparator.toml and sar_trim.toml each SIGNOFF PASS). The model's figures are the worst of 100 seeded draws of
+the real-number model, fed by block simulations of the extracted comparator and trim at the same corner. The
+schematic figures of the comparator come from `signoff sim ... --schematic` runs before its layout key was added
+and before its preamplifier was changed. signoff/pending lists what is not met, with its figure: the trim at three
+of the four crossings. The datasheet (doc/datasheet.md) has the same figures with the pins, timing and curves.
 
 | figure | tt | ss_cold | ff_hot | limit | source, run |
 |---|---|---|---|---|---|
-| conversion error after calibration, eight inputs (LSB) | 1 | 1 | 1 | 2 | extracted, sign-off run of 325f373 |
+| conversion error after calibration, eight inputs (LSB) | 1 | 1 | 1 | 2 | extracted, sign-off run of 33d85f0 |
 | conversion error, five mismatch samples at tt (LSB) | 1 in each | | | 2 | extracted, same run |
 | model code less transistor code, same eight inputs (LSB) | 1 | 1 | 1 | 1 | model against extracted, same run |
 | conversion error after calibration, eight inputs (LSB) | 1 | 1 | 1 | 2 | schematic, converter `--schematic`, before the layouts |
-| trim codes found, step 1 / steps 2-10 | 20 / 25 | 7 / 25 | 22 / 25 | | extracted, same run |
-| Cp on TOP (fF) and gain error (%) | 45.6, 0.167 | 45.9, 0.143 | 45.4, 0.197 | budget 0.16 % | extracted, same run |
-| DNL after calibration (LSB) | 0.69 | 0.39 | 0.83, missed | 0.7 | model, same run |
-| INL after calibration, endpoint (LSB) | 0.71 | 0.39 | 0.82 | 1.0 | model, same run |
-| SNDR, 1024-point sine near Nyquist (dB) | 59.07 | 59.98 | 58.78 | 54 | model, same run |
+| trim codes found, step 1 / steps 2-10 | 23 / 24 | 23 / 25 | 23 / 24 | | extracted, same run |
+| Cp on TOP (fF) and gain error (%) | 47.9, 0.176 | 48.2, 0.151 | 47.5, 0.206 | budget 0.16 % | extracted, same run |
+| DNL after calibration (LSB) | 0.40 | 0.37 | 0.46 | 0.7 | model, same run |
+| INL after calibration, endpoint (LSB) | 0.50 | 0.35 | 0.48 | 1.0 | model, same run |
+| SNDR, 1024-point sine near Nyquist (dB) | 59.93 | 60.01 | 59.03 | 54 | model, same run |
 | Icarus and Verilator identical, draw by draw | yes | yes | yes | | model, same run |
-| comparator offset sigma, 30 samples (mV) | 2.39-2.48 over the corners | | | 2.5 | extracted, same run |
-| comparator memory, threshold spread over VREF +- 0.6 V (mV) | 0.005 | 0.145 | 0.054 | 0.2 | extracted, same run |
-| comparator memory (mV) | 0.045 | 0.044 | 0.058 | 0.2 | schematic, cmp_memory `--schematic` |
-| trim reach (mV) | 12.84 | 10.69 | 14.75 | at least 10 | extracted, same run |
-| largest trim step (mV) | 0.47 | 0.38 | 0.53, missed | 0.47 | extracted, same run |
-| largest trim step, drawn array with the comparator's schematic (mV) | 0.41-0.49 over the corners, 0.49 at ff_hot, missed | | | 0.47 | sar_trim.toml, same run |
-| largest major-carry trim step, 10 samples (mV) | 0.39-0.41 | | | 0.47 | extracted, same run |
-| comparator noise, preamplifier / latch share (mV rms) | | | 0.130 / 0.014 | 0.47 | .noise estimate on the extracted comparator, same run |
+| comparator offset sigma, 30 samples (mV) | 1.66 | 1.69 | 1.65 | 2.5 | extracted, same run |
+| comparator memory, threshold spread over VREF +- 0.6 V (mV) | 0.012 | 0.010 | 0.090 | 0.2 | extracted, same run |
+| comparator memory (mV) | 0.045 | 0.044 | 0.058 | 0.2 | schematic, cmp_memory `--schematic`, preamplifier at half the current |
+| trim reach (mV) | 11.56 | 10.29 | 13.04 | at least 10 | extracted, same run |
+| largest trim step (mV) | 0.40 | 0.37 | 0.46 | 0.47 | extracted, same run |
+| largest trim step, drawn array with the comparator's schematic (mV) | 0.41 | 0.39 | 0.46 | 0.47 | sar_trim.toml, same run |
+| largest major-carry trim step, 10 samples (mV) | 0.347-0.377 | | | 0.47 | extracted, same run |
+| comparator noise, preamplifier / latch share (mV rms) | | | 0.100 / 0.014 | 0.47 | .noise estimate on the extracted comparator, same run |
 | sampler Ron, largest / peak-to-peak (ohm) | 126 / 20 | 144 / 44 | 154 / 15 | 350 / 80 | schematic, same run |
 | leakage into TOP in hold (nA) | 0.14 | 0.22 | 0.09 | 3 | schematic, same run |
 | bootstrap device, largest voltage across two terminals (V) | 1.919 | 1.907 | 1.917 | 1.95 | schematic, same run |
-| supply current, logic included (uA) | 94.3 | | | 150 | extracted core with the synthesised controller, same run |
-| supply shares: comparator, controller, buffers, sampler, DAC drivers, trim (uA) | 74.3, 17.2, 1.2, 0.7, 0.5, 0.3 | | | | same run |
+| supply current, logic included (uA) | 134.3 | | | 150 | extracted core with the synthesised controller, same run |
+| supply shares: comparator, controller, buffers, sampler, DAC drivers, trim (uA) | 114.3, 17.2, 1.2, 0.7, 0.5, 0.3 | | | | same run |
 | reference current (uA) | 19.5 | | | reported | same run |
 | controller bench failures, unknown outputs after reset | 0, 0 | | | 0 | RTL around the model in Icarus, same run |
 | controller flow: violations, setup / hold slack (ns) | 0, 0.923 / 0.146 | | | 0, at least 0 | stock OpenROAD flow, same run |
 
-Run times (8 cores, the two analog configurations beside lilsarcal.toml): in the run of 325f373, lilsarcal.toml
-47 minutes, with the longest converter run 32.1 minutes and the supply run 15.1 minutes; sar_comparator.toml 3.3
-minutes; sar_trim.toml 4.7 minutes; 48 minutes in all. In the run of 2380878, with a crossing converter run and
-model runs sharing the cores, 54.4 minutes for lilsarcal.toml (converter 38.8 minutes a run) and 55 minutes in
-all. The 30-minute aim is missed (see the review status, R7).
+Run times (8 cores, the two analog configurations beside lilsarcal.toml), run of 33d85f0: lilsarcal.toml 41.8
+minutes, with the longest converter run 27.3 minutes (budget 15) and the supply run 12.8 minutes;
+sar_comparator.toml 2.0 minutes; sar_trim.toml 4.2 minutes; 42.3 minutes for the whole of `.ci/run`. The
+30-minute aim is missed (see the review status, R7).
 
 The crossings (slow and hot, fast at 1.7 V and hot, and the crossed passives) are run by `make crossings`
 outside CI; their results, failures included, are in doc/crossings.md.

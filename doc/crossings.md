@@ -33,86 +33,74 @@ converter bench reads only when it is set; CI never sets it, so the CI converter
 
 ## Results of the block benches
 
-Run: `make -j3 crossing-blocks CROSSING_BENCHES="cmp_offset cmp_trim cmp_noise cmp_memory trim_carry"` on commit
-ecf25ee, with the comparator's memory fix and with the drawn comparator and trim array extracted (C only), as every
-bench of signoff/lilsarcal.toml simulates them. The sampler bench was not in this run; its own run follows the
-table. Rows that miss their limit are marked "missed".
+Run: `make -j4 crossings` on commit 9cff227 (the comparator with twice the preamplifier current and 16 um latch
+capacitors), then `make -j4 crossing-blocks CROSSING_BENCHES="cmp_offset trim_carry cmp_trim"` on commit e9bd088,
+whose comparator benches read each decision as OUTP before CKC falls; cmp_noise, cmp_memory and the sampler are
+from the first run, whose decks e9bd088 left as they were. The drawn comparator and trim array are extracted
+(C only), as every bench of signoff/lilsarcal.toml simulates them; the sampler is a schematic. Rows that miss
+their limit are marked "missed".
 
 | figure | ss_hot | ff_1v7_hot | ss_cold_passives_low | ff_hot_passives_high | limit |
 |---|---|---|---|---|---|
-| comparator offset sigma, 5 samples (mV) | 3.52 | 3.40 | 3.43 | not measured: sample 1's search found no flip | 2.5 (30 samples) |
-| trim reach (mV) | 17.81 | 14.41 | 9.22 missed | 18.44 | at least 10 |
-| largest trim step (mV) | 0.64 missed | 0.54 missed | 0.32 | 0.66 missed | 0.47 |
-| smallest / mean trim step (mV) | 0.50 / 0.566 | 0.39 / 0.459 | 0.26 / 0.293 | 0.52 / 0.587 | |
-| trim DNL (%) | 13.2 | 17.6 | 11.4 | 12.5 | 5 (budget) |
-| largest major-carry trim step, 5 samples (mV) | 0.542-0.582, 5 missed | 0.430-0.450 | 0.300 | 0.557-0.597, 5 missed | 0.47 |
-| comparator noise, preamplifier / latch (mV rms) | 0.135 / 0.013 | 0.130 / 0.014 | 0.100 / 0.008 | 0.131 / 0.013 | 0.47 (preamplifier) |
-| comparator memory, threshold spread over VREF +- 0.6 V (mV) | 0.034 | 0.046 | 0.061 | 0.005 | 0.2 |
-
-The sampler bench at the crossings, run after the others (`make -j2 crossing-blocks CROSSING_BENCHES=sampler`,
-commit 2380878, the sampler with its switched wells; schematic):
-
-| figure | ss_hot | ff_1v7_hot | ss_cold_passives_low | ff_hot_passives_high | limit |
-|---|---|---|---|---|---|
-| sampler Ron, largest (ohm) | 175.1 | 172.0 | 144.0 | 152.5 | 350 |
-| sampler Ron, peak-to-peak (ohm) | 25.8 | 21.4 | 43.7 | 14.1 | 80 |
+| comparator offset sigma, 5 samples (mV) | 2.26 | 2.20 | 2.24 | 2.22 | 2.5 (30 samples) |
+| trim reach (mV) | 15.47 | 12.89 | 9.15 missed | 15.70 | at least 10 |
+| largest trim step (mV) | 0.54 missed | 0.46 | 0.32 | 0.56 missed | 0.47 |
+| smallest / mean trim step (mV) | 0.44 / 0.491 | 0.35 / 0.411 | 0.25 / 0.291 | 0.46 / 0.499 | |
+| trim DNL (%) | 10.4 | 14.8 | 14.1 | 12.2 | 5 (budget) |
+| largest major-carry trim step, 5 samples (mV) | 0.467-0.487, 2 missed | 0.387-0.410 | 0.277-0.297 | 0.467-0.500, 4 missed | 0.47 |
+| comparator noise, preamplifier / latch (mV rms) | 0.102 / 0.013 | 0.098 / 0.014 | 0.081 / 0.008 | 0.101 / 0.013 | 0.47 (preamplifier) |
+| preamplifier gain | 4.23 | 4.43 | 4.41 | 4.46 | |
+| comparator memory, threshold spread over VREF +- 0.6 V (mV) | 0.069 | 0.078 | 0.023 | 0.003 | 0.2 |
+| sampler Ron, largest / peak-to-peak (ohm) | 175.1 / 25.8 | 172.0 / 21.4 | 144.0 / 43.7 | 152.5 / 14.1 | 350 / 80 |
 | leakage into TOP in hold (nA) | 0.105 | 0.078 | 0.183 | 0.034 | 3 |
 | bootstrap, largest voltage across two terminals (V) | 1.914 | 1.913 | 1.906 | 1.917 | 1.95 |
 
-The sampler meets every row at every crossing, its bootstrap rating included, which failed at every crossing
-before the well change.
+The sampler meets every row at every crossing, its bootstrap rating included. The memory fix holds at every
+crossing (0.003 to 0.078 mV against 0.2 mV), and the offset sigma of five samples is 2.20-2.26 mV.
 
-The memory fix holds at every crossing (0.005 to 0.061 mV against 0.2 mV).
+ff, 1.7 V, 125 C now meets both trim rows (0.46 mV, 12.89 mV), which it missed before the preamplifier change
+(0.54 mV). The other three cases still miss: the mean step runs from 0.291 mV (slow, cold, capacitors low) to
+0.499 mV (fast, hot, capacitors high), a ratio of 1.71 against 2.0 before and the plan's 1.27. The step rises with
+temperature and with the MIM capacitors high. With a trim DNL of 10-15 %, no centring of the step meets both limits
+across these crossings; the spread itself has to shrink (R3, L3). This stays listed as crossing_trim in
+signoff/pending.
 
-The trim misses on both sides, more widely than before the layout: its mean step runs from 0.293 mV (slow, cold,
-capacitors low) to 0.587 mV (fast, hot, capacitors high), a ratio of 2.0, against 1.52 on the schematic and the
-plan's 1.27. The step rises with temperature and with the MIM capacitors high; the drawn latch nodes (wiring on
-LP and LN) widened the spread. With a trim DNL of 11-18 %, no centring of the step meets both limits across these
-crossings; the spread itself has to shrink (R3, L3). This stays listed as crossing_trim in signoff/pending.
-
-The five-sample offset sigma reads 3.4-3.5 mV at the three crossings where all five samples ran. Five samples give
-a wide estimate (the 30-sample sigma at the three corners is 2.39-2.48 mV, extracted), and these are the same five
-seeds at each crossing, so the figure says more about those five draws than about the crossing. At
-ff_hot_passives_high, sample 1's fine search found no flip in its window, so the bench gave no figure; the bench's
-search window, not the comparator, is what failed there, and it is not mended here.
+The earlier run of these benches, before the comparator's noise change and with the first-rise measure, found no
+flip in one or two of the five offset samples at ff, 125 C with the capacitors high: a runt on OUTP while the latch
+resolved was taken for the coarse flip (design notes, comparator). With decisions read before CKC falls all five
+samples measure there.
 
 ## Results of the converter
 
-With the drawn blocks extracted, the memory fix and the sampler's well change, the converter was run again at ff,
-1.7 V, 125 C only (`make build/crossings/ff_1v7_hot/converter.txt`, commit 2380878): trim codes 23 / 25 (step 1 /
-steps 2-10), errors 0 0 0 0 0 1 1 1 LSB on the eight inputs and 1, 1 LSB at 1.15 V and 1.19 V (codes 982 and 1016),
-largest error 1 LSB (limit 2), Ctot / Cu 1026.02 (gain error 0.197 %), largest sampling error 1.03 mV, model code
-less transistor code at most 1 LSB. The R6 case now holds with a margin of 1 LSB. The other three crossings' converter
-runs were not repeated with the present design; the table below is from the run before the memory fix and the
-layouts.
-
-
-All four converter runs were made (`make -j2 crossing-converters`, schematic, same design as the block runs,
-10-15 minutes a run, two at once): calibration with VIN at 0 V, then the eight inputs, and at ff_1v7_hot the two
-extra inputs. Errors are code less ideal code; sampling error is V(TOP) 21 ns after SMP falls less VIN; residue is
-V(TOP) less V(VREF) 3 ns before the last decision.
+`make -j4 crossing-converters` on commit e9bd088, the four runs side by side, 16-18 minutes each: calibration with
+VIN at 0 V, then the eight inputs, and at ff_1v7_hot the two extra inputs. Drawn comparator and trim array extracted.
+Errors are code less ideal code; sampling error is V(TOP) 21 ns after SMP falls less VIN; residue is V(TOP) less
+V(VREF) 3 ns before the last decision.
 
 | figure | ss_hot | ff_1v7_hot | ss_cold_passives_low | ff_hot_passives_high | limit |
 |---|---|---|---|---|---|
-| trim codes found, steps 1-10 | 26 25 25 26 26 27 27 27 27 27 | 24 23 23 24 24 24 24 24 24 24 | 22 21 21 22 23 23 23 23 23 23 | 26 25 25 25 26 26 26 26 26 26 | |
-| errors of the eight inputs (LSB) | 0 0 0 0 0 0 1 1 | 0 0 0 0 1 1 1 2 | -1 0 0 0 0 1 1 1 | 0 0 1 1 1 1 1 1 | 2 |
-| error at 1.15 V and 1.19 V (LSB) | | 2, 2 (codes 983, 1017) | | | 2 |
+| trim codes found, step 1 / steps 2-10 | 26 / 27 | 24 / 24 | 20 / 21 | 26 / 27 | |
+| errors of the eight inputs (LSB) | 0 0 0 0 0 0 1 1 | 0 0 0 0 0 1 1 1 | 0 0 0 0 0 1 1 1 | 0 0 0 0 0 0 1 1 | 2 |
+| error at 1.15 V and 1.19 V (LSB) | | 1, 2 (codes 982, 1017) | | | 2 |
 | largest error (LSB) | 1 | 2 | 1 | 1 | 2 |
-| Cp on TOP (fF) and gain error (%) | 46.4, 0.145 | 45.6, 0.198 | 46.7, 0.203 | 45.6, 0.143 | 0.16 % (budget) |
-| sampling error (mV) | -0.38 to -0.62 | -0.35 to -0.81 | -0.51 to -0.77 | -0.21 to -0.75 | |
-| end residue (LSB) | -0.67 to -2.40 | -1.56 to -3.32 | -1.34 to -3.06 | -1.22 to -3.16 | |
+| Cp on TOP (fF) and gain error (%) | 48.2, 0.150 | 47.5, 0.206 | 48.5, 0.211 | 47.6, 0.149 | 0.16 % (budget) |
+| sampling error (mV) | -0.60 to -0.82 | -0.63 to -1.03 | -0.65 to -1.08 | -0.55 to -0.94 | |
+| end residue (LSB) | -0.85 to -2.61 | -1.51 to -3.24 | -1.62 to -3.37 | -0.91 to -2.68 | |
+| model code less transistor code (LSB) | 1 | 1 | 1 | 1 | 1 |
 
-convert_corners holds at every crossing, with no margin at ff, 1.7 V, 125 C. There the 1.15 V and 1.19 V inputs
-read 2 LSB high, not low as a switch onto TOP conducting with TOP above VDD would make them (R6); the sampler
-bench measures 0.058 nA of leakage into TOP with TOP up to VDD + 0.1 V at this crossing. Gain error accounts for about 0.9 LSB of it: calibration
-at 0.6 V (D = 512) cancels the Cp shortfall of 512 units, and at 1.15 V (D about 43) the smaller shortfall reads
-as (512 - 43) x 0.198 % = 0.93 LSB high. The sampling error at 1.15 V (-0.81 mV) is nearly the one that calibration
-trimmed in at 0.6 V, so it cancels. What remains, about 0.5-1.5 LSB, is not traced further here.
+convert_corners and model_agree hold at every crossing. At ff, 1.7 V, 125 C the 1.19 V input reads 2 LSB high, at
+the limit, where the run of commit 2380878 read 1 LSB. Gain error accounts for about 1 LSB of it: calibration at
+0.6 V (D = 512) cancels the Cp shortfall of 512 units, and at 1.19 V (D about 8) the smaller shortfall reads as
+(512 - 8) x 0.206 % = 1.04 LSB high. Cp rose by about 2 fF with the input pair's width (20 um against 10 um, the
+gate-drain overlap doubled), and the gain error with it (0.198 to 0.206 %); Cp stays above its budget (R1). The
+inputs at 1.15 V and 1.19 V do not read low, so the switch onto TOP stays off with TOP above VDD (R6).
+
+Step 1's trim code now sits within one code of the others at every crossing (26 / 27, 24 / 24, 20 / 21, 26 / 27),
+where step 1 sat 18 codes from the others at ss_cold with the preamplifier at half the current (sign-off run of
+325f373): the faster preamplifier leaves less of
+the sampling phase in step 1's decision.
 
 The residues fall in two groups about 1.7 LSB apart: conversions that read right sit in the upper group, those one
 LSB high in the lower, since the search then stops one trial further. Every residue is negative, because the
 calibrated threshold sits below VREF by what calibration trims in at 0.6 V: the sampled VCAL's own error and the
 Cp shortfall of 512 units.
-
-In that earlier run model_agree was printed as not measured, since the real-number model was not built, so signoff
-sim exited non-zero and the crossing-converters target failed on each run for that row alone.

@@ -123,7 +123,10 @@ at the corner named, the CI sign-off run, or a scratch run outside the benches.
   `signoff sim`, extracted, before the latch-capacitor change below). The memory spread fell to 0.010 / 0.007 /
   0.050 mV (cmp_memory, extracted). The supply current rose from 94.3 to 129.6 uA at tt (supply bench, scratch
   configuration with the comparator's schematic; limit 150). Scratch runs on the schematic: 1.5x the current gave
-  0.113-0.116 mV; twice the pair's width at L 1 gave 0.098 mV but doubled the gate area on TOP.
+  0.113-0.116 mV; twice the pair's width at L 1 gave 0.098 mV but doubled the gate area on TOP. In the clean-clone
+  sign-off run of 33d85f0, with the 16 um latch capacitors as well: noise 0.100 mV, model DNL 0.40 / 0.37 / 0.46 LSB
+  (tt / ss_cold / ff_hot), memory 0.012 / 0.010 / 0.090 mV, offset sigma 1.66 / 1.69 / 1.65 mV, supply 134.3 uA at
+  tt (comparator 114.3 uA), all extracted.
 - **Runts on OUTP taken for decisions (benches).** At ff, 125 C with the capacitors high, cmp_offset found no flip
   in the fine window for two of five samples (crossing run of the block benches). OUTP showed a runt above 0.9 V
   in a cycle whose decision was low, 4.4 mV below the threshold (sample 1, scratch transient): while the latch
@@ -159,13 +162,15 @@ at the corner named, the CI sign-off run, or a scratch run outside the benches.
      1-3 and 61-63, where the preamplifier's output swing compresses its gain.
   5. CFP and CFN from 15.5 to 16 um square (480 to 512 fF, about 32 fF more on each latch node): 0.46 mV at ff_hot
      and a reach of 10.29 mV at ss_cold (cmp_trim, extracted, `signoff sim`), both rows met with 2-3 % margin.
-- **Step 1 is not equalised (open).** The equaliser's timer starts on a falling CKC edge. CKC is held low
+- **Step 1 is not equalised.** The equaliser's timer starts on a falling CKC edge. CKC is held low
   through sampling, so no edge comes with the MSB trial, and the preamplifier enters step 1 still carrying the
-  sampling phase, when TOP tracks VIN. Calibration replays that with TOP at VCAL, so step 1's code sits away from
+  sampling phase, when TOP tracks VIN. Calibration replays that with TOP at VCAL, so step 1's code sat away from
   the others: 21 against 25 at tt and 8 against 26 at ss_cold (converter bench, whole sign-off run, extracted). The
   MSB decision is close only for inputs near VCAL, whose history matches the calibration, so the conversions
-  are not hurt, but step 1 uses 18 of its 32 codes of reach at ss_cold. A CKC pulse in the last sampling cycle
-  (the controller enabling CKC one cycle earlier) would start the timer as the MSB switches.
+  are not hurt, but step 1 used 18 of its 32 codes of reach at ss_cold. With the preamplifier at twice the
+  current, step 1's code is 23 against 24 / 25 / 24 (tt / ss_cold / ff_hot, clean-clone sign-off run of 33d85f0)
+  and within one code at the four crossings, so the gap no longer costs reach. A CKC pulse in the last sampling
+  cycle (the controller enabling CKC one cycle earlier) would still start the timer as the MSB switches; not done.
 
 ## Comparator layout
 
@@ -218,7 +223,7 @@ says otherwise.
 - **LP crossing more than LN.** The gate tracks and tap lines stopped short of the last LN vertical, and only LP
   ran past the bottom row's tracks to its bus: LP read 44.5 fF against 42.5 fF. The tracks and tap lines now
   run past the right edge, and the bottom row's tracks repeat above the top row.
-- **Trim step too large at ff_hot (open).** With one comparator schematic held for both runs, the largest step went
+- **Trim step too large at ff_hot (met after the comparator change).** With one comparator schematic held for both runs, the largest step went
   from 0.46 mV (trim schematic) to 0.50 mV (extracted) at ff_hot, against 0.47; the mean step rose 5.3 % and the
   reach with it (13.65 mV at ff_hot, 11.39 mV at ss_cold, 12.33 mV at tt with a largest step of 0.43 mV). Each
   unit's node carries about 2 fF that the schematic lacks: 0.5 fF is Magic's coupling between the edges of the
@@ -231,7 +236,9 @@ says otherwise.
   0.50 to 0.53 mV and the reach at ss_cold from 10.27 to 10.68 mV. That reach over that step is 20.2, against the 21.3 that the
   two rows need (10 mV over 0.47 mV), leaves no unit size that meets both, so the comparator's step spread over
   the corners must narrow first (R3, L3); the unit can then be resized for the extracted load. Until then the row
-  trim_step fails at ff_hot, in signoff/sar_trim.toml and in signoff/lilsarcal.toml.
+  trim_step failed at ff_hot, in signoff/sar_trim.toml and in signoff/lilsarcal.toml. The comparator of twice the
+  preamplifier current and 16 um latch capacitors meets it in both, 0.46 mV at ff_hot with the array unchanged
+  (clean-clone sign-off run of 33d85f0).
 
 ## Crossings
 
@@ -242,7 +249,13 @@ says otherwise.
   ss, 125 C. The cause is the step's spread: its mean rises with temperature and with the MIM capacitors high, from
   0.310 to 0.470 mV across the crossings, 1.52x, while 11-13 % of trim DNL leaves room for only about 1.3x. Not
   mended here; the spread and the DNL must come down (R3, L3), and the three cases stay listed until cmp_trim
-  meets its rows there.
+  meets its rows there. With the drawn blocks and the comparator of twice the preamplifier current (crossing
+  runs of 9cff227 and e9bd088, extracted), ff, 1.7 V, 125 C meets both rows (0.46 mV, 12.89 mV), and the other
+  three still miss: 0.54 and 0.56 mV at the hot cases, 9.15 mV at ss, -40 C with capacitors low, and a mean step
+  from 0.291 to 0.499 mV (1.71x).
+- **R6 input at the limit.** At ff, 1.7 V, 125 C the converter reads 1.19 V 2 LSB high (limit 2), where the run
+  of 2380878 read 1 LSB (crossing converter run of e9bd088). The gain error from Cp accounts for 1.04 LSB of it,
+  and Cp rose by about 2 fF with the wider input pair (0.198 to 0.206 %). Not mended: Cp is above its budget (R1).
 
 ## Run time (R7)
 
@@ -268,6 +281,12 @@ says otherwise.
   four parts of 16 codes side by side (benches/cmp_trim.py): 1.5 minutes alone at tt, 3.7 minutes in the sign-off
   run of 325f373.
 
+- **Sign-off of 33d85f0.** The clean-clone `.ci/run` took 42.3 minutes (exit 0, every configuration SIGNOFF
+  PASS) and 298 minutes of CPU: the converter 27.3 minutes a run, eight at once, the supply 12.8 minutes, the model
+  6.4 minutes a corner, cmp_offset 5.9 minutes for its 90 runs, and the fault run of the model 8 minutes after the
+  rows. On 8 cores that CPU alone needs 37 minutes, so the aim of 30 needs less simulation, not another order:
+  the eight converter transients are about 110 minutes of it, at about 14 minutes each alone (scaled from
+  the first 3 us of calibration, 47 s with KLU, above). Not mended.
 - **cmp_offset and trim_carry in the sign-off.** cmp_offset ran 90 times (30 samples at three corners), each with
   two ramps of 40 decisions, and its runs spanned 11.8 minutes of the sign-off (clean-clone run of 2380878). The
   ramps are now 24 decisions of 1 mV and 20 of 0.1 mV: two tt samples moved by 51 and 28 uV, within the new
