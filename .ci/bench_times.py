@@ -6,8 +6,11 @@ from pathlib import Path
 
 
 def run_span(folder):
-    """(first, last) modification time of the files in one run's folder."""
-    times = [path.stat().st_mtime for path in Path(folder).iterdir() if path.is_file()]
+    """(first, last) modification time of the files that one run wrote into its folder.
+
+    A link is the time it was made, not its target's: a run links the controller's compiled model, built
+    before the sign-off started."""
+    times = [path.lstat().st_mtime for path in Path(folder).iterdir() if path.is_symlink() or path.is_file()]
     if not times:
         raise ValueError(f"{folder} holds no file")
     return min(times), max(times)

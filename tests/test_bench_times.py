@@ -40,6 +40,18 @@ def test_span_is_not_a_sum(tmp_path):
     assert b.bench_times(tmp_path)["cmp"] == (2, 100, 150)
 
 
+def test_a_link_counts_when_made_not_its_target(tmp_path):
+    target = tmp_path / "build" / "model.vvp"
+    target.parent.mkdir()
+    target.write_text("x")
+    os.utime(target, (10, 10))
+    make_run(tmp_path / "spec" / "converter" / "tt", 1000, 1600)
+    link = tmp_path / "spec" / "converter" / "tt" / "model.vvp"
+    link.symlink_to(target)
+    os.utime(link, (1001, 1001), follow_symlinks=False)
+    assert b.bench_times(tmp_path / "spec")["converter"] == (1, 600, 600)
+
+
 def test_missing_and_empty_folders_fail(tmp_path):
     with pytest.raises(ValueError):
         b.bench_times(tmp_path / "missing")

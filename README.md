@@ -87,7 +87,7 @@ of the four crossings. The datasheet (doc/datasheet.md) has the same figures wit
 | controller flow: violations, setup / hold slack (ns) | 0, 0.923 / 0.146 | | | 0, at least 0 | stock OpenROAD flow, same run |
 
 Run times (8 cores, the two analog configurations beside lilsarcal.toml), run of 33d85f0: lilsarcal.toml 41.8
-minutes, with the longest converter run 27.3 minutes (budget 15) and the supply run 12.8 minutes;
+minutes, with the longest converter run 17.9 minutes (budget 15) and the supply run 12.8 minutes;
 sar_comparator.toml 2.0 minutes; sar_trim.toml 4.2 minutes; 42.3 minutes for the whole of `.ci/run`. The
 30-minute aim is missed (see the review status, R7).
 

@@ -280,13 +280,17 @@ says otherwise.
   within one 22 uV ramp step of the 0.2 ns run, and the run took 5.2 minutes (KLU as well). The 64 codes now run as
   four parts of 16 codes side by side (benches/cmp_trim.py): 1.5 minutes alone at tt, 3.7 minutes in the sign-off
   run of 325f373.
-
+- **Converter times read from a link's target.** The CI log's bench times took each run's span from the files in
+  its folder, and followed the converter's link to the controller's compiled model, built before the sign-off
+  started: the converter's longest run read 27.3 minutes in the clean-clone run of 33d85f0, where its files span
+  15.4-17.9 minutes. The converter figures printed by earlier runs (32.1 and 38.8 minutes) carry the same error,
+  from the build to the run's start. The span now counts a link when it was made (.ci/bench_times.py, with a test).
 - **Sign-off of 33d85f0.** The clean-clone `.ci/run` took 42.3 minutes (exit 0, every configuration SIGNOFF
-  PASS) and 298 minutes of CPU: the converter 27.3 minutes a run, eight at once, the supply 12.8 minutes, the model
-  6.4 minutes a corner, cmp_offset 5.9 minutes for its 90 runs, and the fault run of the model 8 minutes after the
-  rows. On 8 cores that CPU alone needs 37 minutes, so the aim of 30 needs less simulation, not another order:
-  the eight converter transients are about 110 minutes of it, at about 14 minutes each alone (scaled from
-  the first 3 us of calibration, 47 s with KLU, above). Not mended.
+  PASS) and 298 minutes of CPU. In lilsarcal.toml, cmp_offset's 90 runs came first (5.9 minutes), then the eight
+  converter runs filled the eight slots for 15.4-17.9 minutes each (budget 15), so the supply run started only
+  as the first converter run ended and took 12.8 minutes, and the fault run of the model took 8 minutes after
+  the rows. On 8 cores the 298 minutes of CPU alone need 37 minutes, so the aim of 30 needs less simulation, not
+  another order. Not mended.
 - **cmp_offset and trim_carry in the sign-off.** cmp_offset ran 90 times (30 samples at three corners), each with
   two ramps of 40 decisions, and its runs spanned 11.8 minutes of the sign-off (clean-clone run of 2380878). The
   ramps are now 24 decisions of 1 mV and 20 of 0.1 mV: two tt samples moved by 51 and 28 uV, within the new
