@@ -89,7 +89,10 @@ of the four crossings. The datasheet (doc/datasheet.md) has the same figures wit
 Run times (8 cores, the two analog configurations beside lilsarcal.toml), run of 33d85f0: lilsarcal.toml 41.8
 minutes, with the longest converter run 17.9 minutes (budget 15) and the supply run 12.8 minutes;
 sar_comparator.toml 2.0 minutes; sar_trim.toml 4.2 minutes; 42.3 minutes for the whole of `.ci/run`. The
-30-minute aim is missed (see the review status, R7).
+clean-clone run of 157ba30 (the same circuits and benches, with the CI log's bench times mended) printed the same
+figures, exited 0 with every configuration at SIGNOFF PASS, and took 48.3 minutes: 338 minutes of CPU against 298
+for the same work, the longest converter run 21.1 minutes and the supply 15.8 minutes. The 30-minute aim is missed
+(see the review status, R7).
 
 The crossings (slow and hot, fast at 1.7 V and hot, and the crossed passives) are run by `make crossings`
 outside CI; their results, failures included, are in doc/crossings.md.
