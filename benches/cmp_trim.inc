@@ -53,8 +53,9 @@ xload_n outn vss vss vdd vdd outn_load sky130_fd_sc_hd__buf_2
 * a low one; OUTP low after the first ramp decision and high at a later one mark a flip inside. A
 * decision is OUTP 2 ns before CKC falls, when the controller registers it: a runt on OUTP while the
 * latch resolves is not one. A flip narrows the window fivefold around it, a miss widens it fourfold;
-* the next code starts from the last step. The largest time step is 0.5 ns: at 1 ns the decisions moved (0.13 mV at code 0, tt), at
-* 0.5 ns every threshold stayed within one 22 uV ramp step of the 0.2 ns run.
+* the next code starts from the last step. The largest time step is 0.5 ns: at 1 ns the decisions
+* moved (0.13 mV at code 0, tt), at 0.5 ns every threshold stayed within one 22 uV ramp step of the
+* 0.2 ns run.
 
 * CONTROL
 .option klu

@@ -54,7 +54,9 @@ xload_n outn vss vss vdd vdd outn_load sky130_fd_sc_hd__buf_2
 * the window, so every decision follows a low one; OUTP low after the first ramp decision and high at
 * a later one mark a flip inside. A decision is OUTP 2 ns before CKC falls, when the controller
 * registers it: a runt on OUTP while the latch resolves is not one. A flip narrows the window fivefold
-* around it, a miss widens it fourfold; a code next to the last one starts from the last step
+* around it, a miss widens it fourfold; a code next to the last one starts from the last step. The
+* largest time step is 0.5 ns, as in cmp_trim: against 0.2 ns the carry steps of two tt samples
+* stayed within 0.02 mV
 
 * CONTROL
 .control

@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 1020 -30 0 1 {name=l8 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l9 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l11 sig_type=std_logic lab=VSS}
-T {8x: 80 uA preamp tail; twice the gm at the same gain halves the noise power} 960 60 0 0 0.2 0.2 {}
+T {8x: 80 uA preamp tail; more gm at the same gain: noise power 0.6 of the 40 uA tail at ff_hot} 960 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=M1
 L=0.5
 W=20

@@ -97,8 +97,7 @@ inputs at 1.15 V and 1.19 V do not read low, so the switch onto TOP stays off wi
 
 Step 1's trim code now sits within one code of the others at every crossing (26 / 27, 24 / 24, 20 / 21, 26 / 27),
 where step 1 sat 18 codes from the others at ss_cold with the preamplifier at half the current (sign-off run of
-325f373): the faster preamplifier leaves less of
-the sampling phase in step 1's decision.
+325f373): the faster preamplifier leaves less of the sampling phase in step 1's decision.
 
 The residues fall in two groups about 1.7 LSB apart: conversions that read right sit in the upper group, those one
 LSB high in the lower, since the search then stops one trial further. Every residue is negative, because the

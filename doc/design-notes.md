@@ -132,15 +132,17 @@ at the corner named, the CI sign-off run, or a scratch run outside the benches.
   in a cycle whose decision was low, 4.4 mV below the threshold (sample 1, scratch transient): while the latch
   resolves, xa and xb fall together before they part, and both inputs of the NOR latch can pass their threshold
   for a moment. The coarse ramp took the runt for the flip, and the fine window then sat above the threshold.
-  The same first-rise measure had read offsets of -9 to -11 mV at ff_hot on the schematic (scratch runs). The
+  The same first-rise measure had read offsets of -9 to -11 mV in five and three of 29 samples at ff_hot on the
+  schematic, before and after the preamplifier change (scratch runs); those samples were not traced, and runts
+  are a likely cause. The
   controller registers DEC at CLK's rise, as CKC falls, so a runt in the middle of the evaluation is not a
   decision; cmp_offset, cmp_trim and trim_carry now read each decision 2 ns before CKC falls and time the flip in
   the first high one. cmp_offset at ff_hot then gave 30 of 30 samples and a sigma of 1.65 mV (extracted,
   `signoff sim`); cmp_trim at ff_hot and ss_cold gave the same figures as before, and trim_carry at tt the same
   largest step (0.357 mV, two samples). The runt itself stays in the circuit: it reaches the controller's DEC
   between clock edges.
-- **Trim step at ff_hot once drawn (met at the fifth attempt).** With both blocks drawn the largest trim step is
-  0.53 mV at ff_hot (row trim_step, 0.47 mV) while the reach at ss_cold is 10.68 mV (row trim_cover, 10 mV),
+- **Trim step at ff_hot once drawn (met at the fifth attempt).** With both blocks drawn the largest trim step was
+  0.53 mV at ff_hot (row trim_step, 0.47 mV) while the reach at ss_cold was 10.68 mV (row trim_cover, 10 mV),
   cmp_trim on the extracted comparator and trim array. The mean step runs from 0.343 mV at ss_cold to 0.471 mV at
   ff_hot, a ratio of 1.37 against 1.18 on the schematic, and the bow of the trim curve makes the end steps 12-14 %
   larger than the mean. The step rises with temperature and with the MIM corner, and the drawn timer node carries
@@ -203,7 +205,9 @@ Figures here come from the extracted comparator (layout/sar_comparator.tcl, Magi
   mismatch as 1/sqrt(WL) device by device, so splitting a device into fingers keeps its expected sigma, but the
   extracted netlist holds more devices and the same seed draws other samples: with seed 2 the extracted comparator
   reads 2.02 mV at tt. No layout fix; the row is met with little margin, and a larger input pair or load area
-  would widen it.
+  would widen it. With the preamplifier at twice the current (loads of twice the area, the input pair of the same
+  area) and the decisions read before CKC falls, the sigma is 1.66 / 1.69 / 1.65 mV (clean-clone sign-off run of
+  33d85f0); how much of the drop each change made was not separated.
 
 ## Trim layout
 
