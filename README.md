@@ -91,8 +91,10 @@ minutes, with the longest converter run 17.9 minutes (budget 15) and the supply 
 sar_comparator.toml 2.0 minutes; sar_trim.toml 4.2 minutes; 42.3 minutes for the whole of `.ci/run`. The
 clean-clone run of 157ba30 (the same circuits and benches, with the CI log's bench times mended) printed the same
 figures, exited 0 with every configuration at SIGNOFF PASS, and took 48.3 minutes: 338 minutes of CPU against 298
-for the same work, the longest converter run 21.1 minutes and the supply 15.8 minutes. The 30-minute aim is missed
-(see the review status, R7).
+for the same work, the longest converter run 21.1 minutes and the supply 15.8 minutes. The clean-clone run of
+5243085 (comments and docs changed only) printed the same figures and exited 0 with every configuration at SIGNOFF
+PASS in 61.1 minutes, 429 minutes of CPU for the same work (converter 30.4 minutes a run, supply 19.0 minutes). The
+30-minute aim is missed (see the review status, R7).
 
 The crossings (slow and hot, fast at 1.7 V and hot, and the crossed passives) are run by `make crossings`
 outside CI; their results, failures included, are in doc/crossings.md.

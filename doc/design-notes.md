@@ -295,7 +295,8 @@ says otherwise.
   as the first converter run ended and took 12.8 minutes, and the fault run of the model took 8 minutes after
   the rows. On 8 cores the 298 minutes of CPU alone need 37 minutes, so the aim of 30 needs less simulation, not
   another order. The clean-clone run of 157ba30, the same simulations, took 48.3 minutes and 338 minutes of CPU:
-  the machine's speed moves by about 13 % from run to run. Not mended.
+  the machine's speed moves by about 13 % from run to run; the run of 5243085 (comments only changed) took 61.1
+  minutes and 429 minutes of CPU. Not mended.
 - **cmp_offset and trim_carry in the sign-off.** cmp_offset ran 90 times (30 samples at three corners), each with
   two ramps of 40 decisions, and its runs spanned 11.8 minutes of the sign-off (clean-clone run of 2380878). The
   ramps are now 24 decisions of 1 mV and 20 of 0.1 mV: two tt samples moved by 51 and 28 uV, within the new

@@ -14,7 +14,7 @@ of the documentation folder. "Extracted" and model figures come from the clean-c
 | R4 | fixed | calibration with VIN at 0 V, then error of at most 1 / 1 / 1 LSB (tt / ss_cold / ff_hot); leakage into TOP at most 0.14 / 0.22 / 0.09 nA (limit 3 nA) | converter bench (calibration with VIN at 0 V) and sampler bench, clean-clone sign-off run of 33d85f0 |
 | R5 | fixed | Ron at most 126 / 144 / 154 ohm over 0-1.2 V (tt / ss_cold / ff_hot; limit 350 ohm) | sampler bench, clean-clone sign-off run of 33d85f0 |
 | R6 | shown at the crossing | the TOP switch is an NMOS that stays off with TOP at VDD + 0.1 V (leakage 0.078 nA at ff, 1.7 V, 125 C; limit 3 nA); at ff, 1.7 V, 125 C the converter reads 1.15 V 1 LSB and 1.19 V 2 LSB high (limit 2), high and not low, about 1 LSB of it gain error from Cp (R1), extracted comparator and trim | sampler bench and converter at that crossing, `make crossings` on e9bd088 (doc/crossings.md) |
-| R7 | open: the sign-off takes 42-48 minutes against 30 | clean-clone run of 157ba30, exit 0, 48.3 min and 338 CPU-minutes for the same work (converter 21.1 min a run, supply 15.8 min); clean-clone run of 33d85f0, exit 0, 42.3 min in all: lilsarcal 41.8 min (converter 15.4-17.9 min a run, eight at once, budget 15; supply 12.8 min; model 6.4 min a corner; cmp_trim 3.5 min a run, budget 3; cmp_offset 1.0 min a run, 90 runs, now 44 decisions a run instead of 80), sar_comparator 2.0 min and sar_trim 4.2 min beside it (budget 5 together); 298 minutes of CPU, 37 minutes on 8 cores even if every core were busy throughout; earlier converter times (32.1, 38.8 min) included the time from the controller model's build to the run's start, which the CI log's bench times read through a link (mended) | CI log, which prints each bench's time |
+| R7 | open: the sign-off takes 42-61 minutes against 30 | clean-clone run of 5243085, exit 0, 61.1 min and 429 CPU-minutes for the same work (converter 30.4 min a run, supply 19.0 min); clean-clone run of 157ba30, exit 0, 48.3 min and 338 CPU-minutes for the same work (converter 21.1 min a run, supply 15.8 min); clean-clone run of 33d85f0, exit 0, 42.3 min in all: lilsarcal 41.8 min (converter 15.4-17.9 min a run, eight at once, budget 15; supply 12.8 min; model 6.4 min a corner; cmp_trim 3.5 min a run, budget 3; cmp_offset 1.0 min a run, 90 runs, now 44 decisions a run instead of 80), sar_comparator 2.0 min and sar_trim 4.2 min beside it (budget 5 together); 298 minutes of CPU, 37 minutes on 8 cores even if every core were busy throughout; earlier converter times (32.1, 38.8 min) included the time from the controller model's build to the run's start, which the CI log's bench times read through a link (mended) | CI log, which prints each bench's time |
 | R8 | fixed | the model takes Ctot / Cu from the converter's MSB step and from its own block transient (1025.5-1026.1); model code less transistor code at most 1 / 1 / 1 LSB on the eight inputs (limit 1) | model_agree in the converter bench, clean-clone sign-off run of 33d85f0 |
 | S1 | fixed | Ron peak-to-peak 20 / 44 / 15 ohm (limit 80 ohm); the model takes the sampling error at five inputs from its block transient at each corner | sampler bench (sampler_ron_spread) and the model bench, clean-clone sign-off run of 33d85f0 |
 | S2 | fixed | largest major-carry step 0.347-0.377 mV over ten samples (limit 0.47 mV), extracted; the model draws each trim bit's mismatch from the kit's MIM statistics (0.22 % for a 2 x 2 um unit) | trim_carry and the model bench, clean-clone sign-off run of 33d85f0 |
