@@ -4,6 +4,8 @@
 The search of benches/cmp_trim.inc runs in parts of consecutive codes, one ngspice process a part, side by side;
 the thresholds of all parts are then joined into one curve. Options:
     --include FILE   a neighbour's netlist the deck needs (the comparator's schematic, for the trim's own sign-off)
+    --codes LIST     only these runs of codes, such as 0-3,15-16,60-63: the largest step between measured
+                     neighbours and the reach, for short runs at the temperature ends
 """
 
 import argparse
@@ -73,6 +75,48 @@ def trim_figures(thresholds):
     }
 
 
+def short_figures(thresholds, ranges):
+    """Largest step between measured neighbours and the reach, from runs of codes {code: mV}.
+
+    The runs must start at code 0 and end at code 63, so that the reach is measured."""
+    for first, stop in ranges:
+        if stop - first < 2:
+            raise MeasureError(f"the run {first}-{stop - 1} holds no step")
+        missing = [k for k in range(first, stop) if k not in thresholds]
+        if missing:
+            raise MeasureError(f"codes {missing} missing")
+    if ranges[0][0] != 0 or ranges[-1][1] != CODES:
+        raise MeasureError("the runs must include codes 0 and 63")
+    steps = [thresholds[k + 1] - thresholds[k] for first, stop in ranges for k in range(first, stop - 1)]
+    if thresholds[CODES - 1] <= thresholds[0]:
+        raise MeasureError(f"the threshold falls from code 0 to code 63 ({thresholds[0]:.3f} to "
+                           f"{thresholds[CODES - 1]:.3f} mV)")
+    return {
+        "vos0_mv": thresholds[0],
+        "vos63_mv": thresholds[CODES - 1],
+        "cover_mv": min(-thresholds[0], thresholds[CODES - 1]),
+        "step_max_mv": max(steps),
+        "step_min_mv": min(steps),
+    }
+
+
+def code_runs(text):
+    """[(first, stop)] from "0-3,15-16,60-63", in rising order with no overlap."""
+    ranges = []
+    for item in text.split(","):
+        bounds = item.strip().split("-")
+        try:
+            first, last = (int(bounds[0]), int(bounds[-1])) if len(bounds) in (1, 2) else (None, None)
+        except ValueError:
+            first = None
+        if first is None or not 0 <= first <= last < CODES:
+            raise MeasureError(f"unreadable run of codes {item!r}")
+        if ranges and first < ranges[-1][1]:
+            raise MeasureError(f"run {item!r} overlaps or precedes the one before it")
+        ranges.append((first, last + 1))
+    return ranges
+
+
 def parts(count=PARTS, codes=CODES):
     """(first, stop) of each part, consecutive and covering every code."""
     size = -(-codes // count)
@@ -106,9 +150,9 @@ def run_part(workdir, first, stop, header, netlist, includes):
     return read_part(text, first, stop)
 
 
-def trim_curve(workdir, header, netlist, includes=()):
-    """Thresholds in mV at every code and the total pass count, the parts run side by side."""
-    ranges = parts()
+def trim_curve(workdir, header, netlist, includes=(), ranges=None):
+    """Thresholds in mV at every code (or the given runs) and the total pass count, the parts side by side."""
+    ranges = ranges or parts()
     with ThreadPoolExecutor(max_workers=len(ranges)) as pool:
         results = list(pool.map(lambda r: run_part(workdir, r[0], r[1], header, netlist, includes), ranges))
     thresholds, passes = {}, 0
@@ -121,7 +165,9 @@ def trim_curve(workdir, header, netlist, includes=()):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--include", action="append", default=[], help="a netlist the deck needs")
+    parser.add_argument("--codes", help="runs of codes to measure, such as 0-3,15-16,60-63")
     args = parser.parse_args()
+    ranges = code_runs(args.codes) if args.codes else None
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         if not os.environ.get(name):
             raise MeasureError(f"{name} is not set: run this through signoff")
@@ -130,11 +176,12 @@ def main():
         if not Path(path).is_file():
             raise MeasureError(f"{path} is missing")
     thresholds, passes = trim_curve(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
-                                    os.environ["SIGNOFF_NETLIST"], includes)
+                                    os.environ["SIGNOFF_NETLIST"], includes, ranges)
     print(f"passes = {passes}")
-    for name, value in trim_figures(thresholds).items():
+    figures = short_figures(thresholds, ranges) if ranges else trim_figures(thresholds)
+    for name, value in figures.items():
         print(f"{name} = {value:.4f}")
-    for code in range(CODES):
+    for code in sorted(thresholds):
         print(f"vos_{code}_mv = {thresholds[code]:.4f}")
 
 

@@ -75,3 +75,55 @@ def test_read_part_known_answer():
 def test_read_part_refuses_bad_output(text):
     with pytest.raises(c.MeasureError):
         c.read_part(text, 16, 18)
+
+
+# SHORT RUNS AT THE TEMPERATURE ENDS
+
+RUNS = [(0, 4), (15, 17), (31, 33), (47, 49), (60, 64)]
+
+
+def measured(curve):
+    return {k: curve[k] for first, stop in RUNS for k in range(first, stop)}
+
+
+def test_short_runs_known_answer():
+    f = c.short_figures(measured(linear()), RUNS)
+    assert f["cover_mv"] == pytest.approx(12.5)
+    assert f["step_max_mv"] == pytest.approx(0.4)
+    assert f["step_min_mv"] == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("code,step", [(1, 0.8), (62, 0.8), (31, 0.8)])
+def test_short_runs_find_a_wide_step_at_either_end(code, step):
+    curve = linear()
+    for k in range(code + 1, 64):
+        curve[k] += 0.4
+    f = c.short_figures(measured(curve), RUNS)
+    assert f["step_max_mv"] == pytest.approx(step)
+    assert f["step_min_mv"] == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("shift,cover", [(0.1, 12.5), (0.8, 12.0)])
+def test_short_runs_cover_is_the_lesser_side_either_way(shift, cover):
+    assert c.short_figures(measured(linear(shift=shift)), RUNS)["cover_mv"] == pytest.approx(cover)
+
+
+def test_short_runs_refuse_a_missing_code_a_falling_curve_or_no_end():
+    curve = measured(linear())
+    del curve[48]
+    with pytest.raises(c.MeasureError):
+        c.short_figures(curve, RUNS)
+    with pytest.raises(c.MeasureError):
+        c.short_figures(measured(linear(step=-0.4)), RUNS)
+    with pytest.raises(c.MeasureError):
+        c.short_figures(measured(linear()), RUNS[:-1])
+
+
+def test_code_runs_known_answer():
+    assert c.code_runs("0-3,15-16,31-32,47-48,60-63") == RUNS
+
+
+@pytest.mark.parametrize("text", ["", "0-3,,60-63", "3-0", "0-64", "0-3,2-5", "15-16,0-3", "a-b", "0-1-2"])
+def test_code_runs_refuse_garbled_lists(text):
+    with pytest.raises(c.MeasureError):
+        c.code_runs(text)
