@@ -31,7 +31,7 @@ xbuf_t5 one_src vss vss vdd vdd t5 sky130_fd_sc_hd__buf_2
 xbuf_tlo zero_src vss vss vdd vdd tlo sky130_fd_sc_hd__buf_2
 
 * DUT
-xcmp inp vref ckc outp outn lp ln ibias vdd vss sar_comparator
+xcmp inp vref ckc outp outn lp ln ibias vdd vdd vss sar_comparator
 xtrim lp ln tlo tlo tlo tlo tlo t5 vdd vss sar_trim
 
 * loads: DAC array on INP, controller inputs on the outputs

@@ -41,7 +41,7 @@ vt5 ts5 0 {vdd*b5}
 xbt5 ts5 vss vss vdd vdd tb5 sky130_fd_sc_hd__buf_2
 
 * DUT
-xcmp inp vref ckc outp outn lp ln ibias vdd vss sar_comparator
+xcmp inp vref ckc outp outn lp ln ibias vdd vdd vss sar_comparator
 xtrim lp ln tb0 tb1 tb2 tb3 tb4 tb5 vdd vss sar_trim
 
 * loads: DAC array on INP, controller inputs on the outputs

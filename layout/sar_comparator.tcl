@@ -25,6 +25,8 @@ set devices {
     MTP     pfet_01v8      1     0.15  1  tm    ckb   VDD
     MTS     nfet_01v8      1     0.15  1  tm    ckb   ts
     MTI     nfet_01v8      2     1     1  ts    nb    VSS
+    MPD     nfet_01v8      4     0.15  1  nb    benb  VSS
+    MTD     nfet_01v8      2     0.15  1  ts    benb  VSS
 }
 
 # CAPACITORS AND RESISTOR: name W L top bottom side (cap_mim_m3_1, res_high_po_0p35)
@@ -43,8 +45,8 @@ set resistor {RB 0.35 20 nb IBIAS}
 # gate takes the track of its net farthest from the centre, a contact the one over its diffusion.
 # The loads put op's fingers outside, where the input pair puts om's, so that op and om carry equal wiring.
 set rows {
-    tail      {{cc MTAIL MBIAS}}
-              {nb top w  tail 1.6 e  nb 0 w  VSS -1.6 we}
+    tail      {{cc MTAIL MBIAS} {-MPD}}
+              {nb top w  benb top e  tail 1.6 e  nb 0 w  VSS -1.6 we}
     input     {{cc M1 M2}}
               {INP top w  om 0.7 e  tail 0 e  op -0.7 w  INN bottom e}
     diode     {{cc M4 M3}}
@@ -61,8 +63,8 @@ set rows {
               {op top w  om top e  LP 2.2 w  LN 2.2 e  ls -1.0 {}}
     latchcross {{ML3} {-ML4}}
               {xb 1.2 e  LP 0.4 w  LN 0.4 e  xa -0.4 w}
-    timern    {{-MTS} {-MTI}}
-              {ckb top w  tm 0.25 w  ts -0.25 {}  VSS 0.6 e  nb bottom w}
+    timern    {{-MTS} {-MTI} {-MTD}}
+              {ckb top w  tm 0.25 w  ts -0.25 {}  VSS 0.6 e  nb bottom w  benb bottom e}
     latchpmos {{-ML5 ML6}}
               {xb 1.2 e  VDD 0 we  xa -1.2 w}
     reset     {{-MRP} {-MRA} {MRB} {MRN}}
@@ -74,7 +76,7 @@ set rows {
 # COLUMNS on metal 3, from the rows outwards (- a free place), paired nets and the clock at mirrored places.
 # The latch's own nets run beside its rows, the others beyond the widest row; ls joins its two rows on the axis.
 set columns(west) {op - nb IBIAS - - VDD VSS}
-set columns(east) {om - - tail eq eqb VDD VSS}
+set columns(east) {om benb - tail eq eqb VDD VSS}
 set latch_columns(west) {LP xa - CKC ckb tm}
 set latch_columns(east) {LN xb - CKC}
 set latch_rows {equalizerp equalizern latchtail latchpair latchcross timern latchpmos reset timerp}
@@ -84,14 +86,14 @@ set columns(axis) {ls}
 # The SR latch is mirrored about the axis: OUTP buffer, set gate, xa buffer, tap, and their mirror images.
 set cell_rows {
     timer     {inv_1 {A CKC Y ckb} 0  inv_1 {A tm Y tmb} 0  nor2_1 {B tmb Y eq A CKC} 0  inv_1 {A eq Y eqb} 0
-               tapvpwrvgnd_1 {} 0}
-              {CKC 1.9 we  ckb 0.55 w  tmb 1.19 {}  eq 0.55 e  eqb down e  tm down w}
+               tapvpwrvgnd_1 {} 0  inv_1 {A BEN Y benb} 0}
+              {CKC 1.9 we  ckb 0.55 w  tmb 1.19 {}  eq 0.55 e  eqb down e  tm down w  BEN edge {}  benb 1.0 e}
     srlatch   {inv_2 {A qb Y OUTP} 0  nor2_1 {B q Y qb A sa} 0  inv_1 {A xa Y sa} 0  tapvpwrvgnd_1 {} 0
                inv_1 {A xb Y sb} 1  nor2_1 {B qb Y q A sb} 1  inv_2 {A q Y OUTN} 1}
               {qb 1.9 {}  q 0.55 {}  sa m1 {}  sb m1 {}  xa up w  xb up e  OUTP edge {}  OUTN edge {}}
 }
 
-set ports {INP INN CKC OUTP OUTN LP LN IBIAS VDD VSS}
+set ports {INP INN CKC OUTP OUTN LP LN IBIAS BEN VDD VSS}
 set row_gap 1.2
 set well_gap 2.0
 set column_pitch 1.0

@@ -13,6 +13,7 @@ C {devices/opin.sym} -200 160 0 0 {name=p5 lab=OUTN}
 C {devices/iopin.sym} -200 200 0 0 {name=p6 lab=LP}
 C {devices/iopin.sym} -200 240 0 0 {name=p7 lab=LN}
 C {devices/iopin.sym} -200 280 0 0 {name=p8 lab=IBIAS}
+C {devices/ipin.sym} -200 300 0 0 {name=p11 lab=BEN}
 C {devices/iopin.sym} -200 320 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} -200 360 0 0 {name=p10 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 0 0 0 {name=RB
@@ -537,3 +538,43 @@ C {devices/lab_pin.sym} 1880 1370 0 0 {name=l333 sig_type=std_logic lab=eqb}
 C {devices/lab_pin.sym} 1920 1400 0 1 {name=l334 sig_type=std_logic lab=om}
 C {devices/lab_pin.sym} 1920 1370 0 1 {name=l335 sig_type=std_logic lab=VDD}
 T {equaliser PMOS, W 4: conducts at the high output common mode} 1860 1430 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 400 1630 0 0 {name=XBEN VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 360 1630 0 0 {name=l401 sig_type=std_logic lab=BEN}
+C {devices/lab_pin.sym} 440 1630 0 1 {name=l402 sig_type=std_logic lab=benb}
+T {bias enable inverted for the power-down switches} 360 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1630 0 0 {name=MPD
+L=0.15
+W=4
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 720 1600 0 1 {name=lMPDd sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 680 1630 0 0 {name=lMPDg sig_type=std_logic lab=benb}
+C {devices/lab_pin.sym} 720 1660 0 1 {name=lMPDs sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 1630 0 1 {name=lMPDb sig_type=std_logic lab=VSS}
+T {power-down: sinks the 10 uA of IBIAS, nb held near VSS, so the tails and the timer draw nothing} 660 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1630 0 0 {name=MTD
+L=0.15
+W=2
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1600 0 1 {name=lMTDd sig_type=std_logic lab=ts}
+C {devices/lab_pin.sym} 980 1630 0 0 {name=lMTDg sig_type=std_logic lab=benb}
+C {devices/lab_pin.sym} 1020 1660 0 1 {name=lMTDs sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1020 1630 0 1 {name=lMTDb sig_type=std_logic lab=VSS}
+T {power-down: holds the timer node low through MTS, so tm cannot drift to the inverter threshold} 960 1690 0 0 0.2 0.2 {}

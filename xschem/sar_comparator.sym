@@ -33,6 +33,9 @@ T {LN} 75 54 0 1 0.15 0.15 {}
 L 4 100 80 80 80 {}
 B 5 97.5 77.5 102.5 82.5 {name=IBIAS dir=inout}
 T {IBIAS} 75 74 0 1 0.15 0.15 {}
+L 4 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=BEN dir=in}
+T {BEN} -75 54 0 0 0.15 0.15 {}
 L 4 100 100 80 100 {}
 B 5 97.5 97.5 102.5 102.5 {name=VDD dir=inout}
 T {VDD} 75 94 0 1 0.15 0.15 {}

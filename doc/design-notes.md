@@ -173,6 +173,18 @@ at the corner named, the CI sign-off run, or a scratch run outside the benches.
   current, step 1's code is 23 against 24 / 25 / 24 (tt / ss_cold / ff_hot, clean-clone sign-off run of 33d85f0)
   and within one code at the four crossings, so the gap no longer costs reach. A CKC pulse in the last sampling
   cycle (the controller enabling CKC one cycle earlier) would still start the timer as the MSB switches; not done.
+- **No power-down.** Nothing in the bias path was switched, so the idle comparator drew its full 114 uA. BEN, a
+  bias enable from the controller, now sits between IBIAS and VDD in the port list. While it is low an inverter's
+  output turns on an NMOS (W 4, L 0.15) that sinks the 10 uA of IBIAS from nb to VSS, which turns off the
+  preamplifier tail, its diode and the timer's ramp, and leaves the latch source's gate at IBIAS x RB (0.2 V) behind
+  MLCLK, which CKC holds off. A second NMOS holds the timer node ts low through MTS, because with the ramp off tm
+  would otherwise float towards the inverter's threshold. The new cmp_wake bench holds BEN low for 2 us with CKC low,
+  then fires the first decision four clock cycles (286 ns) after BEN rises, beside a comparator whose bias stayed
+  on. Standby current is 0.45 / 0.10 / 190 nA and the first decision's threshold is within 1 uV of the other's
+  (bisection step 1 uV) at tt / ss_cold / ff_hot (cmp_wake, extracted, `signoff sim`). The bench sees a slow bias:
+  with the decision 40 ns after BEN rises the shift is 0.33 mV (scratch run of the same deck at tt, schematic).
+- **A comparison inside `let` (bench).** In ngspice's control language `let x = a > b` writes to a file named b,
+  because `>` redirects output, so the first cmp_wake deck read every decision as low. The deck uses `gt`.
 
 ## Comparator layout
 
@@ -208,6 +220,11 @@ Figures here come from the extracted comparator (layout/sar_comparator.tcl, Magi
   would widen it. With the preamplifier at twice the current (loads of twice the area, the input pair of the same
   area) and the decisions read before CKC falls, the sigma is 1.66 / 1.69 / 1.65 mV (clean-clone sign-off run of
   33d85f0); how much of the drop each change made was not separated.
+- **BEN shorted to CKC and VDD.** The power-down inverter sits at the end of the timer row. Its input first rose on
+  metal 2 to a track above the row, and that stub crossed the CKC track, while the track's end met the VDD rail's
+  via; with both pins on metal 3 stubs instead, the narrow inv_1 put them 0.3 um apart against Magic's met3.2. BEN
+  now leaves on a metal 3 stub to its port above the row, and benb runs on metal 2 inside the row, below CKC, to
+  its column (LVS match, Magic DRC 0).
 
 ## Trim layout
 
