@@ -15,13 +15,18 @@ netlists: $(NETLISTS)
 IVERILOG := iverilog -g2012
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+# The kit's functional Verilog models, for the clock gate sar_ctrl instantiates by name; simulation only, since
+# synthesis takes the cell from the Liberty file
+CELLS_VERILOG_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+CELLS_VERILOG := $(CELLS_VERILOG_DIR)/primitives.v $(CELLS_VERILOG_DIR)/sky130_fd_sc_hd.v
+CELLS_DEFINES := -DFUNCTIONAL -DUNIT_DELAY=
 
 rtl: build/rtl/sar_ctrl_cosim.vvp
 synth: build/synth/sar_ctrl.spice
 
 build/rtl/sar_ctrl_cosim.vvp: rtl/sar_ctrl_cosim.sv rtl/sar_ctrl.sv
 	@mkdir -p build/rtl
-	$(IVERILOG) -s sar_ctrl_cosim -o $@ $^
+	$(IVERILOG) $(CELLS_DEFINES) -s sar_ctrl_cosim -o $@ $^ $(CELLS_VERILOG)
 
 # The script reads the Liberty file through a fixed link, because a Yosys script sees no environment
 build/synth/sar_ctrl.json: rtl/sar_ctrl.sv rtl/sar_ctrl.ys
@@ -38,7 +43,8 @@ build/synth/sar_ctrl.spice: build/synth/sar_ctrl.json rtl/spice_ports.py spice/s
 # ctrl-test also demands that the count be zero
 ctrl-bench: rtl/sar_ctrl.sv model/lilsarcal_model.sv rtl/sar_ctrl_tb.sv
 	@mkdir -p build/rtl
-	$(IVERILOG) -s sar_ctrl_tb -o build/rtl/sar_ctrl_tb.vvp rtl/sar_ctrl.sv model/lilsarcal_model.sv rtl/sar_ctrl_tb.sv
+	$(IVERILOG) $(CELLS_DEFINES) -s sar_ctrl_tb -o build/rtl/sar_ctrl_tb.vvp rtl/sar_ctrl.sv model/lilsarcal_model.sv \
+	  rtl/sar_ctrl_tb.sv $(CELLS_VERILOG)
 	vvp -N build/rtl/sar_ctrl_tb.vvp > build/rtl/sar_ctrl_tb.log || true
 	cat build/rtl/sar_ctrl_tb.log
 	grep -q '^failures=' build/rtl/sar_ctrl_tb.log
@@ -49,7 +55,8 @@ ctrl-test: ctrl-bench
 # Every output must be known from the first clock edge in reset; the count is the figure.
 ctrl-reset: rtl/sar_ctrl.sv rtl/sar_ctrl_reset_tb.sv
 	@mkdir -p build/rtl
-	$(IVERILOG) -s sar_ctrl_reset_tb -o build/rtl/sar_ctrl_reset_tb.vvp rtl/sar_ctrl.sv rtl/sar_ctrl_reset_tb.sv
+	$(IVERILOG) $(CELLS_DEFINES) -s sar_ctrl_reset_tb -o build/rtl/sar_ctrl_reset_tb.vvp rtl/sar_ctrl.sv \
+	  rtl/sar_ctrl_reset_tb.sv $(CELLS_VERILOG)
 	vvp -N build/rtl/sar_ctrl_reset_tb.vvp > build/rtl/sar_ctrl_reset_tb.log; status=$$?; \
 	  cat build/rtl/sar_ctrl_reset_tb.log; [ $$status -eq 0 ] && grep -q '^unknown_outputs=' build/rtl/sar_ctrl_reset_tb.log
 
@@ -111,12 +118,12 @@ model: build/model/lilsarcal_model_tb.vvp build/model/Vlilsarcal_model_tb
 
 build/model/lilsarcal_model_tb.vvp: $(MODEL_SOURCES)
 	@mkdir -p build/model
-	$(IVERILOG) -s lilsarcal_model_tb -o $@ $^
+	$(IVERILOG) $(CELLS_DEFINES) -s lilsarcal_model_tb -o $@ $^ $(CELLS_VERILOG)
 
 build/model/Vlilsarcal_model_tb: $(MODEL_SOURCES)
 	@mkdir -p build/model
-	verilator --binary --timing --top-module lilsarcal_model_tb -Mdir build/model/verilator \
-	  -o $(abspath $@) $^ > build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
+	verilator --binary --timing -j 2 $(CELLS_DEFINES) --top-module lilsarcal_model_tb -Mdir build/model/verilator \
+	  -o $(abspath $@) $^ $(CELLS_VERILOG) > build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
 
 model-check: model
 	$(PYTHON) model/run_model.py check $(MODEL_TYPICAL) --out build/model/check

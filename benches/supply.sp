@@ -38,7 +38,7 @@ Vshare_trim vdd vdd_trim 0
 * controller and its output buffers, as in lilsarcal
 Xctrl clk rst_n en 0 dec 0 0 0 0 0 0 0 0 0 0 0 smp_d sel_d b1_d b2_d b3_d b4_d b5_d b6_d b7_d b8_d b9_d b10_d
 + trm_d ckc_d t0_d t1_d t2_d t3_d t4_d t5_d dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
-+ valid cal_busy rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 vdd_ctrl 0 sar_ctrl
++ valid cal_busy rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 bias_en_d vdd_ctrl 0 sar_ctrl
 Xbuf_smp smp_d 0 0 vdd_buf vdd_buf smp sky130_fd_sc_hd__buf_2
 Xbuf_sel sel_d 0 0 vdd_buf vdd_buf sel sky130_fd_sc_hd__buf_2
 Xbuf_b1 b1_d 0 0 vdd_buf vdd_buf b1 sky130_fd_sc_hd__buf_2

@@ -33,7 +33,7 @@ module lilsarcal_model_tb;
   logic        TRIM_WE = 1'b0;
   logic [3:0]  TRIM_ADDR = '0;
   logic [5:0]  TRIM_WDATA = '0;
-  logic        SMP, SEL, TRM, CKC, VALID, CAL_BUSY;
+  logic        SMP, SEL, TRM, CKC, VALID, CAL_BUSY, BIAS_EN;
   logic [10:1] B;
   logic [5:0]  T, TRIM_RDATA;
   logic [9:0]  DOUT;

@@ -1,4 +1,5 @@
-// Sequencer of the SAR converter: conversion frames, per-step trim calibration and the ten trim registers.
+// Sequencer of the SAR converter: conversion frames, per-step trim calibration and the ten trim registers,
+// with the comparator's bias enable and a kit clock gate that stops the registers' clock while idle.
 module sar_ctrl (
   input  logic        CLK,
   input  logic        RST_N,
@@ -17,7 +18,8 @@ module sar_ctrl (
   output logic [9:0]  DOUT,
   output logic        VALID,
   output logic        CAL_BUSY,
-  output logic [5:0]  TRIM_RDATA
+  output logic [5:0]  TRIM_RDATA,
+  output logic        BIAS_EN
 );
 
   localparam int         STEPS      = 10;
@@ -139,8 +141,21 @@ module sar_ctrl (
     for (int k = 1; k <= STEPS; k++)
       result[STEPS - k] = !(k == STEPS ? B[k] && !DEC : B[k]);
 
+  // CLOCK GATE
+  // The registers run on gclk, CLK through the kit's latch clock gate, which stops once a frame has ended with
+  // EN low and nothing is left to do: no frame or calibration running or requested, VALID cleared, the last trim
+  // write copied to T, and cal_seen equal to CAL. EN, TRIM_WE and a change of CAL open the gate at once through
+  // its latch, which is transparent while CLK is low, so the first CLK rise after them is delivered as before.
+  logic gclk;
+  logic clock_on;
+  logic write_seen;   // a trim write in the last cycle, so that T takes a code written to step 1
+
+  assign clock_on = EN || TRIM_WE || (CAL != cal_seen) || active || cal_pending || VALID || write_seen;
+
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(CLK), .GATE(clock_on), .GCLK(gclk));
+
   // SEQUENCER
-  always_ff @(posedge CLK or negedge RST_N) begin
+  always_ff @(posedge gclk or negedge RST_N) begin
     if (!RST_N) begin
       active      <= 1'b0;
       calibrating <= 1'b0;
@@ -149,6 +164,7 @@ module sar_ctrl (
       trial       <= 3'd5;
       cal_seen    <= 1'b0;
       cal_pending <= 1'b0;
+      write_seen  <= 1'b0;
       smp_track   <= 1'b0;
       ckc_enable  <= 1'b0;
       B           <= '0;
@@ -164,6 +180,7 @@ module sar_ctrl (
       trial       <= next_trial;
       cal_seen    <= CAL;
       cal_pending <= cal_request && !start_cal;
+      write_seen  <= TRIM_WE;
       smp_track   <= frame_done ? next_active : cycle < SAMPLE_END;
       ckc_enable  <= !frame_done && cycle >= SAMPLE_END;
       B           <= next_b;
@@ -197,7 +214,7 @@ module sar_ctrl (
                 | {6{cal_decide && at_step[k]}} & decision_bits;
 
     for (genvar j = 0; j < 6; j++) begin : g_bit
-      always_ff @(posedge CLK or negedge RST_N)
+      always_ff @(posedge gclk or negedge RST_N)
         if (!RST_N)
           code[k][j] <= CODE_MID[j];
         else if (load[j])
@@ -213,8 +230,9 @@ module sar_ctrl (
   end
 
   // SAMPLE AND COMPARATOR CLOCKS
-  // SMP ends on the falling edge of the last sampling cycle, half a cycle ahead of the first DAC switching.
-  always_ff @(negedge CLK or negedge RST_N)
+  // SMP ends on the falling edge of the last sampling cycle, half a cycle ahead of the first DAC switching. The
+  // gate passes whole CLK pulses, so gclk falls with CLK in every cycle that it rose, sampling included.
+  always_ff @(negedge gclk or negedge RST_N)
     if (!RST_N)
       smp_cut <= 1'b0;
     else
@@ -223,7 +241,13 @@ module sar_ctrl (
   assign SMP = smp_track && !smp_cut;
 
   // ckc_enable changes just after a rising edge, while the inverted clock is already low, so the gate cannot glitch.
+  // The strobe takes CLK itself, not gclk, as its timing counts from CLK's fall.
   assign CKC = ckc_enable && !CLK;
+
+  // COMPARATOR BIAS
+  // active is high from the edge that starts a frame's sampling (the edge at which SMP rises) through every
+  // conversion and calibration frame, and falls at the edge that ends a frame with EN low and nothing pending.
+  assign BIAS_EN = active;
 
   assign SEL      = calibrating;
   assign CAL_BUSY = calibrating;

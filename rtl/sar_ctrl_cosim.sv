@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 module sar_ctrl_cosim (
   input  logic [15:0] IN,
-  output logic [18:0] OUT_A,
+  output logic [19:0] OUT_A,
   output logic [18:0] OUT_B
 );
 
@@ -11,7 +11,7 @@ module sar_ctrl_cosim (
   logic        CLK, RST_N, EN, CAL, DEC, TRIM_WE;
   logic [3:0]  TRIM_ADDR;
   logic [5:0]  TRIM_WDATA;
-  logic        SMP, SEL, TRM, CKC, VALID, CAL_BUSY;
+  logic        SMP, SEL, TRM, CKC, VALID, CAL_BUSY, BIAS_EN;
   logic [10:1] B;
   logic [5:0]  T, TRIM_RDATA;
   logic [9:0]  DOUT;
@@ -23,7 +23,8 @@ module sar_ctrl_cosim (
                            T[0], T[1], T[2], T[3], T[4], T[5],
                            DOUT[0], DOUT[1], DOUT[2], DOUT[3], DOUT[4], DOUT[5], DOUT[6], DOUT[7], DOUT[8], DOUT[9],
                            VALID, CAL_BUSY,
-                           TRIM_RDATA[0], TRIM_RDATA[1], TRIM_RDATA[2], TRIM_RDATA[3], TRIM_RDATA[4], TRIM_RDATA[5]};
+                           TRIM_RDATA[0], TRIM_RDATA[1], TRIM_RDATA[2], TRIM_RDATA[3], TRIM_RDATA[4], TRIM_RDATA[5],
+                           BIAS_EN};
 
   sar_ctrl controller (.*);
 

@@ -14,7 +14,7 @@ module sar_ctrl_reset_tb;
   logic        TRIM_WE = 1'b0;
   logic [3:0]  TRIM_ADDR = '0;
   logic [5:0]  TRIM_WDATA = '0;
-  logic        SMP, SEL, TRM, CKC, VALID, CAL_BUSY;
+  logic        SMP, SEL, TRM, CKC, VALID, CAL_BUSY, BIAS_EN;
   logic [10:1] B;
   logic [5:0]  T, TRIM_RDATA;
   logic [9:0]  DOUT;
@@ -24,13 +24,13 @@ module sar_ctrl_reset_tb;
   always #(PERIOD / 2.0) CLK = ~CLK;
 
   // OUTPUT WORD
-  logic [47:0] outputs;
+  logic [48:0] outputs;
 
-  assign outputs = {SMP, SEL, B, TRM, CKC, T, DOUT, VALID, CAL_BUSY, TRIM_RDATA};
+  assign outputs = {SMP, SEL, B, TRM, CKC, T, DOUT, VALID, CAL_BUSY, TRIM_RDATA, BIAS_EN};
 
   // UNKNOWN BITS
   // A bit counts once, however often it is seen unknown; both clock phases are sampled.
-  logic [47:0] unknown = '0;
+  logic [48:0] unknown = '0;
   int          samples = 0;
 
   task automatic look;

@@ -1,5 +1,6 @@
 """The controller's reset test: known answers on the product RTL and on copies with a register left unreset."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -8,14 +9,17 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 TESTBENCH = ROOT / "rtl" / "sar_ctrl_reset_tb.sv"
+# The kit's functional models, for the clock gate that sar_ctrl instantiates, as the Makefile compiles them
+CELLS = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+CELL_ARGS = ["-DFUNCTIONAL", "-DUNIT_DELAY=", str(CELLS / "primitives.v"), str(CELLS / "sky130_fd_sc_hd.v")]
 
 
 def run_reset_test(rtl_text, workdir):
     rtl = workdir / "sar_ctrl.sv"
     rtl.write_text(rtl_text)
     vvp = workdir / "reset_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "sar_ctrl_reset_tb", "-o", str(vvp), str(rtl), str(TESTBENCH)],
-                   check=True, capture_output=True)
+    subprocess.run(["iverilog", "-g2012", "-s", "sar_ctrl_reset_tb", "-o", str(vvp), str(rtl), str(TESTBENCH)]
+                   + CELL_ARGS, check=True, capture_output=True)
     result = subprocess.run(["vvp", "-N", str(vvp)], capture_output=True, text=True, check=True)
     found = re.findall(r"^unknown_outputs=(\d+)$", result.stdout, re.M)
     if len(found) != 1:
@@ -41,6 +45,13 @@ def test_unreset_result_register_is_caught(tmp_path):
 def test_unreset_valid_is_caught(tmp_path):
     text = product_rtl()
     broken = text.replace("      VALID       <= 1'b0;\n", "", 1)
+    assert broken != text
+    assert run_reset_test(broken, tmp_path) >= 1
+
+
+def test_unreset_bias_enable_is_caught(tmp_path):
+    text = product_rtl()
+    broken = text.replace("      active      <= 1'b0;\n", "", 1)
     assert broken != text
     assert run_reset_test(broken, tmp_path) >= 1
 
