@@ -21,8 +21,8 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# About 106 registers and 730 cells after repair (7,500 um2): at 35 % the die is 138 um square, which routes
-# in a few passes and leaves room around the 59 pins
+# About 107 registers, the clock gate and 730 cells after repair (7,500 um2): at 35 % the die is 138 um square,
+# which routes in a few passes and leaves room around the 60 pins
 export CORE_UTILIZATION = 35
 export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.55

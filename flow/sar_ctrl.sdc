@@ -12,6 +12,11 @@ create_clock -name CLK -period $period [get_ports CLK]
 # CKC carries no output delay: OpenSTA refuses one relative to the clock defined on the same pin, and ends
 # ckc_enable's path at that pin. The enable's window, from CLK's rise to its fall, is therefore not timed here.
 create_generated_clock -name CKC -source [get_ports CLK] -combinational -invert [get_ports CKC]
+# The registers take CLK through the kit's clock gate (dlclkp, a latch_posedge integrated clock gate in the
+# Liberty file): CLK propagates through it as the same clock, with the gate's delay in the registers' latency,
+# so the gated net needs no clock of its own, and OpenSTA times its enable against CLK's rise as a clock-gating
+# check. The flow's clock tree takes CLK to the gate and the strobe's gate, and builds a tree of its own on the
+# gated net.
 set_clock_uncertainty -setup 0.2 [all_clocks]       ;# jitter of the chip's clock, with margin
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
@@ -45,9 +50,10 @@ set_output_delay -clock CKC -max 32.7 [get_ports {B[*] TRM T[*] SEL}]
 set_output_delay -clock CKC -min 0.0 [get_ports {B[*] TRM T[*] SEL}]
 
 # SMP ends at CLK's fall of the last sampling cycle, half a cycle ahead of the first DAC switching; it must
-# be off within 3 ns of that fall, 32.7 ns before the next rise.
-set_output_delay {*}$outside -max 32.7 [get_ports SMP]
-set_output_delay {*}$outside -min 0.0 [get_ports SMP]
+# be off within 3 ns of that fall, 32.7 ns before the next rise. BIAS_EN rises at the edge at which SMP rises
+# and must reach the comparator no later than SMP does, so it gets SMP's budget.
+set_output_delay {*}$outside -max 32.7 [get_ports {SMP BIAS_EN}]
+set_output_delay {*}$outside -min 0.0 [get_ports {SMP BIAS_EN}]
 
 # The chip's logic takes the result and status on the next rise, with 20 ns of its own.
 set chip_out [get_ports {DOUT[*] VALID CAL_BUSY TRIM_RDATA[*]}]

@@ -42,6 +42,7 @@ module sar_ctrl_tb;
   // CHECK BOOKKEEPING
   int failures = 0;
   int checks = 0;
+  int clock_cycles = 0;
 
   task automatic check(input bit ok, input string what);
     checks++;
@@ -229,6 +230,53 @@ module sar_ctrl_tb;
     if (RST_N)
       check($realtime == toggle && CLK, "CKC falls on a rising CLK edge");
 
+  // COMPARATOR BIAS
+  // A frame runs, after a rising edge, while SMP is high or the DAC word or TRM is set: SMP rises at the edge that
+  // starts a frame, B[1] or the calibration pattern is set before SMP falls, and the edge that ends a frame clears
+  // them. BIAS_EN must equal that at every rising edge: high from the edge at which SMP rises, through every frame
+  // and calibration, and low from the edge that ends a frame with EN low and no calibration following it.
+  bit running;
+
+  always @(posedge CLK) begin
+    #0.001;
+    running = SMP || B != '0 || TRM;
+    if (RST_N)
+      check(BIAS_EN === running,
+            $sformatf("BIAS_EN %b with a frame %0s", BIAS_EN, running ? "running" : "ended and none started"));
+  end
+
+  // A flip-flop output: it moves only at a rising CLK edge, or falls in reset
+  always @(BIAS_EN)
+    if (RST_N)
+      check($realtime == toggle && CLK, "BIAS_EN moves on a rising CLK edge");
+    else
+      check(BIAS_EN === 1'b0, "BIAS_EN low in reset");
+
+  always @(posedge SMP) begin
+    #0.001;
+    check(BIAS_EN, "BIAS_EN high when SMP rises");
+  end
+
+  // GATED CLOCK
+  // The sequencer's clock is CLK through the kit's clock gate: whole pulses that rise and fall with CLK.
+  int gated_edges = 0;
+
+  always @(posedge dut.gclk) begin
+    gated_edges++;
+    check($realtime == toggle && CLK, "gated clock rises with CLK");
+  end
+
+  always @(negedge dut.gclk)
+    check($realtime == toggle && !CLK, "gated clock falls with CLK");
+
+  // Rising edges of the gated clock over the next n CLK cycles, from a falling edge to a falling edge
+  task automatic gated_over(int n, output int count);
+    int first;
+    first = gated_edges;
+    cycles(n);
+    count = gated_edges - first;
+  endtask
+
   // Result: DOUT = 1023 - D with VALID for the one cycle after bit 10
   always @(posedge VALID) begin
     valid_frames++;
@@ -309,7 +357,7 @@ module sar_ctrl_tb;
 
   task automatic reset_state(string when);
     logic [5:0] data;
-    check(!SMP && !SEL && B == '0 && !TRM && !CKC && T == 6'd32 && DOUT == '0 && !VALID && !CAL_BUSY,
+    check(!SMP && !SEL && B == '0 && !TRM && !CKC && T == 6'd32 && DOUT == '0 && !VALID && !CAL_BUSY && !BIAS_EN,
           {"reset values ", when});
     for (int a = 0; a < STEPS; a++) begin
       TRIM_ADDR = a[3:0];
@@ -320,7 +368,7 @@ module sar_ctrl_tb;
 
   task automatic no_unknown(string when);
     // XOR reduction, because Icarus's $isunknown misreads a concatenation
-    check((^{SMP, SEL, B, TRM, CKC, T, DOUT, VALID, CAL_BUSY, TRIM_RDATA}) !== 1'bx,
+    check((^{SMP, SEL, B, TRM, CKC, T, DOUT, VALID, CAL_BUSY, TRIM_RDATA, BIAS_EN}) !== 1'bx,
           {"every output known ", when});
   endtask
 
@@ -335,6 +383,7 @@ module sar_ctrl_tb;
   int          errors;
   int          residue_uv;
   int          latency;
+  int          count;           // gated clock edges over a window
   logic [5:0]  data;
   logic [5:0]  kept;
   logic [5:0]  found [1:STEPS];
@@ -352,9 +401,10 @@ module sar_ctrl_tb;
     #(3 * PERIOD);
     @(negedge CLK);
     RST_N = 1'b1;
-    cycles(2);
+    gated_over(2, count);
     no_unknown("after reset");
-    check(!SMP && !CKC && B == '0 && !VALID && !CAL_BUSY, "idle after reset with EN low");
+    check(!SMP && !CKC && B == '0 && !VALID && !CAL_BUSY && !BIAS_EN, "idle after reset with EN low");
+    check(count == 0, $sformatf("gated clock stopped after reset with EN low (%0d edges)", count));
 
     // Trim registers: write, read back, ignore out-of-range addresses
     for (int a = 0; a < STEPS; a++)
@@ -383,7 +433,7 @@ module sar_ctrl_tb;
     EN = 1'b1;
     @(posedge CLK);
     #1;
-    check(SMP && !SEL, "SMP rises at the first edge that sees EN");
+    check(SMP && !SEL && BIAS_EN, "SMP and BIAS_EN rise at the first edge that sees EN");
     latency = 0;
     while (!VALID && latency < 20) begin
       @(posedge CLK);
@@ -400,20 +450,26 @@ module sar_ctrl_tb;
       check(code == n, $sformatf("offset-free: input code %0d read %0d", n, code));
     end
 
-    // Idle when EN falls, until it rises again
+    // Idle when EN falls, until it rises again: the frame under way ends, then the gated clock stops
     EN = 1'b0;
-    cycles(30);
-    check(!SMP && !CKC && B == '0, "idle with EN low");
+    cycles(20);
+    gated_over(10, count);
+    check(!SMP && !CKC && B == '0 && !BIAS_EN, "idle with EN low");
+    check(count == 0, $sformatf("gated clock stopped with EN low (%0d edges in 10 cycles)", count));
 
     // Calibration from idle starts at the first edge that sees CAL
     CAL = 1'b1;
     @(posedge CLK);
     #1;
-    check(CAL_BUSY && SEL && SMP, "calibration starts at the first edge that sees CAL");
+    check(CAL_BUSY && SEL && SMP && BIAS_EN, "calibration and BIAS_EN start at the first edge that sees CAL");
     CAL = 1'b0;
     @(negedge CAL_BUSY);
+    #1;
+    check(!BIAS_EN, "BIAS_EN falls as calibration ends with EN low");
     cycles(2);
-    check(!SMP && !CAL_BUSY, "idle after calibration with EN low");
+    gated_over(10, count);
+    check(!SMP && !CAL_BUSY && !BIAS_EN, "idle after calibration with EN low");
+    check(count == 0, $sformatf("gated clock stopped after calibration (%0d edges in 10 cycles)", count));
     EN = 1'b1;
 
     // Planted offsets inside the trim's reach, calibration requested mid-frame and started at the boundary
@@ -557,8 +613,90 @@ module sar_ctrl_tb;
       check(data == found[k], $sformatf("step %0d code %0d, first run %0d", k, data, found[k]));
     end
 
+    // FROM IDLE
+    // EN, CAL and TRIM_WE low: the gated clock stops within two cycles (one to clear cal_seen after CAL fell)
+    gated_over(2, count);
+    gated_over(20, count);
+    check(count == 0 && !BIAS_EN, $sformatf("idle: gated clock stopped (%0d edges in 20 cycles), BIAS_EN %b",
+                                            count, BIAS_EN));
+
+    // A trim write from idle lands, reads back, and reaches T as with a running clock; two gated edges: the
+    // write and the one that copies step 1's code to T
+    write_trim(0, 6'd45);
+    gated_over(1, count);
+    read_trim(0, data);
+    check(data == 6'd45, $sformatf("trim write from idle: step 1 reads %0d, 45 written", data));
+    check(T == 6'd45, $sformatf("trim write from idle: T %0d, 45 written to step 1", T));
+    write_trim(6, 6'd9);
+    read_trim(6, data);
+    check(data == 6'd9, $sformatf("trim write from idle: step 7 reads %0d, 9 written", data));
+    gated_over(20, count);
+    check(count == 0 && !BIAS_EN, $sformatf("idle after trim writes: %0d gated edges in 20 cycles", count));
+    write_trim(0, found[1]);
+    write_trim(6, found[7]);
+    cycles(2);
+
+    // Reset while idle: the outputs reset, the clock stays stopped, and a conversion then starts at once
+    RST_N = 1'b0;
+    #1;
+    no_unknown("in a reset while idle");
+    reset_state("in a reset while idle");
+    #(2 * PERIOD);
+    @(negedge CLK);
+    RST_N = 1'b1;
+    gated_over(10, count);
+    check(count == 0 && !BIAS_EN && !SMP, $sformatf("idle after a reset while idle (%0d gated edges)", count));
+    for (int a = 0; a < STEPS; a++)
+      write_trim(a, found[a + 1]);
+    cycles(2);
+
+    // A conversion from idle, EN dropped in its fifth bit cycle: the frame completes with its result, BIAS_EN
+    // falls with VALID, the gated clock gives one more edge to clear VALID, then stops
+    n = 389;
+    vin = (n + 0.5) * LSB;
+    EN = 1'b1;
+    @(posedge CLK);
+    #1;
+    check(SMP && BIAS_EN && !SEL, "conversion and BIAS_EN start at the first edge that sees EN");
+    cycles(7);
+    EN = 1'b0;
+    @(posedge VALID);
+    #0.01;
+    check(DOUT == n, $sformatf("EN dropped mid-frame: the frame reads %0d, input code %0d", DOUT, n));
+    check(!BIAS_EN && !SMP, "EN dropped mid-frame: BIAS_EN falls with VALID, no frame follows");
+    @(negedge CLK);
+    gated_over(30, count);
+    check(count == 1 && !VALID && !BIAS_EN && !SMP && !CKC && B == '0,
+          $sformatf("idle after the frame: %0d gated edges in 30 cycles, 1 expected", count));
+
+    // Reset while converting, EN high through it: outputs and BIAS_EN reset, conversions resume from the first
+    // edge after it
+    EN = 1'b1;
+    @(posedge SMP);
+    cycles(6);
+    #(PERIOD / 4.0);
+    RST_N = 1'b0;
+    #1;
+    no_unknown("in a reset while converting");
+    reset_state("in a reset while converting");
+    #(2 * PERIOD);
+    @(negedge CLK);
+    RST_N = 1'b1;
+    @(posedge CLK);
+    #1;
+    check(SMP && BIAS_EN, "conversion and BIAS_EN resume at the first edge after reset");
+    for (int a = 0; a < STEPS; a++)
+      write_trim(a, found[a + 1]);
+    convert(612, code);
+    check(code == 612, $sformatf("after a reset while converting: input code 612 read %0d", code));
+    EN = 1'b0;
+    cycles(16);
+    gated_over(10, count);
+    check(count == 0 && !BIAS_EN, $sformatf("idle at the end: %0d gated edges in 10 cycles", count));
+
     check(cal_runs == 4, $sformatf("%0d calibrations", cal_runs));
     $display("frames: %0d conversion, %0d calibration, %0d results", frames_convert, frames_cal, valid_frames);
+    $display("clock cycles %0d, gated edges %0d", clock_cycles, gated_edges);
     $display("checks=%0d", checks);
     finish(failures);
   end
@@ -570,8 +708,6 @@ module sar_ctrl_tb;
       $stop(0);
     $finish(0);
   endtask
-
-  int clock_cycles = 0;
 
   always @(posedge CLK) begin
     clock_cycles++;
