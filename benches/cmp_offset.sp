@@ -5,9 +5,10 @@ cmp_offset: comparator input offset before trim, trim at code 32
 
 * PARAMETERS
 .param tck=71.4n
-* a coarse ramp of 24 mV over 24 decisions (1 mV a decision), then a fine one of 2 mV about the coarse flip over
-* 20 decisions (0.1 mV a decision: 29 uV rms of quantisation against the 2.5 mV limit)
-.param ncyc=24
+* a coarse ramp of 24 mV over 12 decisions (2 mV a decision), then a fine one of 4 mV about the coarse flip over
+* 16 decisions (0.25 mV a decision: 72 uV rms of quantisation against the 2.5 mV limit). The fine ramp starts at
+* least 1 mV below the threshold, as the comparator's first decisions after power-up need.
+.param ncyc=12
 .param ramp_lo=-12m
 .param ramp_hi=12m
 .param tramp={ncyc*tck}
@@ -54,10 +55,10 @@ set num_threads=1
 save v(outp) v(inp_src) v(vref_src)
 * tck as in .param; the coarse pass, then the fine pass about its flip
 let tck = 71.4e-9
-let ndec = 24
-let step = 24e-3/24
-let fine_half = 1e-3
-let tstop = 1.9e-6
+let ndec = 12
+let step = 24e-3/12
+let fine_half = 2e-3
+let tstop = 1.1e-6
 let pass = 0
 while pass < 2
   tran 1n $&tstop
@@ -99,11 +100,11 @@ while pass < 2
     set hi_text = "$&hi"
     alterparam ramp_lo = $lo_text
     alterparam ramp_hi = $hi_text
-    alterparam ncyc = 20
+    alterparam ncyc = 16
     reset
-    let ndec = 20
-    let step = 2*fine_half/20
-    let tstop = 1.65e-6
+    let ndec = 16
+    let step = 2*fine_half/16
+    let tstop = 1.4e-6
   end
   let pass = pass + 1
 end

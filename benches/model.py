@@ -168,12 +168,13 @@ def core_deck(header, netlist):
              "* pins through kit buffers, as from the controller",
              "Xbuf_smp smp_d 0 0 vdd vdd smp sky130_fd_sc_hd__buf_2",
              "Xbuf_b1 b1_d 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2",
-             "Xbuf_t5 high_d 0 0 vdd vdd t5 sky130_fd_sc_hd__buf_2"]
+             "Xbuf_t5 high_d 0 0 vdd vdd t5 sky130_fd_sc_hd__buf_2",
+             "Xbuf_ben high_d 0 0 vdd vdd ben sky130_fd_sc_hd__buf_2"]
     lines += [f"Xbuf_{name} low_d 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2" for name in low]
     lines += ["", "* unit capacitor for the Cu reference, ramped 1 V/us",
               "Vcu cu 0 PWL(0 0 1u 1)", "Xcu cu 0 sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 MF=1", "",
               "* DUT", "Xcore vin vcal vref ibias smp sel b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 trm ckc t0 t1 t2 t3 t4 t5",
-              "+ dec decb vdd 0 sar_core", "",
+              "+ ben dec decb vdd 0 sar_core", "",
               ".meas tran cu_current AVG i(vcu) FROM=0.2u TO=0.8u", "",
               ".option klu", ".control", "set num_threads=1", "save v(xcore.top) v(vref) v(smp) i(vcu)",
               f"tran 0.5n {tstop:.6g}", "linearize v(xcore.top) v(vref) v(smp)",

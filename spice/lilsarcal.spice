@@ -34,8 +34,9 @@ Xbuf_t2 T2_D VSS VSS VDD VDD T2 sky130_fd_sc_hd__buf_2
 Xbuf_t3 T3_D VSS VSS VDD VDD T3 sky130_fd_sc_hd__buf_2
 Xbuf_t4 T4_D VSS VSS VDD VDD T4 sky130_fd_sc_hd__buf_2
 Xbuf_t5 T5_D VSS VSS VDD VDD T5 sky130_fd_sc_hd__buf_2
+Xbuf_ben BIAS_EN_D VSS VSS VDD VDD BEN sky130_fd_sc_hd__buf_2
 
 * ANALOG CORE
-Xcore VIN VCAL VREF IBIAS SMP SEL B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 TRM CKC T0 T1 T2 T3 T4 T5 DEC DECB VDD VSS
+Xcore VIN VCAL VREF IBIAS SMP SEL B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 TRM CKC T0 T1 T2 T3 T4 T5 BEN DEC DECB VDD VSS
 + sar_core
 .ends lilsarcal

@@ -1,12 +1,12 @@
 * sar_core: sampler, DAC, comparator and trim with the wiring between them
 
 .subckt sar_core VIN VCAL VREF IBIAS SMP SEL B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 TRM CKC T0 T1 T2 T3 T4 T5
-+ DEC DECB VDD VSS
++ BEN DEC DECB VDD VSS
 
 * ANALOG PATH
 Xsampler VIN VCAL VREF TOP SMP SEL VDD VSS sar_sampler
 Xdac TOP VREF B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 TRM VDD VSS sar_dac
-Xcmp TOP VREF CKC DEC DECB LP LN IBIAS VDD VSS sar_comparator
+Xcmp TOP VREF CKC DEC DECB LP LN IBIAS BEN VDD VSS sar_comparator
 Xtrim LP LN T0 T1 T2 T3 T4 T5 VDD VSS sar_trim
 
 * WIRE LOADS

@@ -1,4 +1,5 @@
-"""The supply bench writes out lilsarcal and sar_core to split the supply: it must hold exactly their devices."""
+"""The supply and standby benches write out lilsarcal and sar_core to split the supply: they must hold exactly
+their devices, and the clock pin's driver must draw from the macro's supply."""
 
 from pathlib import Path
 
@@ -70,15 +71,21 @@ def flatten(subs, name, pins, expand):
     return devices
 
 
+DUT = ROOT / "benches" / "supply_dut.inc"
+
+
 def bench_devices(text):
-    """Devices of the bench's DUT section, each split supply net read as vdd, and the share sources."""
-    section = text[text.index("* DUT"):text.index("* CONTROL")]
+    """Devices of the DUT from its controller to its output loads, each split supply net read as vdd, and the
+    share sources."""
+    section = text[text.index("* CONTROLLER"):text.index("* OUTPUT LOADS")]
     devices, shares = {}, {}
-    for line in cards(section):
+    for line in cards(text):
         fields = [f.lower() for f in line.split()]
         if fields[0].startswith("vshare_"):
             shares[fields[0]] = fields[1:]
-        elif fields[0][0] in "xc" and not fields[0].startswith("xload_"):
+    for line in cards(section):
+        fields = [f.lower() for f in line.split()]
+        if fields[0][0] in "xc" and not fields[0].startswith("xload_"):
             instance, nodes, model = element(line)
             devices[instance] = (["vdd" if n.startswith("vdd_") and n != "vdd_bench" else n for n in nodes],
                                  model, nodes)
@@ -93,14 +100,14 @@ def expected_devices():
 
 def test_bench_holds_the_devices_of_the_two_levels():
     expected = expected_devices()
-    devices, _ = bench_devices((ROOT / "benches" / "supply.sp").read_text())
+    devices, _ = bench_devices(DUT.read_text())
     assert sorted(devices) == sorted(expected)
     for name, (nodes, model) in expected.items():
         assert devices[name][:2] == (nodes, model), name
 
 
 def test_every_supply_pin_runs_through_a_share_source():
-    devices, shares = bench_devices((ROOT / "benches" / "supply.sp").read_text())
+    devices, shares = bench_devices(DUT.read_text())
     fed = {nodes[1] for nodes in shares.values()}
     assert all(nodes[0] == "vdd" and nodes[2] == "0" for nodes in shares.values())
     assert len(fed) == len(shares) >= 4
@@ -111,7 +118,7 @@ def test_every_supply_pin_runs_through_a_share_source():
 
 
 def test_a_device_moved_to_another_net_is_caught():
-    text = (ROOT / "benches" / "supply.sp").read_text()
+    text = DUT.read_text()
     moved = text.replace("Xtrim lp ln t0", "Xtrim ln lp t0")
     assert moved != text
     devices, _ = bench_devices(moved)
@@ -119,7 +126,7 @@ def test_a_device_moved_to_another_net_is_caught():
 
 
 def test_a_device_on_the_plain_supply_is_caught():
-    text = (ROOT / "benches" / "supply.sp").read_text()
+    text = DUT.read_text()
     plain = text.replace("vdd_sampler 0 sar_sampler", "vdd 0 sar_sampler")
     assert plain != text
     devices, _ = bench_devices(plain)
@@ -130,3 +137,27 @@ def test_flatten_refuses_a_wrong_pin_count():
     subs = subcircuits((ROOT / "spice" / "lilsarcal.spice").read_text())
     with pytest.raises(ValueError):
         flatten(subs, "lilsarcal", TOP_PINS[:-1], set())
+
+
+@pytest.mark.parametrize("deck", ["supply.sp", "standby.sp"])
+def test_both_decks_include_the_written_out_macro(deck):
+    lines = [line.strip() for line in (ROOT / "benches" / deck).read_text().splitlines()]
+    assert '.include "$ROOT/benches/supply_dut.inc"' in lines
+    assert not [line for line in cards("\n".join(lines)) if line.lower().startswith(("xctrl", "xcmp"))]
+
+
+def test_the_clock_driver_draws_from_a_share_of_the_macro_supply():
+    text = DUT.read_text()
+    _, shares = bench_devices(text)
+    driver = [line for line in cards(text) if line.lower().startswith("xdrive_clk ")]
+    assert len(driver) == 1
+    _, nodes, model = element(driver[0])
+    assert model == "sky130_fd_sc_hd__buf_2" and nodes[5] == "clk"
+    assert nodes[3] == nodes[4] and nodes[3] in {fed for _, fed, _ in shares.values()}
+
+
+def test_a_clock_driver_on_the_bench_supply_is_caught():
+    text = DUT.read_text().replace("clk_source 0 0 vdd_clk vdd_clk clk", "clk_source 0 0 vdd_bench vdd_bench clk")
+    _, shares = bench_devices(text)
+    driver = [line for line in cards(text) if line.lower().startswith("xdrive_clk ")]
+    assert element(driver[0])[1][3] not in {fed for _, fed, _ in shares.values()}
