@@ -183,6 +183,53 @@ at the corner named, the CI sign-off run, or a scratch run outside the benches.
   on. Standby current is 0.45 / 0.10 / 190 nA and the first decision's threshold is within 1 uV of the other's
   (bisection step 1 uV) at tt / ss_cold / ff_hot (cmp_wake, extracted, `signoff sim`). The bench sees a slow bias:
   with the decision 40 ns after BEN rises the shift is 0.33 mV (scratch run of the same deck at tt, schematic).
+- **Trim step spread over the crossings (D1, traced, not mended).** The mean step runs from 0.291 mV at ss, 1.7 V,
+  -40 C with the passives low to 0.499 mV at ff, 1.9 V, 125 C with the passives high (1.71x, budget 1.27). We traced
+  its factors on the schematic with scratch decks built from cmp_noise (`signoff sim --schematic` at each point):
+  the resistor's drop, the latch pair's current and I/gm 2 ns after CKC rises, the preamplifier's gain at DC and at
+  the decision (1 mV input step), and the unit's share of LP's capacitance in reset (MIM share in brackets).
+
+  | point | RB drop (V) | pair current (uA) | pair I/gm, Vov (mV) | gain DC / at decision | unit share (%) |
+  |---|---|---|---|---|---|
+  | tt | 0.209 | | | 4.55 / 4.46 | 1.32 (81 % MIM) |
+  | ss_cold | 0.223 | 64.7 | 50.6, 27 | 4.23 / 4.18 | 1.34 (83 %) |
+  | ff_hot | 0.195 | | | 4.58 / 4.47 | 1.21 (76 %) |
+  | ss, 1.7 V, 125 C | 0.243 | 58.9 | 67.7, 78 | 4.25 / 4.15 | 1.34 (82 %) |
+  | ff, 1.7 V, 125 C | 0.195 | | | 4.55 / 4.43 | 1.15 (76 %) |
+  | ss_cold, passives low | 0.167 | 48.5 | 47.6, 13 | 4.23 / 4.19 | 1.30 (79 %) |
+  | ff_hot, passives high | 0.260 | 69.6 | 69.0, 85 | 4.58 / 4.40 | 1.30 (81 %) |
+
+  The cause is the latch pair's I/gm. The pair works in weak to moderate inversion (Vov 13-85 mV) at 48-70 uA,
+  where I/gm follows n kT/q: 47.6 mV at 233 K against 69.0 mV at 398 K, 1.45x between the two extreme points. The
+  latch tail does not set that current at the cold points: the preamplifier's output common mode is 0.85 V at
+  ss_cold against 1.45 V at ff_hot, so MLBIAS runs out of headroom, and the current rises at hot where the
+  headroom returns. The resistor adds about 6 % (I/gm 50.6 against 47.6 mV between ss_cold's passives high and
+  low). The unit's share is flat between the extreme points, since the MIM capacitors make 76-83 % of the
+  latch-node capacitance and scale together, and the gain moves only 6 %, lower at ss, which narrows the spread.
+  That leaves about 1.24x of the 1.71x that these static figures do not explain, and which we did not trace.
+  Holding I/gm from 233 to 398 K needs the pair's inversion coefficient to fall about fivefold from cold to hot,
+  that is its current to fall about fourfold, where headroom now makes it rise. Scratch variants, each judged by
+  the pair's I/gm at the two extreme points before any cmp_trim run (the schematic as it stands gives 47.6 to
+  69.0 mV, 1.45x):
+  1. RB twice as long (L 40): 54.4 to 93.2 mV (1.71x). The current rose from 87 to 179 uA at hot.
+  2. Latch pair W 10 instead of 30, for strong inversion: 61.1 to 98.4 mV (1.61x); with MLBIAS W 30 as well,
+     76.6 to 166.5 mV (2.17x).
+  3. Latch tail mirrored from nb, 8x with no resistor: 47.9 to 67.0 mV (1.40x). The resistor's share was gone
+     (ss_cold and ss_cold with passives low both 47.9 mV) but temperature was not.
+  None was worth a cmp_trim run or a redraw, and the comparator is unchanged. A mend needs a latch bias whose
+  current falls steeply with temperature while keeping headroom at ss, -40 C, or a trim share that falls with
+  temperature. Neither was designed in this round.
+- **Calibration codes centred by a fixed offset (not kept).** The calibration finds codes 20-27 over the corners
+  and crossings, where 32 +- 4 was the aim, because TOP sits 3-3.5 mV below VREF at each decision in calibration.
+  We made LN 226 fF heavier than LP (CFP 14.2 um, CFN 17.7 um square, about 16 trim units), which lowered
+  the threshold at code 32 by about eight codes. The trim curve at tt then ran from -14.75 mV (code 0) to +8.31 mV
+  (code 63), mean step 0.366 mV, largest 0.44 mV, DNL 20 % (cmp_trim, tt, extracted, `signoff sim`), so
+  trim_cover read 8.31 mV against its 10 mV. That row holds the reach about zero input. A shift of s mV needs a
+  half span of 10 + s mV at the weakest point, and with a largest step of 0.47 mV and 5 % DNL even the budget's
+  spread of 1.27 allows at most 63 x 0.353 / 2 = 11.1 mV, so s <= 1.1 mV, about three codes, where the codes need
+  eight. At today's spread there is no room at all (9.2 mV half span at ss, -40 C, passives low). The change was
+  undone. The systematic share has to be mended at its cause (VCAL's sampled charge and the Cp shortfall of 512
+  units), outside the comparator.
 - **A comparison inside `let` (bench).** In ngspice's control language `let x = a > b` writes to a file named b,
   because `>` redirects output, so the first cmp_wake deck read every decision as low. The deck uses `gt`.
 
