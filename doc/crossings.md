@@ -70,6 +70,12 @@ flip in one or two of the five offset samples at ff, 125 C with the capacitors h
 resolved was taken for the coarse flip (design notes, comparator). With decisions read before CKC falls all five
 samples measure there.
 
+After the comparator's power-down was added, cmp_trim was run again at the four crossings (`signoff sim`, -j 4,
+extracted): largest step 0.532 / 0.922 / 0.320 / 0.542 mV, mean step 0.482 / 0.408 / 0.290 / 0.488 mV and reach
+15.18 / 12.81 / 9.12 / 15.37 mV at ss_hot / ff_1v7_hot / ss_cold_passives_low / ff_hot_passives_high. The 0.922 mV
+at ff_1v7_hot is one code (30) misread by the search; searched again it sits where its neighbours put it, and the
+largest step there is 0.45 mV (design notes, comparator). The three other cases miss as before.
+
 ## Results of the converter
 
 `make -j4 crossing-converters` on commit e9bd088, the four runs side by side, 16-18 minutes each: calibration with

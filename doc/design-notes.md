@@ -230,6 +230,22 @@ at the corner named, the CI sign-off run, or a scratch run outside the benches.
   eight. At today's spread there is no room at all (9.2 mV half span at ss, -40 C, passives low). The change was
   undone. The systematic share has to be mended at its cause (VCAL's sampled charge and the Cp shortfall of 512
   units), outside the comparator.
+- **Comparator rows with the power-down drawn.** Run on the extracted comparator and trim array
+  (`signoff sim signoff/lilsarcal.toml`, -j 4, after the power-down change): offset sigma 1.58 / 1.63 / 1.57 mV
+  (30 samples), trim reach 11.42 / 10.24 / 12.91 mV, largest step 0.40 / 0.37 / 0.46 mV, mean step 0.363 / 0.326 /
+  0.412 mV, trim DNL 11.9 / 13.7 / 11.7 %, memory 0.008 / 0.063 / 0.090 mV, standby 0.45 / 0.10 / 190 nA, wake
+  shift 0.001 / 0.001 / 0 mV at tt / ss_cold / ff_hot; noise 0.0997 mV (preamplifier, latch 0.0136 mV) at ff_hot;
+  largest major-carry step 0.340-0.360 mV over ten samples at tt. cmp_trim at the crossings: ss, 1.7 V, 125 C
+  largest step 0.532 mV, mean 0.482 mV, reach 15.18 mV; ff, 1.7 V, 125 C mean 0.408 mV, reach 12.81 mV; ss_cold
+  with the passives low reach 9.12 mV, mean 0.290 mV, largest 0.320 mV; ff_hot with the passives high largest
+  0.542 mV, mean 0.488 mV, reach 15.37 mV. The mean step spread is 0.290 to 0.488 mV, 1.68x.
+- **A late decision read as a 0.92 mV trim step (bench).** cmp_trim at ff, 1.7 V, 125 C printed a largest step of
+  0.922 mV and a step of -0.148 mV, because code 30 read 0.011 mV between codes 29 (-0.911 mV) and 31 (-0.137 mV).
+  The same deck searched again from code 28 or from code 30 put code 30 at -0.531 mV (scratch runs of the part's
+  deck), which makes the largest step there 0.45 mV. The flip is timed at OUTP's first rise after the first high
+  decision. A likely cause, not confirmed, is a decision near the threshold that resolves after the 2 ns read
+  point, so that the rise found belongs to a later cycle. Not mended: timing the flip at the decision's CKC edge would
+  remove the dependence on OUTP's rise, and every trim figure would have to be measured again.
 - **A comparison inside `let` (bench).** In ngspice's control language `let x = a > b` writes to a file named b,
   because `>` redirects output, so the first cmp_wake deck read every decision as low. The deck uses `gt`.
 
