@@ -324,6 +324,36 @@ says otherwise.
   as unconstrained. The enable has from CLK's rise to its fall to settle (35.7 ns); its race against CLK's rise
   at the gate is argued in the RTL, not timed.
 
+## Controller power-down
+
+- **The controller's clock ran in idle (P1).** All 106 flip-flops (91 dfrtp_1, 14 dfstp_1, 1 dfrtn_1) sat on the
+  free-running 14 MHz CLK, about 13.8 uA at 0.13 uA a clock pin whatever EN did. Fix: the sequencer and the ten
+  trim registers take CLK through the kit's clock gate (dlclkp_1), which closes once a frame has ended with EN low
+  and nothing is pending, and opens combinationally on EN, TRIM_WE or a change of CAL; BIAS_EN is the frame
+  register `active`. Count on the synthesised netlist (build/synth, scratch count of its cells' clock pins, commit
+  613d7b0): 107 flip-flops on the gated clock (92 dfrtp_1, 14 dfstp_1, 1 dfrtn_1, the one more being the trim
+  write's tail flag below), none on CLK; CLK's clock pins are the gate's CLK and the strobe's nor2b_1 input. At
+  the 0.13 uA a clock pin of the tool notes the idle clock current falls from 13.8 uA to 2 x 0.13 = 0.26 uA, and
+  converting stays 109 x 0.13 = 14.2 uA. The tt Liberty's internal power at the fastest slew puts more on each pin:
+  dfrtp_1 40.5 fJ a cycle plus 1.8 fF (0.36 uA), dlclkp_1 26.3 fJ with its gate closed plus 4.2 fF (0.31 uA),
+  nor2b_1 4.4 fF (0.06 uA): 0.37 uA idle, against 38 uA for 106 flip-flops clocked.
+- **A gate that closes with CAL's edge unrecorded.** Waking on the level of CAL alone would keep the clock
+  running while CAL stays high, and a gate that closed with cal_seen high after CAL fell would miss the next rising
+  edge of CAL. The gate wakes on CAL differing from cal_seen, so one edge records each change of CAL, and CAL held
+  high after a calibration leaves the clock stopped.
+- **A trim write from idle reached T one cycle late or never.** T takes step 1's code at the edge after the one
+  that writes it. With the gate closing as TRIM_WE fell, T kept the old code until the next frame started, unlike a
+  running clock. A flag of the last cycle's TRIM_WE keeps the gate open one edge more (ctrl_bench: a copy without
+  it fails "trim write from idle: T").
+- **Clock tree of clkbuf_16 on CLK.** The flow's clock tree synthesis took clkbuf_16 as root and sink buffer and
+  put three of them (root and two leaves) on CLK for its two sinks; they switch in idle, about 3 x 1.3 = 3.9 uA by
+  the Liberty's internal power, which the synthesised netlist in the supply bench does not hold (make ctrl-flow).
+  Fix: CTS_BUF_LIST of clkbuf_2 and clkbuf_4: three clkbuf_4 on CLK, about 1.0 uA, with 0 violations, setup
+  slack 1.644 ns and hold slack 0.149 ns (make ctrl-flow; with clkbuf_16 1.507 / 0.157 ns, with clkbuf_8 1.550 /
+  0.162 ns). Open: the three buffers on CLK still exceed the 1 uA standby budget on their own in the drawn
+  controller; a CLK with one sink (the strobe's gate on the gated clock, where it behaves the same since the gate is
+  open whenever ckc_enable is high) would leave CLK without a tree.
+
 ## Real-number model
 
 - **Simulators drew different noise.** Icarus took SMP's first change, from unknown to 0 at time zero, as the end
