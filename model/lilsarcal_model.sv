@@ -42,11 +42,8 @@
 // | trim_unit_sigma_rel           | relative sigma of one trim unit                                          |
 // | temperature                   | temperature for kT/C, degrees C                                          |
 //
-// cu_sigma_rel is the kit's matching term of sky130_fd_pr__cap_mim_m3_1 (file sky130_fd_pr__cap_mim_m3_1.model.spice,
-// included by capacitors/sky130_fd_pr__model__cap_mim.model.spice under libs.tech/ngspice): czero carries
-// MC_MM_SWITCH*AGAUSS(0,1.0,1)*0.01*2.8*(carea + cperim)/sqrt(wc*lc*mf), so one unit has a relative sigma of
-// 0.028 / sqrt(wc lc) with wc, lc in um, wc = w + m3_dw. For the 3.5 um x 3.5 um unit that is 0.806 %.
-// run_model.py reads the term from the kit and adds the line.
+// cu_sigma_rel is one unit's relative sigma, sw_mm_cmim / sqrt(wc lc), from the combined, continuous models that
+// every bench simulates; run_model.py reads the term from the kit (0.129 % for the 3.5 um x 3.5 um unit).
 module lilsarcal_model #(
   parameter real DECIDE_NS = 4.0      // CKC rise to DEC
 ) (
