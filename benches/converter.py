@@ -3,6 +3,7 @@
 
 import math
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -21,12 +22,22 @@ CAL_RISE = 4
 CAL_DONE_BY = 604
 READ_START = 606
 WRITE_START = 4
-EN_RISE = 15
+WRITE_END = WRITE_START + 10
+# EN stays low for 29 cycles (2.07 us) after the trim writes, so that the first frame is a wake-up
+EN_RISE = WRITE_END + 29
 FIRST_FRAME = EN_RISE + 0.5
 FRAME = 14
 VIN_MOVE = 8
 
 INPUT_CODES = [43, 177, 311, 445, 579, 713, 847, 981]
+
+# WAKE-UP FRAMES
+# Before the eight inputs: the first frame after EN rises, one steady frame and a later frame, all at code 511.5,
+# whose MSB decision sits half an LSB from threshold once calibrated. The first and the later frame's codes must
+# agree; the wake frames are not among the eight inputs and do not feed the model agreement.
+WAKE_CODE = 511.5
+WAKE_FRAMES = 3
+WAKE_LATER = 2
 EXTRA_INPUTS = "CONVERTER_EXTRA_INPUTS_V"
 
 # TRACE POINTS
@@ -163,6 +174,25 @@ def end_residue(time, top, vref, decisions, lead=DECISION_LEAD, count=STEPS):
     return (value_at(time, top, t) - value_at(time, vref, t)) / LSB
 
 
+def msb_residue(time, top, vref, decisions, lead=DECISION_LEAD, count=STEPS):
+    """V(TOP) - V(VREF) just before a conversion's first (MSB) decision, in volts."""
+    if len(decisions) != count:
+        raise MeasureError(f"{len(decisions)} comparator decisions in a conversion, {count} expected")
+    t = decisions[0] - lead
+    return value_at(time, top, t) - value_at(time, vref, t)
+
+
+def wake_figures(frames, later=WAKE_LATER):
+    """From the wake-up frames (as read_conversions gives them): the first frame's code, the later frame's code,
+    |first - later| in LSB, and both frames' TOP - VREF before the MSB decision in volts."""
+    if not 0 < later < len(frames):
+        raise MeasureError(f"no later wake-up frame {later} among {len(frames)}")
+    first, last = frames[0], frames[later]
+    if first[0] != last[0]:
+        raise MeasureError(f"the wake-up frames convert {first[0]} V and {last[0]} V, not one input")
+    return first[1], last[1], abs(first[1] - last[1]), first[4], last[4]
+
+
 def worst_magnitude(values):
     """Largest |value|."""
     if not values:
@@ -204,6 +234,9 @@ def digital_pwl(levels, tstop):
 def deck(title, header, netlist, vin_source, pins, tstop, saves, measures, outfile):
     # Both decks must hold the same devices in the same order: the kit draws each device's mismatch in netlist
     # order, so one device more in a deck hands the converter another mismatch sample.
+    # The pins are driven straight from their sources: in this bench the controller is RTL that reads every
+    # input pin through an ideal bridge, so a kit buffer in front of a pin loads nothing of the macro and only adds
+    # devices to simulate (15 buffers were 90 of 727 transistors and 17 % of the Newton iterations, tt).
     lines = [f"lilsarcal converter: {title}", "", "* INCLUDE",
              f".include {header}", f".include {netlist}",
              f".include {ROOT}/spice/sar_core.spice", f".include {ROOT}/spice/lilsarcal.spice",
@@ -218,13 +251,9 @@ def deck(title, header, netlist, vin_source, pins, tstop, saves, measures, outfi
              "Vcal vcal_source 0 {vcal}",
              "Rcal vcal_source vcal 500",
              "Ibias vdd_bench ibias {ibias}",
-             "Vclk clk_source 0 PULSE(0 {vdd} " + f"{TCLK / 2:.6g} 1n 1n {TCLK / 2 - 1e-9:.6g} {TCLK:.6g})"]
+             "Vclk clk 0 PULSE(0 {vdd} " + f"{TCLK / 2:.6g} 1n 1n {TCLK / 2 - 1e-9:.6g} {TCLK:.6g})"]
     for name, levels in pins.items():
-        lines.append(f"Vpin_{name} {name}_source 0 {digital_pwl(levels, tstop)}")
-    lines.append("")
-    lines.append("* pins driven through kit buffers, as from the chip's logic")
-    for name in ["clk"] + list(pins):
-        lines.append(f"Xdrive_{name} {name}_source 0 0 vdd_bench vdd_bench {name} sky130_fd_sc_hd__buf_2")
+        lines.append(f"Vpin_{name} {name} 0 {digital_pwl(levels, tstop)}")
     lines.append("")
     lines.append("* unit capacitor for the Cu reference, ramped 1 V/us")
     lines.append("Vcu cu 0 PWL(0 0 1u 1)")
@@ -248,28 +277,79 @@ def deck(title, header, netlist, vin_source, pins, tstop, saves, measures, outfi
     lines += measures
     vectors = " ".join(f"v({name})" for name in saves)
     # KLU: the extracted comparator and trim array (fingers, coupling capacitors) make a matrix of about 3900
-    # equations, which the sparse default factors and loads about 1.6 times slower (tt, first 3 us of calibration)
-    lines += ["", ".option klu", ".control", "set num_threads=1", f"save {vectors} i(vcu)",
-              f"tran 2n {tstop:.6g}", f"linearize {vectors}",
+    # equations, which the sparse default factors and loads about 1.6 times slower (tt, first 3 us of calibration).
+    # bypass: a device whose terminal voltages moved by less than the Newton tolerances keeps its last evaluation;
+    # device evaluation is three quarters of the run, and most devices are idle between clock edges.
+    # rusage: the run's timepoints, iterations and load, factor and solve times go to the log.
+    lines += ["", ".option klu bypass=1", ".control", "set num_threads=1", f"save {vectors} i(vcu)",
+              f"tran 2n {tstop:.6g}", "rusage all", f"linearize {vectors}",
               f"wrdata {outfile} {vectors}",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def run_ngspice(workdir, name, text):
+    """ngspice's output on a deck, and the CPU seconds (user and system) that its process took."""
     path = workdir / f"{name}.sp"
     path.write_text(text)
     log = workdir / f"{name}.log"
     with open(log, "w") as handle:
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=handle,
                                 stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
     output = log.read_text()
     if result.returncode != 0:
         raise MeasureError(f"ngspice exited {result.returncode} on {name}; see {log}")
     for marker in ("simulation(s) aborted", "Timestep too small", "doAnalyses: TRAN"):
         if marker in output:
             raise MeasureError(f"ngspice failed on {name} ({marker}); see {log}")
-    return output
+    cpu = cpu_seconds(before, after)
+    print(f"converter: {name}: {run_summary(output)}, {cpu:.1f} s of CPU", file=sys.stderr)
+    return output, cpu
+
+
+def cpu_seconds(before, after):
+    """User and system CPU seconds between two getrusage readings of the children. ngspice 45's own rusage
+    prints elapsed time under both of its time names, which under load is not the CPU that a run took."""
+    spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if not math.isfinite(spent) or spent < 0:
+        raise MeasureError(f"CPU time of {spent!r} s between two readings")
+    return spent
+
+
+RUN_STATISTICS = {"Transient timepoints": "timepoints", "Accepted timepoints": "accepted",
+                  "Rejected timepoints": "rejected", "Transient iterations": "iterations",
+                  "Transient analysis time": "analysis_s", "Transient load time": "load_s",
+                  "Transient factor time": "factor_s", "Transient solve time": "solve_s"}
+
+
+def run_statistics(output):
+    """The transient's figures from ngspice's `rusage all`: timepoints, accepted and rejected ones, Newton
+    iterations, and the analysis, device load, factor and solve times (ngspice's elapsed seconds)."""
+    found = {}
+    for line in output.splitlines():
+        name, sep, value = line.partition("=")
+        key = RUN_STATISTICS.get(name.strip())
+        if not sep or key is None:
+            continue
+        try:
+            found[key] = float(value)
+        except ValueError:
+            raise MeasureError(f"unparsed run statistic {line.strip()!r}") from None
+    missing = [key for key in RUN_STATISTICS.values() if key not in found]
+    if missing:
+        raise MeasureError(f"ngspice printed no {', '.join(missing)}: rusage all missing or cut short")
+    if max(found["accepted"], found["rejected"]) > found["timepoints"]:
+        raise MeasureError("more accepted or rejected timepoints than timepoints")
+    return found
+
+
+def run_summary(output):
+    s = run_statistics(output)
+    return (f"{s['timepoints']:.0f} timepoints ({s['accepted']:.0f} accepted, {s['rejected']:.0f} rejected), "
+            f"{s['iterations']:.0f} iterations, elapsed {s['analysis_s']:.1f} s of which load {s['load_s']:.1f}, "
+            f"factor {s['factor_s']:.1f}, solve {s['solve_s']:.1f}")
 
 
 def meas_value(output, name):
@@ -295,7 +375,7 @@ def calibrate(workdir, header, netlist, vdd):
     saves = ["cal_busy"] + [f"trim_rdata{i}" for i in range(6)]
     text = deck("calibration, VIN at 0 V", header, netlist, "0", pins, tstop,
                 saves, [], "calibration.dat")
-    run_ngspice(workdir, "calibration", text)
+    _, cpu = run_ngspice(workdir, "calibration", text)
     time, columns = read_wrdata(workdir / "calibration.dat", saves)
     if crossings(time, columns["cal_busy"], vdd / 2, rising=True) == []:
         raise MeasureError("CAL_BUSY never rose: calibration did not start")
@@ -303,11 +383,13 @@ def calibrate(workdir, header, netlist, vdd):
     if not falls or falls[-1] > CAL_DONE_BY * TCLK:
         raise MeasureError("CAL_BUSY did not fall before the codes were read")
     names = [f"trim_rdata{i}" for i in range(6)]
-    return [bus_at(time, columns, names, (READ_START + a + 0.8) * TCLK, vdd / 2) for a in range(STEPS)]
+    return [bus_at(time, columns, names, (READ_START + a + 0.8) * TCLK, vdd / 2) for a in range(STEPS)], cpu
 
 
 def convert(workdir, header, netlist, vdd, codes, extra=()):
-    levels = [mid_lsb(c) for c in INPUT_CODES] + list(extra)
+    """The wake-up frames and the conversions after them, each (VIN, code, sampling error in V, end residue in
+    LSB, TOP - VREF before the MSB decision in V); Ctot / Cu; Cu; the deck's CPU seconds."""
+    levels = [WAKE_CODE * LSB] * WAKE_FRAMES + [mid_lsb(c) for c in INPUT_CODES] + list(extra)
     tstop = (FIRST_FRAME + FRAME * len(levels) + 2) * TCLK
     points = [(0.0, levels[0])]
     moves = []
@@ -317,7 +399,7 @@ def convert(workdir, header, netlist, vdd, codes, extra=()):
         moves.append(t)
     points.append((tstop, levels[-1]))
     pins = {"rst_n": [(RESET_CYCLES, 1)], "en": [(EN_RISE, 1)], "cal": [],
-            "trim_we": [(WRITE_START, 1), (WRITE_START + STEPS, 0)]}
+            "trim_we": [(WRITE_START, 1), (WRITE_END, 0)]}
     for bit in range(4):
         pins[f"trim_addr{bit}"] = [(WRITE_START + a, (a >> bit) & 1) for a in range(STEPS)]
     for bit in range(6):
@@ -325,14 +407,15 @@ def convert(workdir, header, netlist, vdd, codes, extra=()):
     saves = ["valid", "xdut.smp", "xdut.ckc", "vref", "xdut.xcore.top"] + [f"dout{i}" for i in range(10)]
     text = deck(f"{len(levels)} conversions after preload", header, netlist, pwl(points), pins, tstop,
                 saves, [], "conversion.dat")
-    output = run_ngspice(workdir, "conversion", text)
+    output, cpu = run_ngspice(workdir, "conversion", text)
     unit = abs(meas_value(output, "cu_current")) / 1e6
     results, ratio = read_conversions(workdir / "conversion.dat", saves, points, moves, vdd, len(levels))
-    return results, ratio, unit
+    return results, ratio, unit, cpu
 
 
-def read_conversions(path, saves, points, moves, vdd, count):
-    """Per conversion (VIN, code, sampling error in V, end residue in LSB), and Ctot / Cu from the first."""
+def read_conversions(path, saves, points, moves, vdd, count, ratio_frame=WAKE_FRAMES):
+    """Per frame (VIN, code, sampling error in V, end residue in LSB, TOP - VREF before the MSB decision in V),
+    and Ctot / Cu from the MSB step of frame ratio_frame (the first of the eight inputs)."""
     time, columns = read_wrdata(path, saves)
     top, vref = columns["xdut.xcore.top"], columns["vref"]
     sample_ends = crossings(time, columns["xdut.smp"], vdd / 2, rising=False)
@@ -344,18 +427,19 @@ def read_conversions(path, saves, points, moves, vdd, count):
     valid = crossings(time, columns["valid"], vdd / 2, rising=True)
     ckc = crossings(time, columns["xdut.ckc"], vdd / 2, rising=True)
     names = [f"dout{i}" for i in range(10)]
-    results = []
+    results, ends = [], []
     for t_end, t_valid in pair_results(sample_ends, valid):
         vin = value_at([p[0] for p in points], [p[1] for p in points], t_end)
         code = bus_at(time, columns, names, t_valid + 0.5 * TCLK, vdd / 2)
         later = [t for t in sample_starts if t > t_end]
         decisions = decisions_between(ckc, t_end, later[0] if later else time[-1])
         results.append((vin, code, sampling_error(time, top, t_end, vin),
-                        end_residue(time, top, vref, decisions)))
+                        end_residue(time, top, vref, decisions), msb_residue(time, top, vref, decisions)))
+        ends.append(t_end)
     if len(results) != count:
         raise MeasureError(f"{len(results)} conversions came out, {count} expected")
 
-    first = sample_ends[0]
+    first = ends[ratio_frame]
     msb = decisions_between(ckc, first, time[-1])
     if not msb:
         raise MeasureError("the comparator never fired after sampling")
@@ -373,7 +457,7 @@ def agreement_parameters(results, codes, ratio, unit, units, vref, vcal, temp, t
     code is where calibration left it: at the residue of the calibration pattern (VCAL sampled, 512 units of the
     DAC on VREF), since those are the codes calibration found for this comparator at this corner. The trim
     curve is a straight line of trim_step a code, which only places those thresholds."""
-    lag = sorted((vin, error) for vin, _, error, _ in results)
+    lag = sorted((result[0], result[2]) for result in results)
     p = {"vref": vref, "vcal": vcal, "temperature": temp, "cu_f": unit, "ctot_over_cu": ratio}
     p.update({f"units_{k}": units[k] for k in range(1, STEPS + 1)})
     p["units_trm"] = units["trm"]
@@ -428,7 +512,7 @@ def model_agree(workdir, netlist, results, codes, ratio, unit):
                              float(os.environ["SIGNOFF_TEMP"]))
     params = workdir / "agree_params.txt"
     params.write_text(model.parameter_text(p))
-    inputs = ",".join(f"{vin:.6f}" for vin, _, _, _ in results)
+    inputs = ",".join(f"{result[0]:.6f}" for result in results)
     run = subprocess.run([sys.executable, str(ROOT / "model" / "run_model.py"), "agree", str(params),
                           "--codes", ",".join(str(c) for c in codes), "--inputs", inputs,
                           "--out", str(workdir / "agree")], capture_output=True, text=True)
@@ -455,14 +539,15 @@ def main():
 
     extra = extra_inputs(os.environ.get(EXTRA_INPUTS))
 
-    codes = calibrate(workdir, header, netlist, vdd)
-    results, ratio, unit = convert(workdir, header, netlist, vdd, codes, extra)
+    codes, cal_cpu = calibrate(workdir, header, netlist, vdd)
+    frames, ratio, unit, conv_cpu = convert(workdir, header, netlist, vdd, codes, extra)
+    wake, results = frames[:WAKE_FRAMES], frames[WAKE_FRAMES:]
     ideals = [ideal_code(result[0]) for result in results]
     found = [result[1] for result in results]
 
     for step, code in enumerate(codes, 1):
         print(f"cal_code_{step} = {code}")
-    for k, ((vin, code, sample_error, residue), ideal) in enumerate(zip(results, ideals), 1):
+    for k, ((vin, code, sample_error, residue, _), ideal) in enumerate(zip(results, ideals), 1):
         print(f"vin_{k}_mv = {vin * 1e3:.3f}")
         print(f"code_{k} = {code}")
         print(f"error_{k}_lsb = {code - ideal}")
@@ -474,6 +559,15 @@ def main():
     print(f"sample_err_max_mv = {worst_magnitude([r[2] for r in results]) * 1e3:.3f}")
     print(f"residue_max_lsb = {worst_magnitude([r[3] for r in results]):.3f}")
     print(f"err_max_lsb = {error_max(found, ideals)}")
+
+    first_code, later_code, wake_diff, first_msb, later_msb = wake_figures(wake)
+    print(f"wake_code_first = {first_code}")
+    print(f"wake_code_later = {later_code}")
+    print(f"wake_diff_lsb = {wake_diff}")
+    print(f"wake_msb_residue_mv = {first_msb * 1e3:.3f}")
+    print(f"wake_msb_residue_later_mv = {later_msb * 1e3:.3f}")
+    # the two decks' CPU, for the sign-off's CPU budget
+    print(f"cpu_s = {cal_cpu + conv_cpu:.1f}")
 
     # The model converts the same inputs at the same corner, where no mismatch sample is asked
     if not os.environ.get("SIGNOFF_SEED"):

@@ -127,24 +127,32 @@ def instance_lines(text):
 
 def test_calibration_and_conversion_decks_hold_the_same_devices(tmp_path, monkeypatch):
     decks = {}
-    monkeypatch.setattr(c, "run_ngspice", lambda workdir, name, text: decks.setdefault(name, text) and "")
+    monkeypatch.setattr(c, "run_ngspice", lambda workdir, name, text: (decks.setdefault(name, text) and "", 0.0))
     with pytest.raises(c.MeasureError):
         c.calibrate(tmp_path, "header.spice", "netlist.spice", 1.8)
     with pytest.raises(c.MeasureError):
         c.convert(tmp_path, "header.spice", "netlist.spice", 1.8, [32] * c.STEPS)
     calibration, conversion = instance_lines(decks["calibration"]), instance_lines(decks["conversion"])
     assert calibration == conversion
-    assert len(calibration) > 20
+    assert len(calibration) >= 20
 
 
-def test_deck_drives_every_pin_through_its_own_buffer():
+def test_deck_drives_every_pin_from_its_own_source():
     pins = {"rst_n": [(2, 1)], "en": [], "cal": [(4, 1)]}
     text = c.deck("probe", "header.spice", "netlist.spice", "0", pins, 1e-6, ["valid"], [], "out.dat")
     lines = text.splitlines()
-    assert any(line.startswith("Vpin_en en_source 0 PWL(0 0") for line in lines)
-    assert sum(1 for line in lines if line.startswith("Xdrive_")) == 4
+    assert any(line.startswith("Vpin_en en 0 PWL(0 0") for line in lines)
+    assert any(line.startswith("Vclk clk 0 PULSE(") for line in lines)
+    assert sum(1 for line in lines if line.startswith("Vpin_")) == 3
+    assert not any("sky130_fd_sc_hd" in line for line in lines if not line.startswith("*"))
     dut = next(line for line in lines if line.startswith("Xdut ")).split()
     assert dut[7:11] == ["clk", "rst_n", "en", "cal"]
+
+
+def test_deck_prints_its_run_statistics():
+    text = c.deck("probe", "header.spice", "netlist.spice", "0", {}, 1e-6, ["valid"], [], "out.dat")
+    lines = text.splitlines()
+    assert lines.index("rusage all") == lines.index("tran 2n 1e-06") + 1
 
 
 def test_digital_pwl_edges_at_the_given_cycles():
@@ -257,13 +265,108 @@ def test_extra_inputs_refuses_garbled_and_out_of_range():
 
 def test_conversion_deck_unchanged_without_extra_inputs(tmp_path, monkeypatch):
     decks = []
-    monkeypatch.setattr(c, "run_ngspice", lambda workdir, name, text: decks.append(text) or "")
+    monkeypatch.setattr(c, "run_ngspice", lambda workdir, name, text: (decks.append(text) or "", 0.0))
     for extra in ((), [1.15, 1.19]):
         with pytest.raises(c.MeasureError):
             c.convert(tmp_path, "header.spice", "netlist.spice", 1.8, [32] * c.STEPS, extra)
     plain, longer = decks
-    assert f"tran 2n {129.5 * c.TCLK:.6g}" in plain
-    assert f"tran 2n {157.5 * c.TCLK:.6g}" in longer
+    assert f"tran 2n {199.5 * c.TCLK:.6g}" in plain
+    assert f"tran 2n {227.5 * c.TCLK:.6g}" in longer
     vin = next(line for line in plain.splitlines() if line.startswith("Vin "))
-    assert vin.count(" ") == 2 + 2 * (2 * len(c.INPUT_CODES))
+    assert vin.count(" ") == 2 + 2 * (2 * (c.WAKE_FRAMES + len(c.INPUT_CODES)))
     assert " 1.15" in next(line for line in longer.splitlines() if line.startswith("Vin "))
+
+
+# WAKE-UP FRAMES
+
+def test_conversion_deck_wakes_after_two_microseconds_at_code_511_5(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(c, "run_ngspice", lambda workdir, name, text: (decks.append(text) or "", 0.0))
+    with pytest.raises(c.MeasureError):
+        c.convert(tmp_path, "header.spice", "netlist.spice", 1.8, [32] * c.STEPS)
+    lines = decks[0].splitlines()
+    en = next(line for line in lines if line.startswith("Vpin_en ")).split()
+    we = next(line for line in lines if line.startswith("Vpin_trim_we ")).split()
+    # PWL(0 0 t 0 t+1n {vdd} ...): EN's rise starts at t; TRIM_WE's fall ends at its second edge's end
+    assert en[6] == "0" and en[8] == "{vdd}" and we[10] == "{vdd}" and we[12] == "0"
+    en_rise, we_fall = float(en[5]), float(we[11])
+    assert en_rise - we_fall >= 2e-6
+    vin = next(line for line in lines if line.startswith("Vin ")).split()
+    levels = [float(v.rstrip(")")) for v in vin[4::2]]
+    assert levels[:2 * c.WAKE_FRAMES] == pytest.approx([511.5 * 1.2 / 1024] * (2 * c.WAKE_FRAMES))
+    assert levels[2 * c.WAKE_FRAMES] == pytest.approx(c.mid_lsb(c.INPUT_CODES[0]))
+
+
+def frame(vin, code, msb):
+    return (vin, code, -0.8e-3, -2.0, msb)
+
+
+def test_wake_figures_known_and_a_magnitude():
+    wake = [frame(0.5994, 512, 0.6e-3), frame(0.5994, 511, 0.5e-3), frame(0.5994, 511, 0.55e-3)]
+    assert c.wake_figures(wake) == (512, 511, 1, 0.6e-3, 0.55e-3)
+    wake = [frame(0.5994, 510, -0.2e-3), frame(0.5994, 511, 0.5e-3), frame(0.5994, 512, 0.55e-3)]
+    assert c.wake_figures(wake)[2] == 2
+    steady = [frame(0.5994, 511, 0.5e-3)] * 3
+    assert c.wake_figures(steady)[2] == 0
+
+
+def test_wake_figures_refuse_a_missing_frame_or_another_input():
+    with pytest.raises(c.MeasureError):
+        c.wake_figures([frame(0.5994, 511, 0.5e-3)] * 2)
+    with pytest.raises(c.MeasureError):
+        c.wake_figures([frame(0.5994, 511, 0.5e-3)] * 2 + [frame(0.0509, 43, 0.5e-3)])
+
+
+def test_msb_residue_reads_before_the_first_decision():
+    time = [0.0, 50e-9, 99e-9, 101e-9, 300e-9]
+    top = [0.6, 1.2005, 1.2005, 1.3, 1.3]
+    vref = [1.2] * 5
+    decisions = [100e-9 + k * 20e-9 for k in range(10)]
+    assert c.msb_residue(time, top, vref, decisions) == pytest.approx(0.5e-3)
+    assert c.msb_residue(time, [0.6, 1.1995, 1.1995, 1.3, 1.3], vref, decisions) == pytest.approx(-0.5e-3)
+    assert c.msb_residue(time, top, vref, decisions, lead=-5e-9) == pytest.approx(0.1)
+
+
+def test_msb_residue_refuses_a_wrong_count():
+    with pytest.raises(c.MeasureError):
+        c.msb_residue([0.0, 1e-6], [1.2, 1.2], [1.2, 1.2], [100e-9])
+
+
+# RUN TIME
+
+def test_run_statistics_known_answer():
+    s = c.run_statistics((CASES / "ngspice_rusage.txt").read_text())
+    assert s["timepoints"] == 24998 and s["accepted"] == 18954 and s["rejected"] == 6041
+    assert s["iterations"] == 105659
+    assert s["load_s"] == pytest.approx(219.592) and s["factor_s"] == pytest.approx(27.2458)
+    assert s["solve_s"] == pytest.approx(8.40357) and s["analysis_s"] == pytest.approx(294.7)
+
+
+def test_run_statistics_refuses_missing_garbled_and_swapped():
+    text = (CASES / "ngspice_rusage.txt").read_text()
+    with pytest.raises(c.MeasureError):
+        c.run_statistics(text.replace("Transient load time", "Transient lode time"))
+    with pytest.raises(c.MeasureError):
+        c.run_statistics(text.replace("Transient factor time = 27.2458", "Transient factor time = n/a"))
+    with pytest.raises(c.MeasureError):
+        c.run_statistics(text.replace("Transient timepoints = 24998", "Transient timepoints = 6041")
+                         .replace("Rejected timepoints = 6041", "Rejected timepoints = 24998"))
+    with pytest.raises(c.MeasureError):
+        c.run_statistics("")
+
+
+class Usage:
+    def __init__(self, user, system):
+        self.ru_utime, self.ru_stime = user, system
+
+
+def test_cpu_seconds_adds_user_and_system_since_the_first_reading():
+    assert c.cpu_seconds(Usage(10.0, 1.0), Usage(110.5, 3.0)) == pytest.approx(102.5)
+    assert c.cpu_seconds(Usage(5.0, 5.0), Usage(5.0, 5.0)) == 0
+
+
+def test_cpu_seconds_refuses_readings_in_the_wrong_order_or_garbled():
+    with pytest.raises(c.MeasureError):
+        c.cpu_seconds(Usage(110.5, 3.0), Usage(10.0, 1.0))
+    with pytest.raises(c.MeasureError):
+        c.cpu_seconds(Usage(1.0, 0.0), Usage(math.nan, 0.0))
