@@ -384,6 +384,29 @@ says otherwise.
   ceiling is now 0.5 ns, as cmp_trim's: the carry steps of two tt samples stayed within 0.02 mV (0.377 to
   0.357 mV at the 47-48 carry of one), and the run took 90 s instead of 137 s.
 
+- **Supply and standby on the gate-level controller.** The synthesised controller alone is 34,241 circuit equations
+  and 3.8 GB in ngspice (the kit's transistors carry body-resistor nodes), about 0.11 s of CPU a Newton iteration
+  (scratch op and 0.3 us transients of the supply deck at tt). The supply deck over the third frame (3.3 us at a
+  1 ns step ceiling) took 42.7 CPU-minutes alone (`signoff sim supply --corner tt`, so `minutes` is 60); a 5 ns
+  ceiling cut the old deck's run by a fifth but moved the controller's share by 6 %, so the supply keeps 1 ns.
+  The standby deck (one frame, then 2 us idle and four clock cycles averaged, 5 ns ceiling) took about 21
+  CPU-minutes a corner (`signoff sim standby --corner tt,ff_hot`). Figures: 143.15 uA converting at tt (first frame
+  131.82 uA), standby 0.450 uA at tt (clock driver 0.314, controller 0.127, comparator 0.005 uA) and 4.60 uA at
+  ff_hot (sampler 3.36 uA of it), extracted comparator and trim.
+- **cmp_offset in 28 decisions.** A coarse ramp of 12 decisions at 2 mV and a fine one of 16 at 0.25 mV replace 24
+  and 20. A fine window of +-1.2 mV left the first decision above the threshold in one of two samples (the
+  comparator's first decisions after power-up need the ramp to start 1 mV below it), so the window is +-2 mV.
+  Two samples at tt read -0.602 / 0.423 mV against -0.76 / 0.342 mV with the old ramps, 12 s of CPU a run against
+  about 16 s (`signoff sim cmp_offset --corner tt --samples 2`, extracted).
+- **trim_ends costs more than planned.** The six runs (three corners at -40 C and 125 C) took 27.3 CPU-minutes,
+  4.3 minutes of wall time on three cores (`signoff sim trim_ends`, extracted). Today's comparator at ss_cold,
+  125 C read 0.542 mV before the power-down and 0.55 mV after it; both exceed the limit.
+- **Not run on this commit.** The whole `.ci/run` on a clean clone was not run after these changes, so no CPU or
+  wall-time total of the sign-off stands for them, and the CPU budget table is not written. `make crossings` ran
+  its block benches only (`make -j 3 crossing-blocks`): the trim rows miss at the four crossings as listed under
+  crossing_trim (0.92 mV printed at ff, 1.7 V, 125 C is the misread code 30 recorded above), every other block row
+  is met; the converter was not run at the crossings.
+
 ## Controller flow
 
 - **Strobe latency traced through its enable register.** CKC is a clock generated on its port. Without
