@@ -59,6 +59,14 @@ at the corner named, the CI sign-off run, or a scratch run outside the benches.
   than the one calibrated: five mismatch samples at tt read 2, 4, 3, 1 and 5 LSB, each with a uniform offset (CI
   sign-off run). Every pin now has its own driver in both decks, and a test holds the two decks' device lists
   equal. The five samples then read 1 LSB each, with trim codes from 17 to 33 at step 1 (`signoff sim`, tt).
+- **Wake-up conversion (P3).** The converter's first input (0.0515 V) sat 468 LSB from the MSB threshold, so a
+  slow bias after EN rose could not show. The conversion deck now holds EN low for 2.07 us after the trim writes,
+  then converts 511.5 LSB (0.59941 V) three times: the first frame after EN rises, a steady frame and a later
+  frame; the eight inputs follow. The bench prints wake_diff_lsb = |first - later code| with TOP - VREF before
+  each of the two frames' MSB decisions. With EN acting only on the controller today, it reads 511 / 511, 0 LSB,
+  -2.927 / -2.888 mV at tt and 511 / 511, 0 LSB, -3.254 / -3.225 mV at ff_hot (4456880, `signoff sim`). The MSB
+  decision sits about half an LSB below the calibrated threshold, which lies at the calibration pattern's residue
+  (sampling error and the gain term), not at TOP = VREF.
 - **Truncation tolerance under XSPICE.** ngspice lowers trtol to 1 wherever an A device is present; restoring 7
   halved the calibration transient's time but left about 0.3 mV of numerical jitter on TOP at the decisions
   (against 0.01 mV at trtol 1), comparable to the 0.385 mV trim step. The bench keeps trtol at 1.
@@ -384,6 +392,7 @@ says otherwise.
   ceiling is now 0.5 ns, as cmp_trim's: the carry steps of two tt samples stayed within 0.02 mV (0.377 to
   0.357 mV at the 47-48 carry of one), and the run took 90 s instead of 137 s.
 
+<<<<<<< ours
 - **Supply and standby on the gate-level controller.** The synthesised controller alone is 34,241 circuit equations
   and 3.8 GB in ngspice (the kit's transistors carry body-resistor nodes), about 0.11 s of CPU a Newton iteration
   (scratch op and 0.3 us transients of the supply deck at tt). The supply deck over the third frame (3.3 us at a
@@ -406,6 +415,50 @@ says otherwise.
   its block benches only (`make -j 3 crossing-blocks`): the trim rows miss at the four crossings as listed under
   crossing_trim (0.92 mV printed at ff, 1.7 V, 125 C is the misread code 30 recorded above), every other block row
   is met; the converter was not run at the crossings.
+=======
+- **Profile of one converter run (before).** `signoff sim signoff/lilsarcal.toml converter --corner tt --samples 0
+  -j 1` on 18836c6, with `rusage all` after each transient and the CPU of the ngspice process read by the bench
+  (load average 4-5 on the 8 cores). Calibration deck (617 cycles, 44.1 us, 3955 equations): 101,664 timepoints,
+  78,473 accepted and 23,187 rejected, 422,855 Newton iterations (4.2 a timepoint), 998 s of CPU. Of ngspice's
+  999 s, device load took 730 s (73 %), factor 97 s (10 %), solve 30 s (3 %), truncation 31 s (3 %). Conversion
+  deck (129.5 cycles): 24,998 timepoints (18,954 / 6,041), 105,659 iterations, 296 s of CPU, load 220 s. In all
+  1294 s, 21.6 minutes a run, and as much at ff_hot (1017 + 278 s). perf on the calibration deck's first 5 us put
+  91 % in ngspice's own code and 5.5 % in libm (the device models' exp and log); Icarus and the XSPICE digital
+  models took 0.2 % together, so the controller's cosimulation costs nothing and the time is the analog devices.
+  Of the 727 transistors, 406 were kit standard cells: the bench's 15 pin buffers (90), the macro's 20 control
+  buffers (120) and the DAC's break-before-make drivers (196); then the extracted trim array (138) and
+  comparator (114), the sampler (47) and the DAC switches (22), beside 1132 MIM units (plain capacitors). Within
+  a cycle, the 2.5 ns after CLK rises held 30 % of the timepoints and the 2.5 ns after it falls 20 %; in a frame's
+  first cycle about 70 steps of 12 ps fell in the nanosecond in which the controller's outputs pass the control
+  buffers and the DAC drivers, with point-to-point ringing of a few tens of uV on the kit cells' body-resistance
+  nodes (rbodymod = 1). The 2 ns ceiling set 23 % of the accepted steps, in the quiet middle of the cycles, at one
+  or two iterations each.
+- **Cuts tried on the calibration deck's first 5 us (paired runs, tt).** Against 42,702 iterations and 105 s of
+  CPU: the pins driven straight from their sources, without the bench's kit buffers, 35,539 iterations (-17 %);
+  with device bypass as well (a device whose terminal voltages moved less than the Newton tolerances keeps its last
+  evaluation), 36,196 iterations and 54.6 s of CPU (-48 %), the load time 21 % below the run without bypass. A
+  5 ns ceiling cut the accepted steps by 13 % but the iterations by 3.5 %, 10 ns by 5.5 %; Gear integration took
+  22 % more iterations. TOP 3 ns before each decision moved by at most 27 uV without the pin buffers and 38 uV
+  with bypass (12 uV rms), against a 385 uV trim step. The bench now drives the pins from their sources (the
+  controller reads them through ideal bridges, so a buffer loads nothing of the macro) and runs with bypass; the
+  ceiling stays 2 ns and the method trapezoidal. The pin buffers drew mismatch before the macro, so the five
+  mismatch samples are other draws than before; both decks still draw the same one.
+- **After.** Same command on 4456880, the conversion deck with the wake-up frames (199.5 cycles): calibration
+  96,913 timepoints (76,131 / 20,004), 367,116 iterations, 703.5 s of CPU; conversion 33,585 timepoints, 130,445
+  iterations, 201.5 s; cpu_s 905 s (15.1 minutes) at tt, 649.4 + 231.1 = 880.6 s (14.7 minutes) at ff_hot. The
+  calibration ran at a load average of 12-15 (other work on the machine), where the paired 5 us runs predict about
+  520 s. The ten calibration codes, the eight codes, err_max_lsb, the model's codes and model_diff_lsb are
+  unchanged at tt and ff_hot; sampling errors and end residues moved by at most 0.030 mV and 0.032 LSB, Ctot/Cu
+  by 0.04 (cp_ff 47.88 to 46.83 fF at tt, gain error 0.1755 to 0.1716 %).
+  The converter's share of 80 CPU-minutes for eight runs (10 a run) is not met yet: the rest of each run is the
+  macro's own devices, half of them kit cells in the control buffers and the DAC drivers.
+- **ngspice 45's rusage gives elapsed time.** Its "Total elapsed time" and the analysis times read 7.1 s for a
+  deck run twice at once on one core, whose CPU was 3.6 s each. The bench reads the CPU of the ngspice process
+  (user and system, getrusage of the children, Icarus running inside it) and prints it as cpu_s; ngspice's split
+  of load, factor and solve goes to the log as elapsed seconds. The first reader also required the accepted and
+  rejected timepoints to add up to the timepoints, which ngspice does not (24,998 against 18,954 + 6,041): it
+  stopped a run after its calibration, and now only checks that neither exceeds the count.
+>>>>>>> theirs
 
 ## Controller flow
 
