@@ -392,7 +392,6 @@ says otherwise.
   ceiling is now 0.5 ns, as cmp_trim's: the carry steps of two tt samples stayed within 0.02 mV (0.377 to
   0.357 mV at the 47-48 carry of one), and the run took 90 s instead of 137 s.
 
-<<<<<<< ours
 - **Supply and standby on the gate-level controller.** The synthesised controller alone is 34,241 circuit equations
   and 3.8 GB in ngspice (the kit's transistors carry body-resistor nodes), about 0.11 s of CPU a Newton iteration
   (scratch op and 0.3 us transients of the supply deck at tt). The supply deck over the third frame (3.3 us at a
@@ -415,7 +414,6 @@ says otherwise.
   its block benches only (`make -j 3 crossing-blocks`): the trim rows miss at the four crossings as listed under
   crossing_trim (0.92 mV printed at ff, 1.7 V, 125 C is the misread code 30 recorded above), every other block row
   is met; the converter was not run at the crossings.
-=======
 - **Profile of one converter run (before).** `signoff sim signoff/lilsarcal.toml converter --corner tt --samples 0
   -j 1` on 18836c6, with `rusage all` after each transient and the CPU of the ngspice process read by the bench
   (load average 4-5 on the 8 cores). Calibration deck (617 cycles, 44.1 us, 3955 equations): 101,664 timepoints,
@@ -458,7 +456,6 @@ says otherwise.
   of load, factor and solve goes to the log as elapsed seconds. The first reader also required the accepted and
   rejected timepoints to add up to the timepoints, which ngspice does not (24,998 against 18,954 + 6,041): it
   stopped a run after its calibration, and now only checks that neither exceeds the count.
->>>>>>> theirs
 
 ## Controller flow
 
