@@ -15,15 +15,14 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from bench_lib import MeasureError  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 64
 PARTS = 4
 MIDDLE = 32
 STEP_GUESS = 0.4e-3  # a first centre for each part's search, V a code; the search widens from there
-
-
-class MeasureError(Exception):
-    pass
 
 
 # MEASUREMENT

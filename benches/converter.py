@@ -8,6 +8,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from bench_lib import (MeasureError, crossings, dac_units, header_value, parameter_text, pwl,  # noqa: E402
+                       read_wrdata, value_at)
+
 ROOT = Path(__file__).resolve().parent.parent
 VREF_NOMINAL = 1.2
 BITS = 10
@@ -45,10 +49,6 @@ SAMPLE_DELAY = 0.3 * TCLK
 DECISION_LEAD = 3e-9
 
 
-class MeasureError(Exception):
-    pass
-
-
 # MEASUREMENT
 
 def ideal_code(vin, vref=VREF_NOMINAL, bits=BITS):
@@ -68,55 +68,6 @@ def error_max(codes, ideals):
     if not codes or len(codes) != len(ideals):
         raise MeasureError(f"{len(codes)} codes against {len(ideals)} ideal codes")
     return max(abs(c - i) for c, i in zip(codes, ideals))
-
-
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file: (time, value) pairs, one pair a vector, after linearize."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} was not written")
-    time, columns = [], {name: [] for name in names}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2 * len(names):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {2 * len(names)}")
-        try:
-            values = [float(f) for f in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        time.append(values[0])
-        for k, name in enumerate(names):
-            columns[name].append(values[2 * k + 1])
-    if len(time) < 2:
-        raise MeasureError(f"{path} holds no waveform")
-    return time, columns
-
-
-def crossings(time, values, level, rising=True):
-    """Times where a waveform crosses a level in one direction, linearly interpolated."""
-    found = []
-    for k in range(1, len(time)):
-        a, b = values[k - 1], values[k]
-        if (rising and a < level <= b) or (not rising and a > level >= b):
-            found.append(time[k - 1] + (level - a) / (b - a) * (time[k] - time[k - 1]))
-    return found
-
-
-def value_at(time, values, t):
-    if not time[0] <= t <= time[-1]:
-        raise MeasureError(f"time {t:.4g} s is outside the waveform")
-    lo, hi = 0, len(time) - 1
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if time[mid] <= t:
-            lo = mid
-        else:
-            hi = mid
-    if time[hi] == time[lo]:
-        return values[lo]
-    return values[lo] + (values[hi] - values[lo]) * (t - time[lo]) / (time[hi] - time[lo])
 
 
 def bus_at(time, columns, names, t, threshold):
@@ -212,10 +163,6 @@ def total_over_unit(top_before, top_after, vref, msb_units=2 ** (BITS - 1)):
 
 
 # DECKS
-
-def pwl(points):
-    return "PWL(" + " ".join(f"{t:.6g} {v}" for t, v in points) + ")"
-
 
 def digital_pwl(levels, tstop):
     """Levels as (time, 0/1) in CLK cycles, 1 ns edges, scaled to {vdd}."""
@@ -504,14 +451,13 @@ def model_codes(output, count):
 
 
 def model_agree(workdir, netlist, results, codes, ratio, unit):
-    import model  # the model bench's helpers: unit counts from the netlist, header values
 
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    p = agreement_parameters(results, codes, ratio, unit, model.dac_units(Path(netlist).read_text()),
-                             model.header_value(header, "vref"), model.header_value(header, "vcal"),
+    p = agreement_parameters(results, codes, ratio, unit, dac_units(Path(netlist).read_text()),
+                             header_value(header, "vref"), header_value(header, "vcal"),
                              float(os.environ["SIGNOFF_TEMP"]))
     params = workdir / "agree_params.txt"
-    params.write_text(model.parameter_text(p))
+    params.write_text(parameter_text(p))
     inputs = ",".join(f"{result[0]:.6f}" for result in results)
     run = subprocess.run([sys.executable, str(ROOT / "model" / "run_model.py"), "agree", str(params),
                           "--codes", ",".join(str(c) for c in codes), "--inputs", inputs,

@@ -13,7 +13,6 @@ calibrates and measures 100 seeded draws in Icarus and Verilator.
 
 import math
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -23,7 +22,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import cmp_trim  # noqa: E402
 import run_model  # noqa: E402
-from converter import MeasureError, crossings, pwl, read_wrdata, value_at  # noqa: E402
+from bench_lib import (MeasureError, crossings, dac_units, header_value, parameter_text, pwl,  # noqa: E402
+                       read_wrdata, value_at)
 
 ROOT = Path(__file__).resolve().parent.parent
 STEPS = 10
@@ -49,26 +49,6 @@ VIN_MOVE = 340e-9           # VIN moves in hold, after sampling
 
 
 # MEASUREMENT
-
-def dac_units(netlist_text):
-    """Unit capacitors on each bottom plate of sar_dac: {1..10: count, 'trm': count}."""
-    match = re.search(r"(?ims)^\.subckt\s+sar_dac\s.*?^\.ends", netlist_text)
-    if not match:
-        raise MeasureError("no sar_dac subcircuit in the netlist")
-    counts = {}
-    for line in match.group(0).splitlines():
-        fields = line.split()
-        if len(fields) >= 4 and fields[0][:1] in "xX" and "cap_mim_m3_1" in line:
-            plate = fields[2].lower()
-            if fields[1].upper() != "TOP" or not plate.startswith("bot"):
-                raise MeasureError(f"unit {fields[0]} is not between TOP and a bottom plate")
-            key = plate[3:]
-            counts[key] = counts.get(key, 0) + 1
-    expected = [str(k) for k in range(1, STEPS + 1)] + ["t"]
-    if sorted(counts) != sorted(expected):
-        raise MeasureError(f"bottom plates {sorted(counts)}, expected bot1-bot10 and botT")
-    return {**{k: counts[str(k)] for k in range(1, STEPS + 1)}, "trm": counts["t"]}
-
 
 def memory_thresholds(text):
     """{vprev in V: threshold in V} from the cmp_memory deck's output."""
@@ -207,20 +187,6 @@ def core_figures(path, output, vdd):
 
 
 # PARAMETERS
-
-def header_value(header_text, name):
-    match = re.search(rf"(?im)^\.param\s+{name}\s*=\s*([-+0-9.eE]+)", header_text)
-    if not match:
-        raise MeasureError(f"no .param {name} in the header")
-    return float(match.group(1))
-
-
-def parameter_text(p):
-    lines = ["# model parameters from the block simulations of this run (benches/model.py)"]
-    for name, value in p.items():
-        lines.append(f"{name} {value:.9g}" if isinstance(value, float) else f"{name} {value}")
-    return "\n".join(lines) + "\n"
-
 
 def main():
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):

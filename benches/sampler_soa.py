@@ -7,7 +7,7 @@ from itertools import combinations
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from converter import MeasureError, read_wrdata  # noqa: E402
+from bench_lib import MeasureError, read_wrdata  # noqa: E402
 
 # columns of soa.dat, as the sampler bench writes them
 NODES = ["vdd", "vss", "top", "mid", "gate", "gate_c", "cap_top", "cap_bot", "pgate", "phi", "phi_b"]

@@ -3,7 +3,9 @@ Design review of the plan
 
 The plan was reviewed before any circuit was drawn, by reading the specification and the plan side by side and
 working concrete cases through them. A second reading later added two cases (S1, S2), and a review of the first landed circuit, run on its
-netlists, added six (L1-L6). Every fault below was shown
+netlists, added six (L1-L6). A review of the drawn core (comparator and trim array drawn and extracted) added
+eight (D1-D8), and a reading of the plan's next two stages against the specification added six (P1-P6); cases
+marked "read" came from reading, not from a run. Every fault below was shown
 by a worked case; none of them eased a limit. The run that covers each one is named in the last column; the status
 of each, with its latest figure, is kept in the review status table of the documentation folder.
 
@@ -124,3 +126,93 @@ of each, with its latest figure, is kept in the review status table of the docum
      - low
      - One folder, doc/.
      - the tree
+   * - D1
+     - The trim misses at three of the four crossings: largest step 0.54 mV at ss, 1.7 V, 125 C and 0.56 mV at
+       ff, 1.9 V, 125 C with the capacitors high (limit 0.47), reach 9.15 mV at ss, 1.7 V, -40 C with the
+       capacitors low (limit 10); mean step 0.291 to 0.499 mV (1.71 against the 1.27 budget), trim DNL 10-15 %.
+     - high
+     - A latch bias whose overdrive holds over temperature and the passives' corners, or a trim whose share tracks
+       it; spread at most 1.27, trim DNL toward 5 %; the temperature ends kept in CI as project rows.
+     - cmp_trim at the three corners; trim_ends (trim_ends_step, trim_ends_cover) at -40 C and 125 C; the crossings
+   * - D2
+     - No power-down (read): with EN low the preamplifier tail (80 uA) and the latch's current source keep their
+       bias, so the idle macro draws at least 80 uA.
+     - high
+     - A bias enable from the controller, high through every frame and calibration; standby current at most 1 uA
+       at tt, ff_hot printed; the first conversion after EN rises within the conversion rows.
+     - standby bench (standby_current, standby_hot); cmp_wake (cmp_standby, cmp_wake); the converter's wake-up
+       conversion (wake_up)
+   * - D3
+     - Gain error before the DAC is drawn: Cp of 47.5-48.5 fF is a 0.149-0.211 % gain error against a 0.16 % budget
+       with the DAC a schematic; at ff, 1.7 V, 125 C the 1.19 V input reads 2 LSB high, 1 LSB of it gain.
+     - high
+     - Cp within 0.16 % with the whole core extracted; largest error 1 LSB at the three corners.
+     - converter bench with the DAC and sampler extracted; the crossings
+   * - D4
+     - The sign-off took 42-61 minutes on 8 cores and about 300 CPU-minutes, the three configurations at
+       signoff's default job count side by side (load average 24 on 8 cores).
+     - medium
+     - Job counts shared out in CI; a profile of one calibration transient and the cuts it shows, codes unchanged;
+       the whole run within 30 minutes and a CPU budget, both printed by CI.
+     - CI's log (bench times, sampled CPU by bench, wall time)
+   * - D5
+     - A stale number in the model (read): its header named another MIM model file and a unit sigma of 0.806 %,
+       where the figures use the combined models' 0.129 %.
+     - low
+     - The header names the model file and the figure used, once.
+     - the model's header
+   * - D6
+     - The converter and model benches import each other's helpers (read).
+     - low
+     - One module of shared bench helpers.
+     - the tree
+   * - D7
+     - model_agree tests another parameter set than the model's figures (read): the agreement model is built from
+       the converter's own transient, DNL, INL and SNDR from the block simulations.
+     - low
+     - The datasheet and the review status say what the agreement model is built from and what it does not test.
+     - the datasheet
+   * - D8
+     - The model agrees with the transistors only at the limit (3 of 8 codes differ by one at tt), and misses step
+       1's offset, which the transistor calibration puts one to two codes below steps 2-10.
+     - medium
+     - The model prints its end residue beside the transistors'; step 1's offset from a block transient that
+       follows a sampling phase; at most one of the eight codes differs at each corner.
+     - model_agree with the residues side by side
+   * - P1
+     - Standby is set by the clock, not the comparator: 106 flip-flops on the free-running 14 MHz CLK draw about
+       14 uA against a 1 uA target, and the supply bench charged the clock pins from its own supply.
+     - high
+     - A kit clock gate in front of the sequencer and trim registers, woken by EN, CAL or TRIM_WE; standby with CLK
+       running; the clock pin's driver on the macro's VDD.
+     - standby bench; supply bench (idd_clk_ua); ctrl_bench cases from idle; the flow rows with the gate
+   * - P2
+     - Drawing the DAC stops the model (read): Magic writes dummy units as MIMs between VSS and VSS, which the
+       model's unit count rejects, and both circuit-fault patches edit schematics.
+     - medium
+     - The unit count skips dummies; one shared error type; the faults move into the layout scripts.
+     - tests of the unit count; the faults check
+   * - P3
+     - The supply row and the wake-up check cannot see a slow bias: the supply averaged the frame in which the bias
+       wakes, and the converter's first input sits 468 LSB from the MSB threshold.
+     - high
+     - The supply averages the third frame; a conversion at code 511.5 after at least 2 us with EN low reads as
+       in steady state.
+     - supply bench (frames 1 and 3); the converter's wake-up conversion at the three corners (wake_up)
+   * - P4
+     - A short trim bench at the carries misses the failing step, which sits at the end codes.
+     - medium
+     - The short bench measures codes 0-3, 15-16, 31-32, 47-48 and 60-63.
+     - trim_ends on the comparator before and after the power-down at ss_cold, 125 C
+   * - P5
+     - The CPU target does not add up: the eight converter runs take about 133 of 298 CPU-minutes, and the next
+       stages add benches and two configurations.
+     - medium
+     - A CPU budget for every bench and configuration that sums to the target; CI prints CPU by bench and in all.
+     - CI's log; the budget table of the design notes
+   * - P6
+     - The layout-DNL line reads 1 Cu on an ideal array, and the DAC's and sampler's configurations need locked
+       limits files (read).
+     - low
+     - abs(C_k - lower bits - Cu) at most 0.1 Cu; the two limits files land with the DAC stage.
+     - the DAC bench; signoff lock

@@ -35,8 +35,8 @@ GLOBAL_MODELS = "sky130A/libs.tech/combined/continuous/models_global.spice"
 CAP_PARAMETERS = "sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice"
 
 
-class MeasureError(Exception):
-    """A figure cannot be computed from what was given."""
+sys.path.insert(0, str(ROOT / "benches"))
+from bench_lib import MeasureError  # noqa: E402  (the benches' error type, one for all)
 
 
 # KIT STATISTICS

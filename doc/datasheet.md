@@ -15,6 +15,7 @@ stay schematic). Rows that are not met stand in signoff/pending with their figur
 - a 6-bit capacitive trim on the latch, with one code for each of the ten bit decisions, found at start-up by an
   on-chip calibration of 570 cycles, readable and writable through a trim port
 - 1.7 to 1.9 V supply, -40 to 125 C
+- power-down while EN is low: the comparator's bias off and the controller's clock gated, with CLK running
 
 ## Pins
 
@@ -130,6 +131,41 @@ mismatch offset puts its codes further from 32 sees the same change at every ste
 steps. Taking 0.2 LSB (0.23 mV) of added DNL as the budget, a gap of one or two codes allows the whole temperature
 range; calibrate again after about 300 C divided by the gap in codes, and read the codes back after calibrating
 (TRIM_RDATA) to know the gap of a given part.
+
+## Power-down
+
+The macro powers down by itself when EN is low; there is no separate pin. A frame that starts with EN high runs
+to its end. At the CLK edge that ends a frame with EN low, the controller drops its comparator bias enable if
+nothing else is left to do: no calibration running or requested, VALID cleared, and the last trim write copied to
+the comparator. From that edge:
+
+- the comparator's preamplifier tail, its latch current source and its equaliser timer draw nothing; the 10 uA
+  into IBIAS still enters the macro and flows to VSS through the comparator's bias resistor and a switch, so the
+  chip's bias source sees the same load;
+- the controller's sequencer and trim registers stop: their clock passes through a kit latch clock gate
+  (sky130_fd_sc_hd__dlclkp_1) that closes, and only the gate and the comparator strobe's gate still see CLK;
+- DOUT holds the last result, VALID is low, the trim codes are kept, and TRIM_RDATA still reads them.
+
+Waking needs no command either. EN high, a rising edge on CAL, or TRIM_WE opens the clock gate at once (its latch
+is transparent while CLK is low), so the next CLK rise is counted. With EN, that edge starts a frame's sampling
+and raises the bias enable; the comparator's first decision comes 4.5 cycles later (321 ns at 14 MHz), and that
+first frame converts as a later one does. A trim write from idle lands in its register (a code
+written to step 1 also reaches the comparator's trim inputs) before the gate closes again. The frame timing is the same as with EN held high: data from the first frame is
+valid at the start of the second.
+
+| figure | value | source |
+|---|---|---|
+| supply current with EN low and CLK running, tt (uA) | 0.450 | standby bench, tt, extracted comparator and trim, synthesised controller (`signoff sim signoff/lilsarcal.toml standby`, commit a4899c5) |
+| of which the clock pin's driver, controller, comparator (uA) | 0.314, 0.127, 0.005 | same run |
+| the same at ff_hot (uA) | 4.60 (sampler leakage 3.36) | same bench at ff_hot |
+| comparator alone, BEN low (nA) | 0.45 / 0.10 / 190 at tt / ss_cold / ff_hot | cmp_wake, extracted |
+| threshold shift of the comparator's first decision after 2 us off (mV) | 0.001 / 0.001 / 0 | cmp_wake, extracted |
+| bias enable to first decision | 4.5 CLK cycles | controller RTL (ctrl_bench) |
+
+The standby figure includes the driver of the clock pin on the macro's VDD, as the chip's clock tree will be. The
+controller is simulated as its synthesised netlist, without the clock tree that the flow adds: the routed tree's
+three clkbuf_4 on CLK would add about 1.0 uA by the kit Liberty's internal power (design notes, controller
+power-down), which the figure above does not hold.
 
 ## Results
 
