@@ -1,8 +1,8 @@
 # Crossings
 
 CI judges every row at three corners: tt, ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot
-(ff, 1.9 V, 125 C, resistors and capacitors low). Before the corners count as closed, we run each block's short
-benches once at the crossings that the specification's ranges allow, and then the converter. These runs are too
+(ff, 1.9 V, 125 C, resistors and capacitors low). Before the corners count as closed, each block's short
+benches run once at the crossings that the specification's ranges allow, and then the converter. These runs are too
 long for CI and are kept outside it.
 
 ## Crossings
@@ -14,7 +14,7 @@ long for CI and are kept outside it.
 | ss_cold_passives_low | ss | 1.7 | -40 | low | its own corner in crossings/lilsarcal_crossings.toml |
 | ff_hot_passives_high | ff | 1.9 | 125 | high | its own corner in crossings/lilsarcal_crossings.toml |
 
-Slow and hot could run at 1.7 or 1.9 V; we take 1.7 V, the supply at which the slow devices have the least
+Slow and hot could run at 1.7 or 1.9 V; 1.7 V is taken, the supply at which the slow devices have the least
 headroom. The crossed passives need corners of their own, so crossings/lilsarcal_crossings.toml includes
 signoff/lilsarcal.toml (its benches, decks, rows and cells, layouts included once they land) and adds only the two
 corners. It sits outside signoff/, so CI does not run it.

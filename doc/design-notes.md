@@ -192,8 +192,7 @@ at the corner named, the CI sign-off run, or a scratch run outside the benches.
   (bisection step 1 uV) at tt / ss_cold / ff_hot (cmp_wake, extracted, `signoff sim`). The bench sees a slow bias:
   with the decision 40 ns after BEN rises the shift is 0.33 mV (scratch run of the same deck at tt, schematic).
 - **Trim step spread over the crossings (D1, traced, not mended).** The mean step runs from 0.291 mV at ss, 1.7 V,
-  -40 C with the passives low to 0.499 mV at ff, 1.9 V, 125 C with the passives high (1.71x, budget 1.27). We traced
-  its factors on the schematic with scratch decks built from cmp_noise (`signoff sim --schematic` at each point):
+  -40 C with the passives low to 0.499 mV at ff, 1.9 V, 125 C with the passives high (1.71x, budget 1.27). Its factors were traced on the schematic with scratch decks built from cmp_noise (`signoff sim --schematic` at each point):
   the resistor's drop, the latch pair's current and I/gm 2 ns after CKC rises, the preamplifier's gain at DC and at
   the decision (1 mV input step), and the unit's share of LP's capacitance in reset (MIM share in brackets).
 
@@ -214,7 +213,7 @@ at the corner named, the CI sign-off run, or a scratch run outside the benches.
   headroom returns. The resistor adds about 6 % (I/gm 50.6 against 47.6 mV between ss_cold's passives high and
   low). The unit's share is flat between the extreme points, since the MIM capacitors make 76-83 % of the
   latch-node capacitance and scale together, and the gain moves only 6 %, lower at ss, which narrows the spread.
-  That leaves about 1.24x of the 1.71x that these static figures do not explain, and which we did not trace.
+  That leaves about 1.24x of the 1.71x that these static figures do not explain, and which was not traced.
   Holding I/gm from 233 to 398 K needs the pair's inversion coefficient to fall about fivefold from cold to hot,
   that is its current to fall about fourfold, where headroom now makes it rise. Scratch variants, each judged by
   the pair's I/gm at the two extreme points before any cmp_trim run (the schematic as it stands gives 47.6 to
@@ -227,9 +226,22 @@ at the corner named, the CI sign-off run, or a scratch run outside the benches.
   None was worth a cmp_trim run or a redraw, and the comparator is unchanged. A mend needs a latch bias whose
   current falls steeply with temperature while keeping headroom at ss, -40 C, or a trim share that falls with
   temperature. Neither was designed in this round.
+- **Why no bias holds the step over temperature (D1, out of reach as drawn).** The step is the latch pair's I/gm
+  times the unit's share of the latch-node capacitance, over the preamplifier's gain. The preamplifier's gain is a
+  ratio of like devices (input pair against its cross-coupled loads), flat within 6 % over the corners (table
+  above), so it does not cancel anything. In weak inversion I/gm is n kT/q whatever the current, so no choice of
+  the latch pair's current holds it: the three variants above moved the figure between 1.40x and 2.17x, never
+  below the 1.45x that temperature alone gives between 233 K and 398 K, against a budget of 1.27x over corners
+  and temperature together. Only strong inversion with a current that falls about fourfold from cold to hot
+  would hold it, and the preamplifier's output common mode (0.85 V at ss_cold) leaves the latch's current source
+  no headroom at cold for the current that needs. A step that does not follow temperature has to be referred to
+  VREF by a capacitor ratio, as the DAC's own steps are: a trim that injects charge onto the comparator's input
+  side from VREF (a trim DAC on TOP) rather than unbalancing the latch. That changes the DAC and TOP's
+  capacitance, so it belongs with the drawn DAC; with three recorded variants the trim rows at -40 C and 125 C
+  and at the crossings stay listed as out of reach with their best figures (signoff/pending).
 - **Calibration codes centred by a fixed offset (not kept).** The calibration finds codes 20-27 over the corners
   and crossings, where 32 +- 4 was the aim, because TOP sits 3-3.5 mV below VREF at each decision in calibration.
-  We made LN 226 fF heavier than LP (CFP 14.2 um, CFN 17.7 um square, about 16 trim units), which lowered
+  LN was made 226 fF heavier than LP (CFP 14.2 um, CFN 17.7 um square, about 16 trim units), which lowered
   the threshold at code 32 by about eight codes. The trim curve at tt then ran from -14.75 mV (code 0) to +8.31 mV
   (code 63), mean step 0.366 mV, largest 0.44 mV, DNL 20 % (cmp_trim, tt, extracted, `signoff sim`), so
   trim_cover read 8.31 mV against its 10 mV. That row holds the reach about zero input. A shift of s mV needs a
