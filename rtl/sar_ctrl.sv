@@ -1,5 +1,6 @@
 // Sequencer of the SAR converter: conversion frames, per-step trim calibration and the ten trim registers,
-// with the comparator's bias enable and a kit clock gate that stops the registers' clock while idle.
+// with the comparator's bias enable and two kit clock gates: one stops the registers' clock while idle, the second
+// stops the trim registers' clock outside calibration and trim writes.
 module sar_ctrl (
   input  logic        CLK,
   input  logic        RST_N,
@@ -142,10 +143,11 @@ module sar_ctrl (
       result[STEPS - k] = !(k == STEPS ? B[k] && !DEC : B[k]);
 
   // CLOCK GATE
-  // The registers run on gclk, CLK through the kit's latch clock gate, which stops once a frame has ended with
-  // EN low and nothing is left to do: no frame or calibration running or requested, VALID cleared, the last trim
-  // write copied to T, and cal_seen equal to CAL. EN, TRIM_WE and a change of CAL open the gate at once through
-  // its latch, which is transparent while CLK is low, so the first CLK rise after them is delivered as before.
+  // The registers run on gclk (the trim registers through a second gate, below), CLK through the kit's latch
+  // clock gate, which stops once a frame has ended with EN low and nothing is left to do: no frame or calibration
+  // running or requested, VALID cleared, the last trim write copied to T, and cal_seen equal to CAL. EN, TRIM_WE
+  // and a change of CAL open the gate at once through its latch, which is transparent while CLK is low, so the
+  // first CLK rise after them is delivered as before.
   logic gclk;
   logic clock_on;
   logic write_seen;   // a trim write in the last cycle, so that T takes a code written to step 1
@@ -199,6 +201,22 @@ module sar_ctrl (
   logic [5:0] load_data;
   logic [5:0] decision_bits;
 
+  // TRIM CLOCK GATE
+  // The sixty trim flip-flops hold through every conversion frame, so they take gclk through a second kit clock
+  // gate, open only at an edge where one of them can load: a calibration's first edge (start_cal), every edge of
+  // a calibration (its decisions), or a trim write (TRIM_WE, from idle too, since it opens the first gate as
+  // well). Fed from gclk, its latch is transparent whenever gclk is low, so an enable that moves after a gclk
+  // rise, or while the first gate is closed, can neither cut nor add a pulse; and the enable implies clock_on
+  // (calibrating implies active, start_cal needs cal_pending or CAL differing from cal_seen). The extra edge
+  // that write_seen gives the first gate is for T, a sequencer register, so this gate needs none; a write at
+  // the calibration start edge finds the gate open through start_cal and is dropped there as before.
+  logic trim_gclk;
+  logic trim_clock_on;
+
+  assign trim_clock_on = calibrating || start_cal || TRIM_WE;
+
+  sky130_fd_sc_hd__dlclkp_1 trim_clock_gate (.CLK(gclk), .GATE(trim_clock_on), .GCLK(trim_gclk));
+
   assign write_ok = TRIM_WE && !calibrating && !start_cal;
 
   assign decision_bits = on_trial | {1'b0, on_trial[5:1]};
@@ -214,7 +232,7 @@ module sar_ctrl (
                 | {6{cal_decide && at_step[k]}} & decision_bits;
 
     for (genvar j = 0; j < 6; j++) begin : g_bit
-      always_ff @(posedge gclk or negedge RST_N)
+      always_ff @(posedge trim_gclk or negedge RST_N)
         if (!RST_N)
           code[k][j] <= CODE_MID[j];
         else if (load[j])
@@ -241,8 +259,11 @@ module sar_ctrl (
   assign SMP = smp_track && !smp_cut;
 
   // ckc_enable changes just after a rising edge, while the inverted clock is already low, so the gate cannot glitch.
-  // The strobe takes CLK itself, not gclk, as its timing counts from CLK's fall.
-  assign CKC = ckc_enable && !CLK;
+  // The strobe takes gclk, not CLK, so that CLK's only sink is the first clock gate and nothing on it switches in
+  // idle: gclk is open in every cycle in which ckc_enable is high (ckc_enable rises only inside a frame, with active
+  // high), so !gclk is !CLK there, falling with CLK's rise and rising with its fall, the gate's delay added, which
+  // the flow's clock tree balances against the registers' as it did on CLK.
+  assign CKC = ckc_enable && !gclk;
 
   // COMPARATOR BIAS
   // active is high from the edge that starts a frame's sampling (the edge at which SMP rises) through every

@@ -277,6 +277,49 @@ module sar_ctrl_tb;
     count = gated_edges - first;
   endtask
 
+  // TRIM CLOCK
+  // The trim registers take gclk through a second gate: whole pulses, and at a rising edge exactly when one of them
+  // can load there, that is at a trim write (TRIM_WE at the edge), at a calibration's first edge (CAL_BUSY rises
+  // at it) or at an edge inside a calibration (CAL_BUSY high before it); at no other edge, reset aside, so the
+  // clock stays still through every conversion frame without a write.
+  int trim_edges = 0;
+  int trim_at_fall = 0;       // trim_edges at the last falling CLK edge
+  bit busy_before = 1'b0;     // CAL_BUSY at the last falling CLK edge, which holds until the next rising edge
+  int conversion_closed = 0;  // rising edges in a conversion frame at which the trim clock was seen still
+
+  always @(posedge dut.trim_gclk) begin
+    trim_edges++;
+    check($realtime == toggle && CLK, "trim clock rises with CLK");
+  end
+
+  always @(negedge dut.trim_gclk)
+    check($realtime == toggle && !CLK, "trim clock falls with CLK");
+
+  always @(negedge CLK) begin
+    busy_before = CAL_BUSY;
+    trim_at_fall = trim_edges;
+  end
+
+  always @(posedge CLK) begin
+    bit want;
+    bit write;
+    int pulsed;
+    write = TRIM_WE;
+    #0.001;
+    want = write || busy_before || CAL_BUSY;
+    pulsed = trim_edges - trim_at_fall;
+    if (RST_N === 1'b1) begin
+      if (pulsed > int'(want))
+        check(1'b0, $sformatf("trim clock pulses %0d times at an edge with no trim write or calibration", pulsed));
+      else
+        check(pulsed == int'(want), write ? "trim clock missing at a trim write"
+                                    : busy_before ? "trim clock missing inside a calibration"
+                                    : "trim clock missing at a calibration's first edge");
+      if (!want && BIAS_EN && !CAL_BUSY)
+        conversion_closed++;
+    end
+  end
+
   // Result: DOUT = 1023 - D with VALID for the one cycle after bit 10
   always @(posedge VALID) begin
     valid_frames++;
@@ -384,6 +427,7 @@ module sar_ctrl_tb;
   int          residue_uv;
   int          latency;
   int          count;           // gated clock edges over a window
+  int          first;           // trim clock edges at the start of a window
   logic [5:0]  data;
   logic [5:0]  kept;
   logic [5:0]  found [1:STEPS];
@@ -457,7 +501,9 @@ module sar_ctrl_tb;
     check(!SMP && !CKC && B == '0 && !BIAS_EN, "idle with EN low");
     check(count == 0, $sformatf("gated clock stopped with EN low (%0d edges in 10 cycles)", count));
 
-    // Calibration from idle starts at the first edge that sees CAL
+    // Calibration from idle starts at the first edge that sees CAL; the trim clock runs from that edge through the
+    // one that ends it
+    first = trim_edges;
     CAL = 1'b1;
     @(posedge CLK);
     #1;
@@ -466,6 +512,9 @@ module sar_ctrl_tb;
     @(negedge CAL_BUSY);
     #1;
     check(!BIAS_EN, "BIAS_EN falls as calibration ends with EN low");
+    check(trim_edges - first == CAL_CYCLES + 1,
+          $sformatf("trim clock open through a calibration from idle: %0d edges, %0d expected",
+                    trim_edges - first, CAL_CYCLES + 1));
     cycles(2);
     gated_over(10, count);
     check(!SMP && !CAL_BUSY && !BIAS_EN, "idle after calibration with EN low");
@@ -501,8 +550,9 @@ module sar_ctrl_tb;
             $sformatf("step %0d residue %0d uV within one trim step", k, residue_uv));
     end
 
-    // Sweep with the codes found
+    // Sweep with the codes found; the trim clock stays still through its conversion frames
     errors = 0;
+    first = trim_edges;
     for (int i = 0; i < 64; i++) begin
       n = sweep_code(i, 64);
       convert(n, code);
@@ -510,6 +560,29 @@ module sar_ctrl_tb;
       check(code == n, $sformatf("calibrated: input code %0d read %0d", n, code));
     end
     $display("calibrated sweep: %0d of 64 codes wrong", errors);
+    check(trim_edges == first, $sformatf("trim clock closed through conversion frames: %0d edges in 64 frames",
+                                         trim_edges - first));
+
+    // A trim write during a conversion frame lands, reads back on TRIM_RDATA and reaches T at its step's bit cycle;
+    // the trim clock gives the frame the write's one edge
+    @(posedge SMP);
+    #0.01;
+    first = trim_edges;
+    cycles(2);
+    write_trim(4, ~found[5]);
+    read_trim(4, data);
+    check(data == ~found[5], $sformatf("trim write during a conversion: step 5 reads %0d, %0d written",
+                                       data, ~found[5]));
+    @(posedge VALID);
+    #0.01;
+    check(trim_edges - first == 1, $sformatf("trim write during a conversion: %0d trim clock edges in the frame",
+                                             trim_edges - first));
+    @(posedge SMP);
+    repeat (5) @(posedge CKC);
+    #0.01;
+    check(T == ~found[5], $sformatf("trim write during a conversion: T %0d in bit cycle 5, %0d written",
+                                    T, ~found[5]));
+    write_trim(4, found[5]);
 
     // Uncalibrated codes must miss, which shows the offsets act
     for (int a = 0; a < STEPS; a++)
@@ -622,11 +695,14 @@ module sar_ctrl_tb;
 
     // A trim write from idle lands, reads back, and reaches T as with a running clock; two gated edges: the
     // write and the one that copies step 1's code to T
+    first = trim_edges;
     write_trim(0, 6'd45);
     gated_over(1, count);
     read_trim(0, data);
     check(data == 6'd45, $sformatf("trim write from idle: step 1 reads %0d, 45 written", data));
     check(T == 6'd45, $sformatf("trim write from idle: T %0d, 45 written to step 1", T));
+    check(trim_edges - first == 1, $sformatf("trim write from idle: %0d trim clock edges, 1 expected",
+                                             trim_edges - first));
     write_trim(6, 6'd9);
     read_trim(6, data);
     check(data == 6'd9, $sformatf("trim write from idle: step 7 reads %0d, 9 written", data));
@@ -696,7 +772,9 @@ module sar_ctrl_tb;
 
     check(cal_runs == 4, $sformatf("%0d calibrations", cal_runs));
     $display("frames: %0d conversion, %0d calibration, %0d results", frames_convert, frames_cal, valid_frames);
-    $display("clock cycles %0d, gated edges %0d", clock_cycles, gated_edges);
+    $display("clock cycles %0d, gated edges %0d, trim clock edges %0d", clock_cycles, gated_edges, trim_edges);
+    $display("conversion frame edges with the trim clock still: %0d", conversion_closed);
+    check(conversion_closed > 1000, $sformatf("trim clock seen still at only %0d conversion edges", conversion_closed));
     $display("checks=%0d", checks);
     finish(failures);
   end

@@ -1,5 +1,5 @@
 """The controller's self-checking bench: no failure on the product RTL, failures on copies whose bias enable or
-clock gate is wrong in one way each (a wake-up missing, the gate never closing, the enable late or early)."""
+clock gates are wrong in one way each (a wake-up missing, a gate never closing, the enable late or early)."""
 
 import os
 import re
@@ -17,6 +17,7 @@ CELL_ARGS = ["-DFUNCTIONAL", "-DUNIT_DELAY=", str(CELLS / "primitives.v"), str(C
 
 WAKE = "  assign clock_on = EN || TRIM_WE || (CAL != cal_seen) || active || cal_pending || VALID || write_seen;\n"
 BIAS = "  assign BIAS_EN = active;\n"
+TRIM_WAKE = "  assign trim_clock_on = calibrating || start_cal || TRIM_WE;\n"
 
 
 def run_bench(rtl_text, workdir):
@@ -64,6 +65,24 @@ def test_product_rtl_passes(tmp_path):
 ])
 def test_wrong_clock_gate_fails(tmp_path, wrong, message):
     failures, log = run_bench(changed(WAKE, wrong), tmp_path)
+    assert failures > 0
+    assert message in log
+
+
+@pytest.mark.parametrize("wrong, message", [
+    # the trim gate never closes: it pulses through conversion frames
+    (TRIM_WAKE.replace("calibrating ||", "1'b1 || calibrating ||"), "trim clock pulses 1 times at an edge with no"),
+    # no opening on a trim write: the writes from idle after reset are lost
+    (TRIM_WAKE.replace(" || TRIM_WE", ""), "TRIM_RDATA 32 at address 0"),
+    # no opening at a calibration's first edge: the codes are not set to mid-scale there
+    (TRIM_WAKE.replace(" || start_cal", ""), "trim clock missing at a calibration's first edge"),
+    # closed inside a calibration: its decisions are lost
+    (TRIM_WAKE.replace("calibrating || ", ""), "trim clock missing inside a calibration"),
+    # a write one edge late, as with the first gate's write_seen in place of TRIM_WE
+    (TRIM_WAKE.replace("TRIM_WE", "write_seen"), "trim clock missing at a trim write"),
+])
+def test_wrong_trim_clock_gate_fails(tmp_path, wrong, message):
+    failures, log = run_bench(changed(TRIM_WAKE, wrong), tmp_path)
     assert failures > 0
     assert message in log
 
