@@ -506,6 +506,12 @@ says otherwise.
   0.162 ns). Open: the three buffers on CLK still exceed the 1 uA standby budget on their own in the drawn
   controller; a CLK with one sink (the strobe's gate on the gated clock, where it behaves the same since the gate is
   open whenever ckc_enable is high) would leave CLK without a tree.
+- **Trim registers clocked through every frame.** code[1..10]'s 60 flip-flops ran on gclk, yet load only at a
+  calibration's start, its decisions or a trim write. Fix: a second dlclkp_1 on gclk, open on calibrating, start_cal
+  or TRIM_WE; CKC from gclk. Clock pins (make synth, scratch count, commit 010e5e5): gclk 107 flip-flops to 47, the
+  trim gate and the strobe; trim gate 60; CLK 2 to 1. Controller VDD, second conversion frame (ngspice -b, gate-level
+  controller alone, scratch deck, tt, 14 MHz, tran 1n, bypass=1): 22.73 uA at a997652, 11.70 uA at 010e5e5. make
+  ctrl-flow at 010e5e5: 0 violations, 1.514 / 0.157 ns; at a997652 CLK also fed 11 delay clkbuf_4 to the strobe.
 
 ## Real-number model
 
