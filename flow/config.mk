@@ -26,10 +26,10 @@ export FAST_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 35
 export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.55
-# Clock tree: the flow's default builds it of clkbuf_16, and three of them stay on the free-running CLK (root
-# and two leaves, to the clock gate and the strobe's gate), about 3.9 uA with the controller idle by the
-# Liberty's internal power. The sinks are 107 registers on the gated net and the two gates on CLK, which
-# buffers of drive 4 serve with the timing met: three clkbuf_4 on CLK, about 1.0 uA
+# Clock tree: the flow's default builds it of clkbuf_16, which is more drive than the sinks need: 47 registers,
+# the trim registers' gate and the strobe's gate on the gated clock, and 60 trim registers behind their own gate.
+# Buffers of drive 2 and 4 serve them with the timing met. CLK's only sink is the first gate, so no buffer of the
+# tree switches while the converter idles
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
 # Port buffers: the flow's own choice is clkdlybuf4s15_1, a delay cell, which stayed on SMP and CKC
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4

@@ -6,8 +6,8 @@ source /opt/signoff/sdc.tcl
 # CLOCKS
 set period 71.4                                     ;# 14 MHz: 14 cycles a conversion at 1 MS/s
 create_clock -name CLK -period $period [get_ports CLK]
-# CKC = ckc_enable & !CLK: the comparator's strobe is CLK forwarded through a gate, inverted, and rises at
-# CLK's fall. The comparator's decision and the DAC word it judges count from this pin. -combinational keeps
+# CKC = ckc_enable & !gclk: the comparator's strobe is the gated clock forwarded through a gate, inverted, and
+# rises at CLK's fall (the clock gate is open in every cycle in which ckc_enable is high). The comparator's decision and the DAC word it judges count from this pin. -combinational keeps
 # its latency on the gate's clock input; without it OpenSTA also traces CLK through ckc_enable's register.
 # CKC carries no output delay: OpenSTA refuses one relative to the clock defined on the same pin, and ends
 # ckc_enable's path at that pin. The enable's window, from CLK's rise to its fall, is therefore not timed here.
@@ -15,8 +15,8 @@ create_generated_clock -name CKC -source [get_ports CLK] -combinational -invert 
 # The registers take CLK through the kit's clock gate (dlclkp, a latch_posedge integrated clock gate in the
 # Liberty file): CLK propagates through it as the same clock, with the gate's delay in the registers' latency,
 # so the gated net needs no clock of its own, and OpenSTA times its enable against CLK's rise as a clock-gating
-# check. The flow's clock tree takes CLK to the gate and the strobe's gate, and builds a tree of its own on the
-# gated net.
+# check. The trim registers take the gated clock through a second gate of the same kind. CLK's one sink is the
+# first gate; the flow's clock tree is built on the gated nets, which stop while the converter idles.
 set_clock_uncertainty -setup 0.2 [all_clocks]       ;# jitter of the chip's clock, with margin
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
