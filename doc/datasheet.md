@@ -143,7 +143,9 @@ the comparator. From that edge:
   into IBIAS still enters the macro and flows to VSS through the comparator's bias resistor and a switch, so the
   chip's bias source sees the same load;
 - the controller's sequencer and trim registers stop: their clock passes through a kit latch clock gate
-  (sky130_fd_sc_hd__dlclkp_1) that closes, and only the gate and the comparator strobe's gate still see CLK;
+  (sky130_fd_sc_hd__dlclkp_1) that closes, and only that gate still sees CLK. While converting, the trim
+  registers stay stopped behind a second gate of the same kind, which opens only for a calibration or a trim
+  write;
 - DOUT holds the last result, VALID is low, the trim codes are kept, and TRIM_RDATA still reads them.
 
 Waking needs no command either. EN high, a rising edge on CAL, or TRIM_WE opens the clock gate at once (its latch
@@ -163,9 +165,10 @@ valid at the start of the second.
 | bias enable to first decision | 4.5 CLK cycles | controller RTL (ctrl_bench) |
 
 The standby figure includes the driver of the clock pin on the macro's VDD, as the chip's clock tree will be. The
-controller is simulated as its synthesised netlist, without the clock tree that the flow adds: the routed tree's
-three clkbuf_4 on CLK would add about 1.0 uA by the kit Liberty's internal power (design notes, controller
-power-down), which the figure above does not hold.
+controller is simulated as its synthesised netlist, without the clock tree that the flow adds. CLK's only sink is
+the first clock gate, and the routed controller has no tree buffer on CLK (`make ctrl-flow`), so no buffer of
+the tree switches in standby; the tree's buffers on the gated clocks switch while converting, which the supply
+figures do not hold.
 
 ## Results
 
