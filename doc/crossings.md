@@ -109,3 +109,29 @@ The residues fall in two groups about 1.7 LSB apart: conversions that read right
 LSB high in the lower, since the search then stops one trial further. Every residue is negative, because the
 calibrated threshold sits below VREF by what calibration trims in at 0.6 V: the sampled VCAL's own error and the
 Cp shortfall of 512 units.
+
+### After the power-down and the converter bench's changes
+
+`make -j 4 crossing-converters` on commit a997652 (the comparator with its bias enable, the controller with one
+clock gate, the converter bench driving the pins from their sources with device bypass, and the wake-up
+frames before the eight inputs), the four runs side by side: 12.4 to 13.4 minutes of CPU each (cpu_s). Drawn
+comparator and trim array extracted, sampler and DAC schematics.
+
+| figure | ss_hot | ff_1v7_hot | ss_cold_passives_low | ff_hot_passives_high | limit |
+|---|---|---|---|---|---|
+| trim codes found, step 1 / steps 2-10 | 26 / 27 | 24 / 24 | 20 / 21 | 26 / 26-27 | |
+| errors of the eight inputs (LSB) | 0 0 0 0 0 0 1 1 | 0 0 0 0 0 1 1 1 | 0 0 0 0 0 1 1 1 | 0 0 0 0 0 1 1 1 | 2 |
+| error at 1.15 V and 1.19 V (LSB) | | 1, 2 (codes 982, 1017) | | | 2 |
+| largest error (LSB) | 1 | 2 | 1 | 1 | 2 |
+| Cp on TOP (fF) and gain error (%) | 48.67, 0.152 | 47.64, 0.207 | 48.98, 0.213 | 47.68, 0.149 | 0.16 % (budget) |
+| largest sampling error (mV) | -0.83 | -1.03 | -1.08 | -0.93 | |
+| end residue (LSB) | -0.86 to -2.62 | -1.51 to -3.24 | -1.65 to -3.39 | -1.10 to -2.91 | |
+| model code less transistor code (LSB) | 1 | 1 | 1 | 1 | 1 |
+| wake-up frame and a later frame at code 511.5, codes | 511, 511 | 511, 511 | 511, 511 | 511, 511 | equal |
+| TOP - VREF before the MSB decision, wake-up / later frame (mV) | -2.535 / -2.500 | -3.104 / -3.079 | -3.274 / -3.234 | -2.572 / -2.545 | |
+
+convert_corners, model_agree and wake_up hold at every crossing. The first frame after 2.07 us with EN low reads
+the same code as a later frame of the same input, and its TOP before the MSB decision differs from the later
+frame's by 25-40 uV. The 1.19 V input at
+ff, 1.7 V, 125 C still reads 2 LSB high, at the limit, with the same gain-error share as before (D3). The
+calibration codes sit where they did (20-27), outside 32 +- 4 (signoff/pending, calibration_codes_centred).
