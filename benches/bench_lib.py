@@ -71,7 +71,8 @@ def pwl(points):
 # NETLIST AND HEADER
 
 def dac_units(netlist_text):
-    """Unit capacitors on each bottom plate of sar_dac: {1..10: count, 'trm': count}."""
+    """Unit capacitors on each bottom plate of sar_dac: {1..10: count, 'trm': count}. Dummy units, with both
+    plates on one net, are skipped; any other unit must lie between TOP and a bottom plate."""
     match = re.search(r"(?ims)^\.subckt\s+sar_dac\s.*?^\.ends", netlist_text)
     if not match:
         raise MeasureError("no sar_dac subcircuit in the netlist")
@@ -79,6 +80,8 @@ def dac_units(netlist_text):
     for line in match.group(0).splitlines():
         fields = line.split()
         if len(fields) >= 4 and fields[0][:1] in "xX" and "cap_mim_m3_1" in line:
+            if fields[1].upper() == fields[2].upper():
+                continue  # a dummy unit, both plates on one net (as a layout writes them): it holds no charge
             plate = fields[2].lower()
             if fields[1].upper() != "TOP" or not plate.startswith("bot"):
                 raise MeasureError(f"unit {fields[0]} is not between TOP and a bottom plate")

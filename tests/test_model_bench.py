@@ -35,6 +35,22 @@ def test_dac_units_sees_one_unit_missing():
     assert m.dac_units(dac_netlist(counts))[1] == 511
 
 
+def test_dac_units_skips_dummy_units():
+    """A drawn array's dummies come out of extraction as units with both plates on VSS; they hold no charge."""
+    dummies = "".join(f"XCD[{i}] VSS VSS sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 MF=1 m=1\n" for i in range(36))
+    text = dac_netlist(BINARY).replace(".ends", dummies + ".ends")
+    units = m.dac_units(text)
+    assert [units[k] for k in range(1, 11)] == [512, 256, 128, 64, 32, 16, 8, 4, 2, 1]
+    assert units["trm"] == 1
+
+
+def test_dac_units_refuses_a_floating_top_plate():
+    """A unit whose top plate lost its connection to TOP is not counted as a bit's unit: the count fails."""
+    text = dac_netlist(BINARY).replace("XC1[0] TOP bot1", "XC1[0] a_1210_88# bot1")
+    with pytest.raises(v.MeasureError):
+        m.dac_units(text)
+
+
 def test_dac_units_refuses_a_missing_subcircuit_or_plate():
     with pytest.raises(v.MeasureError):
         m.dac_units(".subckt other A B\n.ends\n")

@@ -205,6 +205,14 @@ decisions.
 | reference current (uA) | 19.5 | | | reported | same run |
 | controller flow: routing violations, worst setup / hold slack (ns) | 0, 0.923 / 0.146 | | | 0, 0 / 0 | stock OpenROAD flow, ss -40 C 1.60 V and ff -40 C 1.95 V, 5 % derate |
 
+The row "model against transistors" (model_agree) compares the transistor codes with a model built from the
+converter bench's own transient at the same corner: Ctot / Cu and Cu from its first conversion, each
+conversion's sampling error, and each step's threshold placed at the residue of the calibration pattern that the
+transistor calibration settled on, with a straight-line trim and no noise, memory or mismatch. It tests the
+model's SAR arithmetic, DAC weights and sampling against the transistors. It does not test the parameters from
+which the model bench computes DNL, INL and SNDR (the trim curve, memory, noise and offsets of the block
+simulations), which come from other runs at the same corner.
+
 Every row of the specification is met at the three corners. The comparator's offset sigma in its own sign-off
 (signoff/sar_comparator.toml, trim array as a schematic) is 1.67 mV at tt, and the largest trim step of the drawn
 array read through the comparator's schematic (signoff/sar_trim.toml) 0.41 / 0.39 / 0.46 mV. At the crossings of
