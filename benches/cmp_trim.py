@@ -143,7 +143,8 @@ def run_part(workdir, first, stop, header, netlist, includes):
     text = (workdir / f"{name}.log").read_text()
     if result.returncode != 0:
         raise MeasureError(f"ngspice exited {result.returncode} on {name}; see {workdir / name}.log")
-    for marker in ("simulation(s) aborted", "Timestep too small", "doAnalyses: TRAN", "no flip at code"):
+    for marker in ("simulation(s) aborted", "Timestep too small", "doAnalyses: TRAN", "no flip at code", "failed!",
+                   "no such variable"):
         if marker in text:
             raise MeasureError(f"ngspice failed on {name} ({marker}); see {workdir / name}.log")
     return read_part(text, first, stop)

@@ -127,3 +127,24 @@ def test_code_runs_known_answer():
 def test_code_runs_refuse_garbled_lists(text):
     with pytest.raises(c.MeasureError):
         c.code_runs(text)
+
+
+GOOD_PART = "passes=5\ncode 16 vos -6.041\ncode 17 vos -5.651\n"
+
+
+@pytest.mark.parametrize("extra", ["", " meas tran tflip when v(outp)=0.9 rise=1 from=5.355e-07 failed!\n",
+                                   "Error: &vin_flip: no such variable.\n"])
+def test_run_part_fails_on_a_failed_measure(tmp_path, monkeypatch, extra):
+    """A part whose log holds a failed measure or an unset variable fails, even with every code printed."""
+    def fake_run(args, cwd, stdout, stderr):
+        stdout.write(extra + GOOD_PART)
+        return c.subprocess.CompletedProcess(args, 0)
+
+    monkeypatch.setattr(c.subprocess, "run", fake_run)
+    if extra:
+        with pytest.raises(c.MeasureError):
+            c.run_part(tmp_path, 16, 18, "header.spice", "netlist.spice", [])
+    else:
+        found, passes = c.run_part(tmp_path, 16, 18, "header.spice", "netlist.spice", [])
+        assert found == {16: pytest.approx(-6.041), 17: pytest.approx(-5.651)}
+        assert passes == 5

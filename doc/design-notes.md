@@ -259,13 +259,19 @@ at the corner named, the CI sign-off run, or a scratch run outside the benches.
   largest step 0.532 mV, mean 0.482 mV, reach 15.18 mV; ff, 1.7 V, 125 C mean 0.408 mV, reach 12.81 mV; ss_cold
   with the passives low reach 9.12 mV, mean 0.290 mV, largest 0.320 mV; ff_hot with the passives high largest
   0.542 mV, mean 0.488 mV, reach 15.37 mV. The mean step spread is 0.290 to 0.488 mV, 1.68x.
-- **A late decision read as a 0.92 mV trim step (bench).** cmp_trim at ff, 1.7 V, 125 C printed a largest step of
-  0.922 mV and a step of -0.148 mV, because code 30 read 0.011 mV between codes 29 (-0.911 mV) and 31 (-0.137 mV).
-  The same deck searched again from code 28 or from code 30 put code 30 at -0.531 mV (scratch runs of the part's
-  deck), which makes the largest step there 0.45 mV. The flip is timed at OUTP's first rise after the first high
-  decision. A likely cause, not confirmed, is a decision near the threshold that resolves after the 2 ns read
-  point, so that the rise found belongs to a later cycle. Not mended: timing the flip at the decision's CKC edge would
-  remove the dependence on OUTP's rise, and every trim figure would have to be measured again.
+- **A late decision read as a 0.92 mV trim step (bench, mended).** cmp_trim at ff, 1.7 V, 125 C printed a largest
+  step of 0.922 mV and a step of -0.148 mV, because code 30 read 0.011 mV between codes 29 (-0.911 mV) and 31
+  (-0.137 mV). Cause, from the part's log: decision 6 of a fine pass sat so near the threshold that OUTP rose after
+  the controller's read point, so decision 7 was the first read high, but OUTP's rise came before CKC rose in
+  cycle 7. The measure of the flip's time searched for a rise from there, failed ("out of interval"), and the
+  deck then took the input from the previous pass's text variables, so a stale value was stored as code 30's
+  threshold without any error. Fix: the flip's input is the ramp's own value where the latch takes it (CKC's rise
+  in the first cycle read high), less half a ramp step, computed from the window with no measure; and
+  benches/cmp_trim.py fails a part whose log holds a failed measure or an unset variable (tests/test_cmp_trim.py).
+  After the fix (`signoff sim signoff/lilsarcal.toml cmp_trim`, -j 1, extracted): ff, 1.7 V, 125 C reads code 30 at
+  -0.53 mV, largest step 0.466 mV, mean 0.408 mV, reach 12.82 mV; tt reads largest step 0.400 mV, mean 0.363 mV,
+  reach 11.43 mV (11.42 before), trim DNL 10.2 % (11.9 % before: the old read carried the latch's delay, which
+  moves with the code).
 - **A comparison inside `let` (bench).** In ngspice's control language `let x = a > b` writes to a file named b,
   because `>` redirects output, so the first cmp_wake deck read every decision as low. The deck uses `gt`.
 
