@@ -15,12 +15,14 @@ Vrst rst_source 0 PWL(0 0 {2*tclk} 0 {2*tclk+1n} {vdd})
 Ven en_source 0 PWL(0 0 {3*tclk} 0 {3*tclk+1n} {vdd})
 
 * CONTROL
-* The third frame after EN rises is averaged: the first holds the comparator bias's wake-up. A 5 ns time-step
-* ceiling moved the controller's share by 6 % (scratch runs of the earlier deck at tt), so the step stays 1 ns.
+* The third frame after EN rises is averaged: the first holds the comparator bias's wake-up. The time step is held
+* to 2 ns: against 1 ns it read the third frame 0.7 uA higher (comparator +0.9, controller -0.2 uA) in two thirds of
+* the CPU time (scratch runs at tt, design notes); a 5 ns ceiling moved the controller's share by 6 % in an earlier
+* deck.
 .control
 set num_threads=1
 save i(vdd) i(vref) v(smp) i(vshare_clk) i(vshare_ctrl) i(vshare_buf) i(vshare_sampler) i(vshare_dac) i(vshare_cmp) i(vshare_trim)
-tran 1n 3.3u
+tran 1n 3.3u 0 2n
 
 meas tran frame1_start when v(smp)=0.8 rise=1
 meas tran frame_start when v(smp)=0.8 rise=3

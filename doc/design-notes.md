@@ -419,6 +419,16 @@ says otherwise.
   CPU-minutes a corner (`signoff sim standby --corner tt,ff_hot`). Figures: 143.15 uA converting at tt (first frame
   131.82 uA), standby 0.450 uA at tt (clock driver 0.314, controller 0.127, comparator 0.005 uA) and 4.60 uA at
   ff_hot (sampler 3.36 uA of it), extracted comparator and trim.
+- **Supply with the trim registers' own clock gate, and a 2 ns step ceiling.** The supply deck at tt
+  (`signoff sim signoff/lilsarcal.toml supply --corner tt`, extracted comparator and trim, synthesised controller
+  of 50042b6): 132.76 uA over the third frame (comparator 117.92, controller 11.63, clock driver 0.28 uA; first
+  frame 123.79 uA), against 143.15 uA before the trim gate (controller 22.98 uA). The same deck with a 2 ns
+  ceiling read 132.80 uA (comparator 117.95, controller 11.66 uA) in 29.6 CPU-minutes; on the controller before the
+  trim gate, 1 ns and 2 ns read 143.15 and 143.83 uA over the third frame (comparator 116.86 against 117.75 uA),
+  the 2 ns run in 28.8 CPU-minutes against 42.7 (scratch copies of the sign-off deck, ngspice -b, one thread,
+  beside other runs). The deck now holds the step to 2 ns. The frames after the first agree within 0.05 uA
+  (143.78 and 143.83 uA over frames 2 and 3 in the 2 ns run). Device bypass moved the comparator's share over the
+  first frame by 4 uA against the run without it and was not taken.
 - **cmp_offset in 28 decisions.** A coarse ramp of 12 decisions at 2 mV and a fine one of 16 at 0.25 mV replace 24
   and 20. A fine window of +-1.2 mV left the first decision above the threshold in one of two samples (the
   comparator's first decisions after power-up need the ramp to start 1 mV below it), so the window is +-2 mV.
