@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Input-referred comparator threshold at each of the 64 trim codes, and the trim's reach and steps.
 
-The search of benches/cmp_trim.inc runs in parts of consecutive codes, one ngspice process a part, side by side;
-the thresholds of all parts are then joined into one curve. Options:
+The search of benches/cmp_trim.inc runs in parts of consecutive codes, one ngspice process a part, one after the
+other, so that a run holds one core and the sign-off's job count sets how many run at once; the thresholds of all
+parts are then joined into one curve. Options:
     --include FILE   a neighbour's netlist the deck needs (the comparator's schematic, for the trim's own sign-off)
     --codes LIST     only these runs of codes, such as 0-3,15-16,60-63: the largest step between measured
                      neighbours and the reach, for short runs at the temperature ends
@@ -12,7 +13,6 @@ import argparse
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -151,10 +151,9 @@ def run_part(workdir, first, stop, header, netlist, includes):
 
 
 def trim_curve(workdir, header, netlist, includes=(), ranges=None):
-    """Thresholds in mV at every code (or the given runs) and the total pass count, the parts side by side."""
+    """Thresholds in mV at every code (or the given runs) and the total pass count, the parts one after the other."""
     ranges = ranges or parts()
-    with ThreadPoolExecutor(max_workers=len(ranges)) as pool:
-        results = list(pool.map(lambda r: run_part(workdir, r[0], r[1], header, netlist, includes), ranges))
+    results = [run_part(workdir, first, stop, header, netlist, includes) for first, stop in ranges]
     thresholds, passes = {}, 0
     for found, count in results:
         thresholds.update(found)

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The real-number model's figures at one corner, its parameters from block simulations at the same corner.
 
-Block simulations, side by side, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
+Block simulations, one after the other, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
     trim curve    the cmp_trim search at all 64 codes (benches/cmp_trim.py)
     memory        the cmp_memory deck: thresholds after a previous input at VREF + vprev, the input stepping
     noise         the cmp_noise deck: the preamplifier's .noise estimate and the latch's share
@@ -15,7 +15,6 @@ import math
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -199,13 +198,11 @@ def main():
     vref, vcal = header_value(header_text, "vref"), header_value(header_text, "vcal")
     units = dac_units(Path(netlist).read_text())
 
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        trim = pool.submit(cmp_trim.trim_curve, workdir, header, netlist)
-        memory = pool.submit(run, workdir, "memory", bench_deck("cmp_memory", header, netlist))
-        noise = pool.submit(run, workdir, "noise", bench_deck("cmp_noise", header, netlist))
-        core = pool.submit(run, workdir, "core", core_deck(header, netlist))
-        thresholds, _ = trim.result()
-        memory_text, noise_text, core_text = memory.result(), noise.result(), core.result()
+    # one simulation at a time, so that a run holds one core and the sign-off's job count sets how many run at once
+    thresholds, _ = cmp_trim.trim_curve(workdir, header, netlist)
+    memory_text = run(workdir, "memory", bench_deck("cmp_memory", header, netlist))
+    noise_text = run(workdir, "noise", bench_deck("cmp_noise", header, netlist))
+    core_text = run(workdir, "core", core_deck(header, netlist))
 
     trim_v = [thresholds[k] * 1e-3 for k in range(cmp_trim.CODES)]
     offsets, memory_v = step_offsets(memory_thresholds(memory_text), vref)

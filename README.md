@@ -6,7 +6,8 @@ over -40 to 125 C, and draws at most 150 uA. Each of the ten bit decisions has i
 code. The codes are found at start-up by a calibration that samples a 0.6 V level and replays each step's own DAC
 switching with zero nominal residue, and they are applied at that step of every conversion. This cancels the
 comparator's offset and its change from step to step, which a single-ended design with a 1.2 V comparator common
-mode would otherwise carry into every code.
+mode would otherwise carry into every code. While EN is low the macro powers down by itself: the comparator's bias
+is off and the controller's clock is gated, so it draws well under 1 uA with CLK running (datasheet, power-down).
 
 ## Block diagram
 
@@ -24,7 +25,8 @@ mode would otherwise carry into every code.
         |                     |                | sar_trim  | T0..T5
   +-----+---------------------+----------------+ 6-bit cap |
   | sar_ctrl: frame sequencer, SAR register,   +-----------+
-  | calibration, ten 6-bit trim registers
+  | calibration, ten 6-bit trim registers,     BEN (bias enable) to sar_comparator
+  | two kit clock gates (sequencer; trim registers)
   +--> DOUT[9:0] VALID CAL_BUSY TRIM_RDATA[5:0]   <-- CLK RST_N EN CAL TRIM_WE TRIM_ADDR TRIM_WDATA
 ```
 
