@@ -437,11 +437,9 @@ says otherwise.
 - **trim_ends costs more than planned.** The six runs (three corners at -40 C and 125 C) took 27.3 CPU-minutes,
   4.3 minutes of wall time on three cores (`signoff sim trim_ends`, extracted). Today's comparator at ss_cold,
   125 C read 0.542 mV before the power-down and 0.55 mV after it; both exceed the limit.
-- **Not run on this commit.** The whole `.ci/run` on a clean clone was not run after these changes, so no CPU or
-  wall-time total of the sign-off stands for them, and the CPU budget table is not written. `make crossings` ran
-  its block benches only (`make -j 3 crossing-blocks`): the trim rows miss at the four crossings as listed under
-  crossing_trim (0.92 mV printed at ff, 1.7 V, 125 C is the misread code 30 recorded above), every other block row
-  is met; the converter was not run at the crossings.
+- **Not run on that commit.** The whole `.ci/run` was not run on a clean clone at a997652; `make crossings` ran
+  its block benches only (`make -j 3 crossing-blocks`), with the results under crossing_trim. The clean-clone
+  runs and the converter at the crossings since are recorded below and in the crossings record.
 - **Profile of one converter run (before).** `signoff sim signoff/lilsarcal.toml converter --corner tt --samples 0
   -j 1` on 18836c6, with `rusage all` after each transient and the CPU of the ngspice process read by the bench
   (load average 4-5 on the 8 cores). Calibration deck (617 cycles, 44.1 us, 3955 equations): 101,664 timepoints,
@@ -484,6 +482,55 @@ says otherwise.
   of load, factor and solve goes to the log as elapsed seconds. The first reader also required the accepted and
   rejected timepoints to add up to the timepoints, which ngspice does not (24,998 against 18,954 + 6,041): it
   stopped a run after its calibration, and now only checks that neither exceeds the count.
+
+- **Benches that ran their own processes side by side.** The first clean-clone run of the power-down (3afb719, 8
+  cores, `-j 8`) reached a load average of 21: cmp_trim ran four ngspice processes a run, trim_ends five and the
+  model bench seven (its trim curve's four beside three other block decks), while signoff counted each run as one
+  job. Under that load the converter took 16.9 CPU-minutes a run against 13-15 alone, and the supply, which
+  started 25 minutes in, ran at half speed; the run was stopped after 31 minutes. Fix: cmp_trim and the model
+  bench run their simulations one after the other, so that a run holds one core and `-j` sets the load (402673f).
+- **Clean-clone sign-off of 402673f.** `.ci/run` on 8 cores, `signoff run signoff/lilsarcal.toml -j 8` with the two
+  configurations of the drawn blocks beside it on one job: lilsarcal.toml SIGNOFF OPEN (every failure in
+  signoff/pending) in 4461 s, sar_comparator.toml and sar_trim.toml SIGNOFF PASS in 262 s and 1386 s; 74 minutes in
+  all and 412 CPU-minutes sampled. The load average stayed at 7-13. Signoff starts the runs in the order of the
+  specification's rows, so the eight converter runs (rows convert_*) took the cores first and the supply (row
+  supply_current, one run of 30.2 minutes) started 20 minutes in; the fault runs followed the rows for 1476 s,
+  the model's fault (a missing MSB unit, caught by model_dnl) at each corner with its block simulations one after
+  the other. Its two trim_ends rows carried out_of_reach as text where signoff wants the records' files, which it
+  reported as errors under the pending rows; they now name doc/attempts. The 30-minute and 220 CPU-minute aims are
+  missed (signoff_time).
+- **CPU budget.** Budget a bench (or configuration) against the sampled CPU of the clean-clone run of 402673f
+  (`.ci/run`, build/ci/cpu.txt, CPU-minutes of every process in the run's folders):
+
+  | bench or configuration | runs | budget | 402673f |
+  |---|---|---|---|
+  | converter | 8 (three corners, five samples) | 80 | 116.5 |
+  | fault runs | 3 (the model's at each corner, sampler, logic) | 15 | 43.0 |
+  | model | 3 | 20 | 34.8 |
+  | standby | 2 (tt, ff_hot) | 16 | 33.1 |
+  | supply | 1 (tt) | 25 | 28.6 |
+  | cmp_trim | 3 | 12 | 25.7 |
+  | cmp_offset | 90 | 15 | 20.8 |
+  | trim_ends | 6 | 12 | 18.6 |
+  | cmp_wake | 3 | 3 | 13.9 |
+  | trim_carry | 10 | 8 | 13.9 |
+  | cmp_memory | 3 | 3 | 11.1 |
+  | sampler | 3 | 2 | 7.9 |
+  | controller flow, build and tests (build/flow and the project's root) | 1 | 4 | 20.2 |
+  | sar_comparator.toml | 1 | 2 | 3.6 |
+  | sar_trim.toml | 1 | 3 | 20.4 |
+  | sum | | 220 | 412.3 |
+
+  The budget follows the plan's split (P5): the converter's share is what is left for eight transients once the
+  block benches are held to a few minutes of CPU a run. Nothing is within it yet. Two cuts were taken on this
+  commit (the supply's 2 ns step ceiling, 29.6 against 42.7 CPU-minutes alone; the benches' own processes one
+  after the other, which lowered the load and the converter's CPU a run), and two were tried and not taken (device
+  bypass in the supply, which moved the comparator's share by 4 uA; a standby window earlier than two frames
+  after the last frame, where the comparator's share is still decaying: 0.478 uA a quarter frame after the frame
+  against 0.450 uA two frames after, scratch runs at tt). The converter's calibration (617 cycles of the extracted
+  core with half its transistors in kit cells) and the gate-level controller in the supply and standby decks are
+  most of what is left; the 30-minute wall also needs the supply to start first, which signoff's order of runs
+  does not give.
 
 ## Controller flow
 
