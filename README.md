@@ -51,54 +51,53 @@ is off and the controller's clock is gated, so it draws well under 1 uA with CLK
 ## Results
 
 The comparator and the trim array are drawn (layout/, Magic) and every bench of signoff/lilsarcal.toml simulates
-their C-only extraction; the sampler, the DAC and the controller's cells stay schematic. The extracted and model
-figures below come from the clean-clone sign-off run of commit 33d85f0 (`.ci/run`, exit 0: lilsarcal.toml,
-sar_comparator.toml and sar_trim.toml each SIGNOFF PASS). The model's figures are the worst of 100 seeded draws of
-the real-number model, fed by block simulations of the extracted comparator and trim at the same corner. The
-schematic figures of the comparator come from `signoff sim ... --schematic` runs before its layout key was added
-and before its preamplifier was changed. signoff/pending lists what is not met, with its figure: the trim at three
-of the four crossings. The datasheet (doc/datasheet.md) has the same figures with the pins, timing and curves.
+their C-only extraction; the sampler, the DAC and the controller's cells stay schematic, the controller as its
+synthesised netlist of kit cells in the supply and standby benches. The figures below come from the clean-clone
+sign-off run of commit 5bb12d4 (`.ci/run`: lilsarcal.toml SIGNOFF OPEN, every failure in signoff/pending;
+sar_comparator.toml and sar_trim.toml SIGNOFF PASS); the supply, standby, converter and trim figures are the same
+in the run of 402673f, which differed only in CI's log and the pending records. The model's figures are the worst
+of 100 seeded draws of the real-number model, fed by block simulations of the extracted comparator and trim at the
+same corner. signoff/pending lists what is not met, with its figures: the trim step and reach at -40 C and 125 C
+and at three of the four crossings, the centring of the calibration codes, and the sign-off's time. The datasheet
+(doc/datasheet.md) has the pins, timing, power-down and curves.
 
-| figure | tt | ss_cold | ff_hot | limit | source, run |
+| figure | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|
-| conversion error after calibration, eight inputs (LSB) | 1 | 1 | 1 | 2 | extracted, sign-off run of 33d85f0 |
-| conversion error, five mismatch samples at tt (LSB) | 1 in each | | | 2 | extracted, same run |
-| model code less transistor code, same eight inputs (LSB) | 1 | 1 | 1 | 1 | model against extracted, same run |
-| conversion error after calibration, eight inputs (LSB) | 1 | 1 | 1 | 2 | schematic, converter `--schematic`, before the layouts |
-| trim codes found, step 1 / steps 2-10 | 23 / 24 | 23 / 25 | 23 / 24 | | extracted, same run |
-| Cp on TOP (fF) and gain error (%) | 47.9, 0.176 | 48.2, 0.151 | 47.5, 0.206 | budget 0.16 % | extracted, same run |
-| DNL after calibration (LSB) | 0.40 | 0.37 | 0.46 | 0.7 | model, same run |
-| INL after calibration, endpoint (LSB) | 0.50 | 0.35 | 0.48 | 1.0 | model, same run |
-| SNDR, 1024-point sine near Nyquist (dB) | 59.93 | 60.01 | 59.03 | 54 | model, same run |
-| Icarus and Verilator identical, draw by draw | yes | yes | yes | | model, same run |
-| comparator offset sigma, 30 samples (mV) | 1.66 | 1.69 | 1.65 | 2.5 | extracted, same run |
-| comparator memory, threshold spread over VREF +- 0.6 V (mV) | 0.012 | 0.010 | 0.090 | 0.2 | extracted, same run |
-| comparator memory (mV) | 0.045 | 0.044 | 0.058 | 0.2 | schematic, cmp_memory `--schematic`, preamplifier at half the current |
-| trim reach (mV) | 11.56 | 10.29 | 13.04 | at least 10 | extracted, same run |
-| largest trim step (mV) | 0.40 | 0.37 | 0.46 | 0.47 | extracted, same run |
-| largest trim step, drawn array with the comparator's schematic (mV) | 0.41 | 0.39 | 0.46 | 0.47 | sar_trim.toml, same run |
-| largest major-carry trim step, 10 samples (mV) | 0.347-0.377 | | | 0.47 | extracted, same run |
-| comparator noise, preamplifier / latch share (mV rms) | | | 0.100 / 0.014 | 0.47 | .noise estimate on the extracted comparator, same run |
-| sampler Ron, largest / peak-to-peak (ohm) | 126 / 20 | 144 / 44 | 154 / 15 | 350 / 80 | schematic, same run |
-| leakage into TOP in hold (nA) | 0.14 | 0.22 | 0.09 | 3 | schematic, same run |
-| bootstrap device, largest voltage across two terminals (V) | 1.919 | 1.907 | 1.917 | 1.95 | schematic, same run |
-| supply current, logic included (uA) | 134.3 | | | 150 | extracted core with the synthesised controller, same run |
-| supply shares: comparator, controller, buffers, sampler, DAC drivers, trim (uA) | 114.3, 17.2, 1.2, 0.7, 0.5, 0.3 | | | | same run |
-| reference current (uA) | 19.5 | | | reported | same run |
-| controller bench failures, unknown outputs after reset | 0, 0 | | | 0 | RTL around the model in Icarus, same run |
-| controller flow: violations, setup / hold slack (ns) | 0, 0.923 / 0.146 | | | 0, at least 0 | stock OpenROAD flow, same run |
+| conversion error after calibration, eight inputs (LSB) | 1 | 1 | 1 | 2 | extracted |
+| conversion error, five mismatch samples at tt (LSB) | 1 in each | | | 2 | extracted |
+| model code less transistor code, same eight inputs (LSB) | 1 | 1 | 1 | 1 | model against extracted |
+| first frame after 2.07 us with EN low less a later frame, code 511.5 (LSB) | 0 | 0 | 0 | 0 | extracted |
+| trim codes found, step 1 / steps 2-10 | 23 / 24 | 23 / 24-25 | 23 / 24 | | extracted |
+| Cp on TOP (fF) and gain error (%) | 46.83, 0.172 | 48.33, 0.151 | 47.75, 0.207 | budget 0.16 % | extracted |
+| DNL after calibration (LSB) | 0.61 | 0.37 | 0.45 | 0.7 | model |
+| INL after calibration, endpoint (LSB) | 0.60 | 0.35 | 0.47 | 1.0 | model |
+| SNDR, 1024-point sine near Nyquist (dB) | 60.03 | 60.14 | 59.12 | 54 | model |
+| Icarus and Verilator identical, draw by draw | yes | yes | yes | | model |
+| comparator offset sigma, 30 samples (mV) | 1.58 | 1.64 | 1.56 | 2.5 | extracted |
+| comparator memory, threshold spread over VREF +- 0.6 V (mV) | 0.008 | 0.063 | 0.090 | 0.2 | extracted |
+| trim reach (mV) | 11.43 | 10.24 | 12.93 | at least 10 | extracted |
+| largest / mean trim step (mV) | 0.400 / 0.363 | 0.356 / 0.326 | 0.466 / 0.412 | 0.47 | extracted |
+| largest trim step at -40 C / 125 C (mV) | 0.356 / 0.488 | 0.356 / 0.541 | 0.334 / 0.466 | 0.47 (missed at 125 C) | extracted, trim_ends |
+| trim reach at -40 C / 125 C (mV) | 10.07 / 14.03 | 10.23 / 15.17 | 9.24 / 12.93 | 10 (missed at ff_hot, -40 C) | extracted, trim_ends |
+| largest major-carry trim step, 10 samples at tt (mV) | 0.340-0.360 | | | 0.47 | extracted |
+| comparator noise, preamplifier (mV rms) | | | 0.100 | 0.47 | .noise estimate, extracted |
+| sampler Ron, largest / peak-to-peak (ohm) | 126 / 20 | 144 / 44 | 154 / 15 | 350 / 80 | schematic |
+| leakage into TOP in hold (nA) | 0.14 | 0.22 | 0.09 | 3 | schematic |
+| bootstrap device, largest voltage across two terminals (V) | 1.919 | 1.907 | 1.917 | 1.95 | schematic |
+| supply current converting, third frame after EN rises (uA) | 132.80 | | | 150 (plan 140) | extracted core, synthesised controller |
+| shares: comparator, controller, buffers, DAC drivers, sampler, clock driver (uA) | 117.95, 11.66, 1.25, 0.93, 0.74, 0.27 | | | | same run |
+| reference current (uA) | 19.39 | | | reported | same run |
+| supply current with EN low and CLK running (uA) | 0.405 | | 4.57 | 1 at tt | extracted core, synthesised controller |
+| controller bench failures, unknown outputs after reset | 0, 0 | | | 0 | RTL around the model in Icarus |
+| controller flow: violations, setup / hold slack (ns) | 0, 1.514 / 0.157 | | | 0, at least 0 | stock OpenROAD flow |
 
-Run times (8 cores, the two analog configurations beside lilsarcal.toml), run of 33d85f0: lilsarcal.toml 41.8
-minutes, with the longest converter run 17.9 minutes (budget 15) and the supply run 12.8 minutes;
-sar_comparator.toml 2.0 minutes; sar_trim.toml 4.2 minutes; 42.3 minutes for the whole of `.ci/run`. The
-clean-clone run of 157ba30 (the same circuits and benches, with the CI log's bench times mended) printed the same
-figures, exited 0 with every configuration at SIGNOFF PASS, and took 48.3 minutes: 338 minutes of CPU against 298
-for the same work, the longest converter run 21.1 minutes and the supply 15.8 minutes. The clean-clone run of
-5243085 (comments and docs changed only) printed the same figures and exited 0 with every configuration at SIGNOFF
-PASS in 61.1 minutes, 429 minutes of CPU for the same work (converter 30.4 minutes a run, supply 19.0 minutes). The
-30-minute aim is missed (see the review status, R7).
+The model's DNL at tt rose from 0.40 LSB (sign-off run of 33d85f0) to 0.61 LSB, within its 0.7 LSB limit and above
+the 0.5 LSB stretch row. The comparator's power-down, the controller's clock gates and the trim bench's flip read
+all changed in between; what raised it was not traced.
 
-The crossings (slow and hot, fast at 1.7 V and hot, and the crossed passives) are run by `make crossings`
+Run times: the clean-clone run of 402673f took 74 minutes on 8 cores and 412 CPU-minutes (CI's sampled CPU),
+against an aim of 30 minutes and 220 CPU-minutes; the design notes (run time) hold the budget table, bench by
+bench. The crossings (slow and hot, fast at 1.7 V and hot, and the crossed passives) are run by `make crossings`
 outside CI; their results, failures included, are in doc/crossings.md.
 
 ## Commands

@@ -157,11 +157,12 @@ valid at the start of the second.
 
 | figure | value | source |
 |---|---|---|
-| supply current with EN low and CLK running, tt (uA) | 0.450 | standby bench, tt, extracted comparator and trim, synthesised controller (`signoff sim signoff/lilsarcal.toml standby`, commit a4899c5) |
-| of which the clock pin's driver, controller, comparator (uA) | 0.314, 0.127, 0.005 | same run |
-| the same at ff_hot (uA) | 4.60 (sampler leakage 3.36) | same bench at ff_hot |
-| comparator alone, BEN low (nA) | 0.45 / 0.10 / 190 at tt / ss_cold / ff_hot | cmp_wake, extracted |
-| threshold shift of the comparator's first decision after 2 us off (mV) | 0.001 / 0.001 / 0 | cmp_wake, extracted |
+| supply current with EN low and CLK running, tt (uA) | 0.405 | standby bench, tt, extracted comparator and trim, synthesised controller (clean-clone sign-off run of 402673f) |
+| of which the clock pin's driver, controller, comparator (uA) | 0.275, 0.121, 0.005 | same run |
+| the same at ff_hot (uA) | 4.57 (sampler leakage 3.36) | same bench at ff_hot, same run |
+| comparator alone, BEN low (nA) | 0.45 / 0.10 / 191 at tt / ss_cold / ff_hot | cmp_wake, extracted, same run |
+| threshold shift of the comparator's first decision after 2 us off (mV) | 0.001 / 0.001 / 0 | cmp_wake, extracted, same run (one 1 uV step of its search) |
+| first frame after 2.07 us with EN low and a later frame, input at code 511.5 | 511 and 511 at tt, ss_cold, ff_hot and in five mismatch samples | converter bench, extracted, same run; also at the four crossings (crossings record) |
 | bias enable to first decision | 4.5 CLK cycles | controller RTL (ctrl_bench) |
 
 The standby figure includes the driver of the clock pin on the macro's VDD, as the chip's clock tree will be. The
@@ -172,38 +173,43 @@ figures do not hold.
 
 ## Results
 
-Figures of the clean-clone sign-off run of commit 33d85f0 (`.ci/run`, exit 0 in 42.3 minutes: `signoff run
-signoff/lilsarcal.toml`, `signoff/sar_comparator.toml` and `signoff/sar_trim.toml`, each SIGNOFF PASS), one run at
-each corner unless samples are named. "Extracted": the transistor benches simulate the drawn comparator and trim
-array from their C-only extraction, with the sampler, the DAC and the logic's cells as schematics. "Model": the
-real-number model (Icarus and Verilator, identical figures) fed by block simulations of the extracted comparator
-and trim at the same corner, worst of 100 seeded draws of mismatch and noise, each calibrated with noisy
-decisions.
+Figures of the clean-clone sign-off run of commit 5bb12d4 (`.ci/run`: `signoff run signoff/lilsarcal.toml` SIGNOFF
+OPEN, every failure in signoff/pending; `signoff/sar_comparator.toml` and `signoff/sar_trim.toml` SIGNOFF PASS), one
+run at each corner unless samples are named; the run of 402673f gave the same supply, standby, converter and trim
+figures. "Extracted": the transistor benches simulate the drawn comparator and trim array from their C-only
+extraction, with the sampler, the DAC and the logic's cells as schematics. "Model": the real-number model (Icarus
+and Verilator, identical figures) fed by block simulations of the extracted comparator and trim at the same
+corner, worst of 100 seeded draws of mismatch and noise, each calibrated with noisy decisions.
 
 | figure | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|
 | conversion error after calibration, eight inputs (LSB) | 1 | 1 | 1 | 2 | extracted |
 | conversion error, five mismatch samples at tt (LSB) | 1 in each | | | 2 | extracted |
-| model against transistors, same eight inputs (LSB) | 1 | 1 | 1 | 1 | model and extracted |
-| trim codes found, steps 1 / 2-10 | 23 / 24 | 23 / 25 | 23 / 24 | | extracted |
-| Cp on TOP (fF), gain error (%) | 47.9, 0.176 | 48.2, 0.151 | 47.5, 0.206 | 0.16 % (budget) | extracted |
-| DNL after calibration (LSB) | 0.40 | 0.37 | 0.46 | 0.7 | model |
-| INL after calibration, endpoint (LSB) | 0.50 | 0.35 | 0.48 | 1.0 | model |
-| SNDR, 1024-point sine at 499 kHz, -0.5 dBFS (dB) | 59.93 | 60.01 | 59.03 | 54 | model |
-| residual offset after calibration, largest step (mV) | 0.57 | 0.58 | 0.79 | | model |
-| comparator offset sigma before trim, 30 samples (mV) | 1.66 | 1.69 | 1.65 | 2.5 | extracted |
-| trim reach (mV) | 11.56 | 10.29 | 13.04 | at least 10 | extracted |
-| largest / mean trim step (mV) | 0.40 / 0.368 | 0.37 / 0.330 | 0.46 / 0.416 | 0.47 | extracted |
-| largest major-carry trim step, 10 samples at tt (mV) | 0.347-0.377 | | | 0.47 | extracted |
-| comparator noise, preamplifier / latch (mV rms) | | | 0.100 / 0.014 | 0.47 | .noise estimate, extracted |
-| comparator memory, threshold spread over VREF +- 0.6 V (mV) | 0.012 | 0.010 | 0.090 | 0.2 | extracted |
+| model code less transistor code, same eight inputs (LSB) | 1 | 1 | 1 | 1 | model against extracted |
+| first frame after 2.07 us with EN low less a later frame, code 511.5 (LSB) | 0 | 0 | 0 | 0 | extracted |
+| trim codes found, step 1 / steps 2-10 | 23 / 24 | 23 / 24-25 | 23 / 24 | | extracted |
+| Cp on TOP (fF) and gain error (%) | 46.83, 0.172 | 48.33, 0.151 | 47.75, 0.207 | budget 0.16 % | extracted |
+| DNL after calibration (LSB) | 0.61 | 0.37 | 0.45 | 0.7 | model |
+| INL after calibration, endpoint (LSB) | 0.60 | 0.35 | 0.47 | 1.0 | model |
+| SNDR, 1024-point sine near Nyquist (dB) | 60.03 | 60.14 | 59.12 | 54 | model |
+| Icarus and Verilator identical, draw by draw | yes | yes | yes | | model |
+| comparator offset sigma, 30 samples (mV) | 1.58 | 1.64 | 1.56 | 2.5 | extracted |
+| comparator memory, threshold spread over VREF +- 0.6 V (mV) | 0.008 | 0.063 | 0.090 | 0.2 | extracted |
+| trim reach (mV) | 11.43 | 10.24 | 12.93 | at least 10 | extracted |
+| largest / mean trim step (mV) | 0.400 / 0.363 | 0.356 / 0.326 | 0.466 / 0.412 | 0.47 | extracted |
+| largest trim step at -40 C / 125 C (mV) | 0.356 / 0.488 | 0.356 / 0.541 | 0.334 / 0.466 | 0.47 (missed at 125 C) | extracted, trim_ends |
+| trim reach at -40 C / 125 C (mV) | 10.07 / 14.03 | 10.23 / 15.17 | 9.24 / 12.93 | 10 (missed at ff_hot, -40 C) | extracted, trim_ends |
+| largest major-carry trim step, 10 samples at tt (mV) | 0.340-0.360 | | | 0.47 | extracted |
+| comparator noise, preamplifier (mV rms) | | | 0.100 | 0.47 | .noise estimate, extracted |
 | sampler Ron, largest / peak-to-peak (ohm) | 126 / 20 | 144 / 44 | 154 / 15 | 350 / 80 | schematic |
 | leakage into TOP in hold (nA) | 0.14 | 0.22 | 0.09 | 3 | schematic |
 | bootstrap device, largest voltage across two terminals (V) | 1.919 | 1.907 | 1.917 | 1.95 | schematic |
-| supply current at 1 MS/s, logic included (uA) | 134.3 | | | 150 | extracted core, synthesised controller |
-| of which comparator, controller, buffers, sampler, DAC drivers, trim (uA) | 114.3, 17.2, 1.2, 0.7, 0.5, 0.3 | | | | same run |
-| reference current (uA) | 19.5 | | | reported | same run |
-| controller flow: routing violations, worst setup / hold slack (ns) | 0, 0.923 / 0.146 | | | 0, 0 / 0 | stock OpenROAD flow, ss -40 C 1.60 V and ff -40 C 1.95 V, 5 % derate |
+| supply current converting, third frame after EN rises (uA) | 132.80 | | | 150 (plan 140) | extracted core, synthesised controller |
+| shares: comparator, controller, buffers, DAC drivers, sampler, clock driver (uA) | 117.95, 11.66, 1.25, 0.93, 0.74, 0.27 | | | | same run |
+| reference current (uA) | 19.39 | | | reported | same run |
+| supply current with EN low and CLK running (uA) | 0.405 | | 4.57 | 1 at tt | extracted core, synthesised controller |
+| controller bench failures, unknown outputs after reset | 0, 0 | | | 0 | RTL around the model in Icarus |
+| controller flow: violations, setup / hold slack (ns) | 0, 1.514 / 0.157 | | | 0, at least 0 | stock OpenROAD flow |
 
 The row "model against transistors" (model_agree) compares the transistor codes with a model built from the
 converter bench's own transient at the same corner: Ctot / Cu and Cu from its first conversion, each
@@ -213,15 +219,14 @@ model's SAR arithmetic, DAC weights and sampling against the transistors. It doe
 which the model bench computes DNL, INL and SNDR (the trim curve, memory, noise and offsets of the block
 simulations), which come from other runs at the same corner.
 
-Every row of the specification is met at the three corners. The comparator's offset sigma in its own sign-off
-(signoff/sar_comparator.toml, trim array as a schematic) is 1.67 mV at tt, and the largest trim step of the drawn
-array read through the comparator's schematic (signoff/sar_trim.toml) 0.41 / 0.39 / 0.46 mV. At the crossings of
+Every row of the specification is met at the three corners. The project's trim rows at -40 C and 125 C are not,
+and stand in signoff/pending with their figures and the three recorded attempts behind them. At the crossings of
 supply, temperature and the passives, the largest trim step and the reach still miss at three of the four
 (signoff/pending, crossing_trim); the crossings record of this folder has every result.
 
 ## Curves
 
-Made by `make doc-plots` (doc/plots.py) from the run folders of the sign-off run named above, and by
+Made by `make doc-plots` (doc/plots.py) from the run folders of the clean-clone sign-off run of 33d85f0 (not redrawn since; the figures above are newer), and by
 `make doc-layout` (layout/plot.py) from the drawn blocks.
 
 ![DNL and INL](model_dnl_inl.png)
