@@ -95,7 +95,8 @@ The model's DNL at tt rose from 0.40 LSB (sign-off run of 33d85f0) to 0.61 LSB, 
 the 0.5 LSB stretch row. The comparator's power-down, the controller's clock gates and the trim bench's flip read
 all changed in between; what raised it was not traced.
 
-Run times: the clean-clone run of 402673f took 74 minutes on 8 cores and 412 CPU-minutes (CI's sampled CPU),
+Run times: the clean-clone runs of 402673f and 5bb12d4 took 74 and 81 minutes on 8 cores and 412 and 427
+CPU-minutes (CI's sampled CPU),
 against an aim of 30 minutes and 220 CPU-minutes; the design notes (run time) hold the budget table, bench by
 bench. The crossings (slow and hot, fast at 1.7 V and hot, and the crossed passives) are run by `make crossings`
 outside CI; their results, failures included, are in doc/crossings.md.

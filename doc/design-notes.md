@@ -498,7 +498,8 @@ says otherwise.
   the model's fault (a missing MSB unit, caught by model_dnl) at each corner with its block simulations one after
   the other. Its two trim_ends rows carried out_of_reach as text where signoff wants the records' files, which it
   reported as errors under the pending rows; they now name doc/attempts. The 30-minute and 220 CPU-minute aims are
-  missed (signoff_time).
+  missed (signoff_time). The clean-clone run of 5bb12d4 (out_of_reach naming the records, CI's log mended) gave
+  the same figures, exit 0, in 81 minutes and 427 CPU-minutes (lilsarcal.toml 4902 s, its fault runs 1579 s).
 - **CPU budget.** Budget a bench (or configuration) against the sampled CPU of the clean-clone run of 402673f
   (`.ci/run`, build/ci/cpu.txt, CPU-minutes of every process in the run's folders):
 
