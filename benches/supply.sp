@@ -16,9 +16,9 @@ Ven en_source 0 PWL(0 0 {3*tclk} 0 {3*tclk+1n} {vdd})
 
 * CONTROL
 * The third frame after EN rises is averaged: the first holds the comparator bias's wake-up. The time step is held
-* to 2 ns: against 1 ns it read the third frame 0.7 uA higher (comparator +0.9, controller -0.2 uA) in two thirds of
-* the CPU time (scratch runs at tt, design notes); a 5 ns ceiling moved the controller's share by 6 % in an earlier
-* deck.
+* to 2 ns: against 1 ns it read the third frame 0.04 uA higher with the trim registers' own clock gate, and 0.7 uA
+* higher before it (comparator +0.9, controller -0.2 uA), in two thirds of the CPU time (runs at tt, design notes);
+* a 5 ns ceiling moved the controller's share by 6 % in an earlier deck.
 .control
 set num_threads=1
 save i(vdd) i(vref) v(smp) i(vshare_clk) i(vshare_ctrl) i(vshare_buf) i(vshare_sampler) i(vshare_dac) i(vshare_cmp) i(vshare_trim)
