@@ -110,14 +110,13 @@ while n < 6
     let k = k + 1
   end
   if out_first < 0.9 & kflip > 0
-    let tfrom = (kflip + 0.5)*71.4e-9
-    meas tran tflip when v(outp)=0.9 rise=1 from=$&tfrom
-    meas tran vin_flip find v(inp_src) at=tflip
-    meas tran vref_flip find v(vref_src) at=tflip
-    set flip_text = "$&vin_flip"
-    set ref_text = "$&vref_flip"
+    * The latch takes the input as CKC rises in cycle kflip, where the ramp stands at lo + (kflip - 1.5)/10 of
+    * the window; half a ramp step below that lies between the last low decision and the first high one. The
+    * ramp's value comes from its own definition, as in cmp_trim, not from OUTP's rise, which a late decision
+    * can put before CKC rises in cycle kflip.
+    set kflip_text = "$&kflip"
     setplot const
-    let flip = $flip_text - $ref_text - half/10
+    let flip = lo + ($kflip_text - 1.5)/10*(hi - lo) - half/10
     if half < 0.12e-3
       set n_text = "$&n"
       let th[$n_text] = flip
