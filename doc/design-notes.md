@@ -532,6 +532,17 @@ says otherwise.
   core with half its transistors in kit cells) and the gate-level controller in the supply and standby decks are
   most of what is left; the 30-minute wall also needs the supply to start first, which signoff's order of runs
   does not give.
+- **Step ceilings of cmp_wake and cmp_memory (not taken).** Scratch copies of the decks on cc32018, extracted
+  comparator and trim, `signoff sim` at tt on one core each. cmp_wake spends most of its 16 transients in the
+  2 us with the bias off at the 0.5 ns ceiling (328 s of CPU a run). At a 5 ns ceiling the run took 76 s, but the
+  thresholds at the decision moved from 0.210 / 0.209 mV (waking / steady comparator) to 0.709 / 0.638 mV and the
+  shift from 0.001 to 0.071 mV: the steady comparator, whose bias never turns off, moved as much, so the error is
+  the integration of the tracking preamplifier and the latch at long steps, not the wake-up. Holding 0.5 ns steps
+  from 100 ns before BEN rises to the decision by the corners of a pacing source made ngspice cut its step after
+  every corner; its first transient ran past five minutes and was stopped. cmp_memory at 0.5 ns instead of 0.2 ns
+  took 165 s of CPU against 259 s, but its thresholds moved by up to 8 uV and the memory read 3.5 uV against
+  7.5 uV, the trend over the previous input lost. Both decks keep their ceilings. With these, three attempts at
+  the sign-off time stand recorded ("Sign-off time, attempt 1" to "attempt 3"); the row stays pending.
 
 ## Controller flow
 
