@@ -76,6 +76,22 @@ extracted): largest step 0.532 / 0.922 / 0.320 / 0.542 mV, mean step 0.482 / 0.4
 at ff_1v7_hot is one code (30) misread by the search; searched again it sits where its neighbours put it, and the
 largest step there is 0.45 mV (design notes, comparator). The three other cases miss as before.
 
+With the trim benches' flip read taken from the ramp where the latch takes it (commit ad0b931), cmp_trim and
+trim_carry were run again at the four crossings: `make -j2 crossing-blocks CROSSING_BENCHES="cmp_trim trim_carry"`
+on commit ad0b931, the comparator and trim array drawn and extracted (C only), trim_carry with five mismatch
+samples. Rows that miss their limit are marked "missed".
+
+| figure | ss_hot | ff_1v7_hot | ss_cold_passives_low | ff_hot_passives_high | limit |
+|---|---|---|---|---|---|
+| trim reach (mV) | 15.17 | 12.82 | 9.13 missed | 15.38 | at least 10 |
+| largest trim step (mV) | 0.541 missed | 0.466 | 0.316 | 0.554 missed | 0.47 |
+| smallest / mean trim step (mV) | 0.440 / 0.482 | 0.354 / 0.408 | 0.272 / 0.290 | 0.442 / 0.488 | |
+| trim DNL (%) | 12.2 | 14.1 | 9.2 | 13.4 | 5 (budget) |
+| largest major-carry trim step, 5 samples (mV) | 0.466-0.488, 2 missed | 0.400 | 0.277-0.312 | 0.466-0.488, 3 missed | 0.47 |
+
+The mean step runs from 0.290 to 0.488 mV, 1.68x against the plan's 1.27x, as before the new read; ff, 1.7 V, 125 C
+meets every trim row, and the other three crossings miss as before (signoff/pending, crossing_trim).
+
 ## Results of the converter
 
 `make -j4 crossing-converters` on commit e9bd088, the four runs side by side, 16-18 minutes each: calibration with

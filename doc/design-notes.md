@@ -259,6 +259,10 @@ at the corner named, the CI sign-off run, or a scratch run outside the benches.
   largest step 0.532 mV, mean 0.482 mV, reach 15.18 mV; ff, 1.7 V, 125 C mean 0.408 mV, reach 12.81 mV; ss_cold
   with the passives low reach 9.12 mV, mean 0.290 mV, largest 0.320 mV; ff_hot with the passives high largest
   0.542 mV, mean 0.488 mV, reach 15.37 mV. The mean step spread is 0.290 to 0.488 mV, 1.68x.
+  With the flip read from the ramp (commit ad0b931, `make -j2 crossing-blocks CROSSING_BENCHES="cmp_trim
+  trim_carry"`, extracted) the four crossings read largest step 0.541 / 0.466 / 0.316 / 0.554 mV, mean 0.482 /
+  0.408 / 0.290 / 0.488 mV, reach 15.17 / 12.82 / 9.13 / 15.38 mV and major-carry step up to 0.488 / 0.400 / 0.312
+  / 0.488 mV (five samples): the same spread, 1.68x; only ff, 1.7 V, 125 C meets every trim row.
 - **A late decision read as a 0.92 mV trim step (bench, mended).** cmp_trim at ff, 1.7 V, 125 C printed a largest
   step of 0.922 mV and a step of -0.148 mV, because code 30 read 0.011 mV between codes 29 (-0.911 mV) and 31
   (-0.137 mV). Cause, from the part's log: decision 6 of a fine pass sat so near the threshold that OUTP rose after
