@@ -92,8 +92,9 @@ and at three of the four crossings, the centring of the calibration codes, and t
 | controller flow: violations, setup / hold slack (ns) | 0, 1.514 / 0.157 | | | 0, at least 0 | stock OpenROAD flow |
 
 The model's DNL at tt rose from 0.40 LSB (sign-off run of 33d85f0) to 0.61 LSB, within its 0.7 LSB limit and above
-the 0.5 LSB stretch row. The comparator's power-down, the controller's clock gates and the trim bench's flip read
-all changed in between; what raised it was not traced.
+the 0.5 LSB stretch row. Traced in scratch runs of the model (design notes, real-number model): only the trim
+curve changed, by under 0.08 mV a level with the trim bench's new flip read, and the worst of 100 draws moves as
+much with the seed (0.37-0.60 LSB on the old parameters, 0.37-0.62 on the new, seeds 1-3).
 
 Run times: the clean-clone runs of 402673f and 5bb12d4 took 74 and 81 minutes on 8 cores and 412 and 427
 CPU-minutes (CI's sampled CPU),

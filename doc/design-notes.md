@@ -641,3 +641,17 @@ says otherwise.
   hot corner (a larger preamplifier gain or load, at the cost of its recovery in the half cycle) or a smaller
   step there (the step's spread, R3, L3). The preamplifier now runs at twice the current (Comparator, preamplifier
   noise at the hot corner), and the model reads 0.44 LSB at ff_hot.
+- **DNL at tt from 0.40 to 0.61 LSB (traced: the worst draw, not a design change).** The model bench at tt gave
+  0.4027 LSB on commit 33d85f0 and 0.6148 LSB on ad0b931 (`signoff sim signoff/lilsarcal.toml model --corner tt`,
+  one run on each commit, seed 1). Of the parameter files the two runs wrote, only the trim curve moved by more
+  than a microvolt: the new flip read gives levels within 0.08 mV of the old (steps quantised to the ramp's 22 uV
+  grid, mean step 0.363 against 0.368 mV); the systematic offsets moved 0.01 mV, memory 0.5 uV, noise 0.03 %.
+  Swapping groups into the old file (scratch runs of `model/run_model.py measure`, 100 draws, seed 1): the new trim
+  curve alone gives 0.6122 LSB, everything else new with the old curve 0.3966 LSB. The worst of 100 draws then moves
+  with the seed as much as with the curve: seeds 1 / 2 / 3 give 0.403 / 0.596 / 0.374 LSB on the old parameters and
+  0.615 / 0.616 / 0.365 LSB on the new. The largest residual after calibration is that of the MSB step (0.67 mV on
+  the new curve at seed 1 against 0.48 mV on the old): the binary search leaves up to one trim step, 0.36 mV, and
+  a noisy trial near the threshold a step more (see the entry above), so a shift of the levels by a fraction of a
+  step decides which draw lands a residual near its worst. Cause: the 0.5 LSB stretch row sits inside the spread of
+  the worst-of-100 figure; the old curve misses it at seed 2 as well. The lever is the one above: less comparator
+  noise or a smaller step at the MSB, not the power-down or the clock gates. The stretch row stays listed.
