@@ -58,8 +58,8 @@ sar_comparator.toml and sar_trim.toml SIGNOFF PASS); the supply, standby, conver
 in the run of 402673f, which differed only in CI's log and the pending records. The model's figures are the worst
 of 100 seeded draws of the real-number model, fed by block simulations of the extracted comparator and trim at the
 same corner. signoff/pending lists what is not met, with its figures: the trim step and reach at -40 C and 125 C
-and at three of the four crossings, the centring of the calibration codes, and the sign-off's time. The datasheet
-(doc/datasheet.md) has the pins, timing, power-down and curves.
+and at three of the four crossings, the centring of the calibration codes, the model's 0.5 LSB DNL stretch row at
+tt and the sign-off's time. The datasheet (doc/datasheet.md) has the pins, timing, power-down and curves.
 
 | figure | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|

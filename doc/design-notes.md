@@ -250,6 +250,15 @@ at the corner named, the CI sign-off run, or a scratch run outside the benches.
   eight. At today's spread there is no room at all (9.2 mV half span at ss, -40 C, passives low). The change was
   undone. The systematic share has to be mended at its cause (VCAL's sampled charge and the Cp shortfall of 512
   units), outside the comparator.
+- **Calibration codes centred at the sampler (two attempts, not kept).** At tt the decision in calibration sits about
+  2.3-2.6 mV below VREF: sampling error near 0.6 V -0.92 mV, Cp shortfall of 512 units -1.03 mV, about -0.4 mV more
+  at the decision (converter bench at tt on commit ad0b931 and a scratch copy, `signoff sim`, -j 2, sampler a
+  schematic). Half the switch onto TOP (5 um, boost capacitor 11 um square) halved the sampling error (-0.36 to
+  -0.50 mV) and moved the codes from 23 / 24 to 25 / 26, two of the eight needed; Ron rose to 228 ohm (236 at
+  ss_cold), so the switch cannot be halved again within 350 ohm. A slow fall of the switch's gate (MNB8 0.42 um by
+  4 or 16 um) let TOP follow MID as the input side opened, +15.8 and +51.6 mV on TOP; with the source's 600 ohm
+  against TOP's 27.7 pF (17 ns) a slow turn-off cannot return the charge within the 35 ns after SMP falls. Both
+  are recorded as attempts (records "Calibration codes centred", attempts 2 and 3); the Cp share belongs to D3.
 - **Comparator rows with the power-down drawn.** Run on the extracted comparator and trim array
   (`signoff sim signoff/lilsarcal.toml`, -j 4, after the power-down change): offset sigma 1.58 / 1.63 / 1.57 mV
   (30 samples), trim reach 11.42 / 10.24 / 12.91 mV, largest step 0.40 / 0.37 / 0.46 mV, mean step 0.363 / 0.326 /
