@@ -513,6 +513,16 @@ says otherwise.
   reported as errors under the pending rows; they now name doc/attempts. The 30-minute and 220 CPU-minute aims are
   missed (signoff_time). The clean-clone run of 5bb12d4 (out_of_reach naming the records, CI's log mended) gave
   the same figures, exit 0, in 81 minutes and 427 CPU-minutes (lilsarcal.toml 4902 s, its fault runs 1579 s).
+- **The model bench past its 15-minute time-out (mended).** The clean-clone run of 6d9288e (`.ci/run`, 8 cores)
+  failed: all three model runs were stopped at 14.6-14.7 minutes with no figure, so model_dnl, model_inl, model_sndr
+  and model_simulators errored, and the model's fault (a missing MSB unit) could not be judged, as model_dnl failed
+  without it. Cause, from the run's files: the model runs started 16 minutes into the sign-off beside the eight
+  converter runs, and their block simulations, one after the other, took 14.5 minutes of wall time (trim curve in
+  four parts 2.2-2.7 minutes each, memory 4 minutes, noise and core 1 minute) before the 100 draws began; in the
+  runs of 402673f and 5bb12d4 the same bench took 34.8 CPU-minutes over three corners and finished. The 15 minutes
+  held no margin over the bench's own work under a full load. Fix: the model bench's time-out is 30 minutes, twice
+  its wall time under load, in signoff/lilsarcal.toml; the bench and its figures are unchanged. The run took 75
+  minutes and 421.5 CPU-minutes; the other configurations passed (sar_comparator.toml, sar_trim.toml).
 - **CPU budget.** Budget a bench (or configuration) against the sampled CPU of the clean-clone run of 402673f
   (`.ci/run`, build/ci/cpu.txt, CPU-minutes of every process in the run's folders):
 
