@@ -55,7 +55,8 @@ their C-only extraction; the sampler, the DAC and the controller's cells stay sc
 synthesised netlist of kit cells in the supply and standby benches. The figures below come from the clean-clone
 sign-off run of commit 5bb12d4 (`.ci/run`: lilsarcal.toml SIGNOFF OPEN, every failure in signoff/pending;
 sar_comparator.toml and sar_trim.toml SIGNOFF PASS); the supply, standby, converter and trim figures are the same
-in the run of 402673f, which differed only in CI's log and the pending records. The model's figures are the worst
+in the run of 402673f, which differed only in CI's log and the pending records, and every figure of the table
+reads the same in the run of 928c368 (the model bench's time-out raised). The model's figures are the worst
 of 100 seeded draws of the real-number model, fed by block simulations of the extracted comparator and trim at the
 same corner. signoff/pending lists what is not met, with its figures: the trim step and reach at -40 C and 125 C
 and at three of the four crossings, the centring of the calibration codes, the model's 0.5 LSB DNL stretch row at
@@ -96,8 +97,8 @@ the 0.5 LSB stretch row. Traced in scratch runs of the model (design notes, real
 curve changed, by under 0.08 mV a level with the trim bench's new flip read, and the worst of 100 draws moves as
 much with the seed (0.37-0.60 LSB on the old parameters, 0.37-0.62 on the new, seeds 1-3).
 
-Run times: the clean-clone runs of 402673f and 5bb12d4 took 74 and 81 minutes on 8 cores and 412 and 427
-CPU-minutes (CI's sampled CPU),
+Run times: the clean-clone runs of 402673f, 5bb12d4 and 928c368 took 74, 81 and 70 minutes on 8 cores and 412,
+427 and 373 CPU-minutes (CI's sampled CPU); the run of 928c368 gave the same figures as the table above,
 against an aim of 30 minutes and 220 CPU-minutes; the design notes (run time) hold the budget table, bench by
 bench. The crossings (slow and hot, fast at 1.7 V and hot, and the crossed passives) are run by `make crossings`
 outside CI; their results, failures included, are in doc/crossings.md.

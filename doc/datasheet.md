@@ -176,7 +176,7 @@ figures do not hold.
 Figures of the clean-clone sign-off run of commit 5bb12d4 (`.ci/run`: `signoff run signoff/lilsarcal.toml` SIGNOFF
 OPEN, every failure in signoff/pending; `signoff/sar_comparator.toml` and `signoff/sar_trim.toml` SIGNOFF PASS), one
 run at each corner unless samples are named; the run of 402673f gave the same supply, standby, converter and trim
-figures. "Extracted": the transistor benches simulate the drawn comparator and trim array from their C-only
+figures, and the run of 928c368 the same figures in every row of the README's results table. "Extracted": the transistor benches simulate the drawn comparator and trim array from their C-only
 extraction, with the sampler, the DAC and the logic's cells as schematics. "Model": the real-number model (Icarus
 and Verilator, identical figures) fed by block simulations of the extracted comparator and trim at the same
 corner, worst of 100 seeded draws of mismatch and noise, each calibrated with noisy decisions.

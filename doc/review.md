@@ -15,7 +15,7 @@ documentation folder. The D and P rows name their own runs. "Extracted" and mode
 | R4 | fixed | calibration with VIN at 0 V, then error of at most 1 / 1 / 1 LSB (tt / ss_cold / ff_hot); leakage into TOP at most 0.14 / 0.22 / 0.09 nA (limit 3 nA) | converter bench (calibration with VIN at 0 V) and sampler bench, clean-clone sign-off run of 33d85f0 |
 | R5 | fixed | Ron at most 126 / 144 / 154 ohm over 0-1.2 V (tt / ss_cold / ff_hot; limit 350 ohm) | sampler bench, clean-clone sign-off run of 33d85f0 |
 | R6 | shown at the crossing | the TOP switch is an NMOS that stays off with TOP at VDD + 0.1 V (leakage 0.078 nA at ff, 1.7 V, 125 C; limit 3 nA); at ff, 1.7 V, 125 C the converter reads 1.15 V 1 LSB and 1.19 V 2 LSB high (limit 2), high and not low, about 1 LSB of it gain error from Cp (R1), extracted comparator and trim | sampler bench and converter at that crossing, `make crossings` on e9bd088 (doc/crossings.md) |
-| R7 | open: the sign-off takes 42-74 minutes against 30 | clean-clone run of 402673f, with the power-down's supply and standby benches and trim_ends added: 74 minutes and 412 CPU-minutes (D4, P5); clean-clone run of 5243085, exit 0, 61.1 min and 429 CPU-minutes for the same work (converter 30.4 min a run, supply 19.0 min); clean-clone run of 157ba30, exit 0, 48.3 min and 338 CPU-minutes for the same work (converter 21.1 min a run, supply 15.8 min); clean-clone run of 33d85f0, exit 0, 42.3 min in all: lilsarcal 41.8 min (converter 15.4-17.9 min a run, eight at once, budget 15; supply 12.8 min; model 6.4 min a corner; cmp_trim 3.5 min a run, budget 3; cmp_offset 1.0 min a run, 90 runs, now 44 decisions a run instead of 80), sar_comparator 2.0 min and sar_trim 4.2 min beside it (budget 5 together); 298 minutes of CPU, 37 minutes on 8 cores even if every core were busy throughout; earlier converter times (32.1, 38.8 min) included the time from the controller model's build to the run's start, which the CI log's bench times read through a link (mended) | CI log, which prints each bench's time |
+| R7 | open: the sign-off takes 42-81 minutes against 30 | clean-clone run of 928c368, exit 0, 70 minutes and 373 CPU-minutes; clean-clone run of 402673f, with the power-down's supply and standby benches and trim_ends added: 74 minutes and 412 CPU-minutes (D4, P5); clean-clone run of 5243085, exit 0, 61.1 min and 429 CPU-minutes for the same work (converter 30.4 min a run, supply 19.0 min); clean-clone run of 157ba30, exit 0, 48.3 min and 338 CPU-minutes for the same work (converter 21.1 min a run, supply 15.8 min); clean-clone run of 33d85f0, exit 0, 42.3 min in all: lilsarcal 41.8 min (converter 15.4-17.9 min a run, eight at once, budget 15; supply 12.8 min; model 6.4 min a corner; cmp_trim 3.5 min a run, budget 3; cmp_offset 1.0 min a run, 90 runs, now 44 decisions a run instead of 80), sar_comparator 2.0 min and sar_trim 4.2 min beside it (budget 5 together); 298 minutes of CPU, 37 minutes on 8 cores even if every core were busy throughout; earlier converter times (32.1, 38.8 min) included the time from the controller model's build to the run's start, which the CI log's bench times read through a link (mended) | CI log, which prints each bench's time |
 | R8 | fixed | the model takes Ctot / Cu from the converter's MSB step and from its own block transient (1025.5-1026.1); model code less transistor code at most 1 / 1 / 1 LSB on the eight inputs (limit 1) | model_agree in the converter bench, clean-clone sign-off run of 33d85f0 |
 | S1 | fixed | Ron peak-to-peak 20 / 44 / 15 ohm (limit 80 ohm); the model takes the sampling error at five inputs from its block transient at each corner | sampler bench (sampler_ron_spread) and the model bench, clean-clone sign-off run of 33d85f0 |
 | S2 | fixed | largest major-carry step 0.347-0.377 mV over ten samples (limit 0.47 mV), extracted; the model draws each trim bit's mismatch from the kit's MIM statistics (0.22 % for a 2 x 2 um unit) | trim_carry and the model bench, clean-clone sign-off run of 33d85f0 |
@@ -28,7 +28,7 @@ documentation folder. The D and P rows name their own runs. "Extracted" and mode
 | D1 | open, out of reach as drawn: three bias variants recorded; the step follows absolute temperature through the latch pair's I/gm | largest step at 125 C 0.488 / 0.541 / 0.466 mV at tt / ss_cold / ff_hot (limit 0.47), reach at -40 C 10.07 / 10.23 / 9.24 mV (limit 10) (trim_ends, extracted); at the crossings largest step 0.541 / 0.466 / 0.316 / 0.554 mV, reach 15.17 / 12.82 / 9.13 / 15.38 mV and major-carry step up to 0.488 / 0.400 / 0.312 / 0.488 mV (ss_hot / ff_1v7_hot / ss_cold_passives_low / ff_hot_passives_high), mean step 0.290 to 0.488 mV (1.68x, budget 1.27); I/gm 47.6 mV at 233 K against 69.0 mV at 398 K; variants 1.71x, 1.61-2.17x, 1.40x | trim_ends in the clean-clone sign-off run of 402673f; `make -j2 crossing-blocks CROSSING_BENCHES="cmp_trim trim_carry"` on commit ad0b931 (crossings record) |
 | D2 | fixed | standby 0.405 uA at tt with CLK running (clock driver 0.275, controller 0.121, comparator 0.005 uA; limit 1), 4.57 uA at ff_hot (sampler 3.36 uA); comparator with BEN low 0.45 / 0.10 / 190 nA; threshold shift of the first decision after 2 us off at most 1 uV; wake-up frame and a later frame read the same code at tt, ss_cold and ff_hot and in the five samples and at the four crossings (511 / 511) | standby, cmp_wake and the converter's wake-up frames (wake_up) in the clean-clone sign-off run of 402673f; `make crossing-converters` on a997652 (doc/crossings.md) |
 | D3 | next issue (the DAC and sampler drawn) | Cp 47.6-49.0 fF, gain error 0.149-0.213 % at the crossings (budget 0.16 %); 1.19 V reads 2 LSB high at ff, 1.7 V, 125 C (limit 2) | `make crossing-converters` on a997652 |
-| D4 | open: the sign-off misses 30 minutes and 220 CPU-minutes | 74 minutes on 8 cores and 412 CPU-minutes sampled (aims 30 and 220): converter 116.5, faults 43.0, model 34.8, standby 33.1, supply 28.6 CPU-minutes; the supply, one run of 30.2 minutes, started 20 minutes in | CI log of the clean-clone run of 402673f; design notes, run time |
+| D4 | open: the sign-off misses 30 minutes and 220 CPU-minutes | clean-clone run of 928c368, exit 0: 70 minutes on 8 cores and 373 CPU-minutes, of which 22 minutes were the fault runs at a load of 1-3; run of 402673f: 74 minutes on 8 cores and 412 CPU-minutes sampled (aims 30 and 220): converter 116.5, faults 43.0, model 34.8, standby 33.1, supply 28.6 CPU-minutes; the supply, one run of 30.2 minutes, started 20 minutes in | CI log of the clean-clone run of 402673f; design notes, run time |
 | D5 | fixed | the model's header names the combined kit models and the MIM unit sigma it uses (0.129 % for a 3.5 um unit) | the model's header |
 | D6 | fixed | the converter, model, trim and sampler benches and the model runner import one module of helpers with one error type (benches/bench_lib.py) | the tree (commit fa82c39), `make test` |
 | D7 | fixed | the datasheet's results section says what the agreement model is built from and what it does not test | the datasheet |
