@@ -55,12 +55,14 @@ their C-only extraction; the sampler, the DAC and the controller's cells stay sc
 synthesised netlist of kit cells in the supply and standby benches. The figures below come from the clean-clone
 sign-off run of commit 5bb12d4 (`.ci/run`: lilsarcal.toml SIGNOFF OPEN, every failure in signoff/pending;
 sar_comparator.toml and sar_trim.toml SIGNOFF PASS); the supply, standby, converter and trim figures are the same
-in the run of 402673f, which differed only in CI's log and the pending records, and every figure of the table
-reads the same in the run of 928c368 (the model bench's time-out raised). The model's figures are the worst
-of 100 seeded draws of the real-number model, fed by block simulations of the extracted comparator and trim at the
-same corner. signoff/pending lists what is not met, with its figures: the trim step and reach at -40 C and 125 C
-and at three of the four crossings, the centring of the calibration codes, the model's 0.5 LSB DNL stretch row at
-tt and the sign-off's time. The datasheet (doc/datasheet.md) has the pins, timing, power-down and curves.
+in the run of 402673f, which differed only in CI's log and the pending records. The clean-clone run of 928c368
+(the model bench's time-out raised) gave the same figures wherever its report holds them (not the mean trim step),
+except the major-carry step, whose bench reads the flip from the ramp since f1440f9: that row is from 928c368.
+The model's figures are the worst of 100 seeded draws of the real-number model, fed by block simulations of the
+extracted comparator and trim at the same corner. signoff/pending lists what is not met, with its figures: the
+trim step and reach at -40 C and 125 C and at three of the four crossings, the centring of the calibration
+codes, the model's 0.5 LSB DNL stretch row at tt and the sign-off's time. The datasheet (doc/datasheet.md) has
+the pins, timing, power-down and curves.
 
 | figure | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|
@@ -80,7 +82,7 @@ tt and the sign-off's time. The datasheet (doc/datasheet.md) has the pins, timin
 | largest / mean trim step (mV) | 0.400 / 0.363 | 0.356 / 0.326 | 0.466 / 0.412 | 0.47 | extracted |
 | largest trim step at -40 C / 125 C (mV) | 0.356 / 0.488 | 0.356 / 0.541 | 0.334 / 0.466 | 0.47 (missed at 125 C) | extracted, trim_ends |
 | trim reach at -40 C / 125 C (mV) | 10.07 / 14.03 | 10.23 / 15.17 | 9.24 / 12.93 | 10 (missed at ff_hot, -40 C) | extracted, trim_ends |
-| largest major-carry trim step, 10 samples at tt (mV) | 0.340-0.360 | | | 0.47 | extracted |
+| largest major-carry trim step, 10 samples at tt (mV) | 0.334-0.356 | | | 0.47 | extracted, run of 928c368 |
 | comparator noise, preamplifier (mV rms) | | | 0.100 | 0.47 | .noise estimate, extracted |
 | sampler Ron, largest / peak-to-peak (ohm) | 126 / 20 | 144 / 44 | 154 / 15 | 350 / 80 | schematic |
 | leakage into TOP in hold (nA) | 0.14 | 0.22 | 0.09 | 3 | schematic |
@@ -98,7 +100,7 @@ curve changed, by under 0.08 mV a level with the trim bench's new flip read, and
 much with the seed (0.37-0.60 LSB on the old parameters, 0.37-0.62 on the new, seeds 1-3).
 
 Run times: the clean-clone runs of 402673f, 5bb12d4 and 928c368 took 74, 81 and 70 minutes on 8 cores and 412,
-427 and 373 CPU-minutes (CI's sampled CPU); the run of 928c368 gave the same figures as the table above,
+427 and 373 CPU-minutes (CI's sampled CPU),
 against an aim of 30 minutes and 220 CPU-minutes; the design notes (run time) hold the budget table, bench by
 bench. The crossings (slow and hot, fast at 1.7 V and hot, and the crossed passives) are run by `make crossings`
 outside CI; their results, failures included, are in doc/crossings.md.

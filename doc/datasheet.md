@@ -176,8 +176,10 @@ figures do not hold.
 Figures of the clean-clone sign-off run of commit 5bb12d4 (`.ci/run`: `signoff run signoff/lilsarcal.toml` SIGNOFF
 OPEN, every failure in signoff/pending; `signoff/sar_comparator.toml` and `signoff/sar_trim.toml` SIGNOFF PASS), one
 run at each corner unless samples are named; the run of 402673f gave the same supply, standby, converter and trim
-figures, and the run of 928c368 the same figures in every row of the README's results table. "Extracted": the transistor benches simulate the drawn comparator and trim array from their C-only
-extraction, with the sampler, the DAC and the logic's cells as schematics. "Model": the real-number model (Icarus
+figures, and the run of 928c368 the same figures wherever its report holds them (not the mean trim step), except
+the major-carry step, whose bench reads the flip from the ramp since f1440f9: that row is from 928c368.
+"Extracted": the transistor benches simulate the drawn comparator and trim array from their C-only extraction,
+with the sampler, the DAC and the logic's cells as schematics. "Model": the real-number model (Icarus
 and Verilator, identical figures) fed by block simulations of the extracted comparator and trim at the same
 corner, worst of 100 seeded draws of mismatch and noise, each calibrated with noisy decisions.
 
@@ -199,7 +201,7 @@ corner, worst of 100 seeded draws of mismatch and noise, each calibrated with no
 | largest / mean trim step (mV) | 0.400 / 0.363 | 0.356 / 0.326 | 0.466 / 0.412 | 0.47 | extracted |
 | largest trim step at -40 C / 125 C (mV) | 0.356 / 0.488 | 0.356 / 0.541 | 0.334 / 0.466 | 0.47 (missed at 125 C) | extracted, trim_ends |
 | trim reach at -40 C / 125 C (mV) | 10.07 / 14.03 | 10.23 / 15.17 | 9.24 / 12.93 | 10 (missed at ff_hot, -40 C) | extracted, trim_ends |
-| largest major-carry trim step, 10 samples at tt (mV) | 0.340-0.360 | | | 0.47 | extracted |
+| largest major-carry trim step, 10 samples at tt (mV) | 0.334-0.356 | | | 0.47 | extracted, run of 928c368 |
 | comparator noise, preamplifier (mV rms) | | | 0.100 | 0.47 | .noise estimate, extracted |
 | sampler Ron, largest / peak-to-peak (ohm) | 126 / 20 | 144 / 44 | 154 / 15 | 350 / 80 | schematic |
 | leakage into TOP in hold (nA) | 0.14 | 0.22 | 0.09 | 3 | schematic |

@@ -519,21 +519,22 @@ says otherwise.
   without it. Cause, from the run's files: the model runs started 16 minutes into the sign-off beside the eight
   converter runs, and their block simulations, one after the other, took 14.5 minutes of wall time (trim curve in
   four parts 2.2-2.7 minutes each, memory 4 minutes, noise and core 1 minute) before the 100 draws began; in the
-  runs of 402673f and 5bb12d4 the same bench took 34.8 CPU-minutes over three corners and finished. The 15 minutes
-  held no margin over the bench's own work under a full load. Fix: the model bench's time-out is 30 minutes, twice
-  its wall time under load, in signoff/lilsarcal.toml; the bench and its figures are unchanged. The run took 75
+  run of 402673f the same bench took 34.8 CPU-minutes over three corners and finished, as it did in that of
+  5bb12d4. The 15 minutes held no margin over the bench's own work under a full load. Fix: the model bench's
+  time-out is 30 minutes, twice its wall time under load, in signoff/lilsarcal.toml; the bench and its figures are unchanged. The run took 75
   minutes and 421.5 CPU-minutes; the other configurations passed (sar_comparator.toml, sar_trim.toml).
 - **Clean-clone sign-off of 928c368.** `.ci/run` on 8 cores with the model bench's 30-minute time-out, exit 0 in
   4226 s: lilsarcal.toml SIGNOFF OPEN in 4183 s (29 of 31 rows met, the two failures trim_ends_step and
   trim_ends_cover under their pending rows; faults 3 of 3), sar_comparator.toml and sar_trim.toml SIGNOFF PASS in
   205 s and 1178 s beside it; 69 minutes of sign-off wall time and 372.8 CPU-minutes sampled (converter 101.8,
   faults 38.7, standby 33.4, model 32.1, supply 30.4). The model took 13.2 minutes at most a run, inside its new
-  time-out. Every figure of the README's table reads the same as in the runs of 402673f and 5bb12d4 (codes 23 / 24,
-  Cp 46.83 fF, gain error 0.1716 %, supply 132.8 uA and standby 0.405 uA at tt, model DNL 0.6148 LSB at tt). The
-  rows took 2855 s and the fault runs 1326 s more, at a load average of 1-3 on the 8 cores: signoff ran the three
-  faults side by side with `-j 2` each, and the model's fault, the last left, ran its three corners two at a time
-  on two cores for most of those 22 minutes. Not mended: the share of cores a fault run gets is signoff's, and the
-  fault's row, model_dnl, is the check that must catch it.
+  time-out. The figures its report holds read as in the run of 5bb12d4 (codes 23 / 24, Cp 46.83 fF, gain error
+  0.1716 %, supply 132.8 uA and standby 0.405 uA at tt, model DNL 0.6148 LSB at tt), except the major-carry step,
+  0.334-0.356 mV over ten samples at tt against 0.340-0.360 mV, since trim_carry reads the flip from the ramp
+  (f1440f9). The rows took 2855 s and the fault runs 1326 s more; one-minute load averages of 2.5 and 1.1 were
+  read during the fault runs on the 8 cores. The model's fault ran its rows with `-j 2` (the command in its fault
+  folder), so its three corners ran two at a time. Not mended: the share of cores a fault run gets is signoff's,
+  and the fault's row, model_dnl, is the check that must catch it.
 - **CPU budget.** Budget a bench (or configuration) against the sampled CPU of the clean-clone run of 402673f
   (`.ci/run`, build/ci/cpu.txt, CPU-minutes of every process in the run's folders):
 

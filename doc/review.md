@@ -28,7 +28,7 @@ documentation folder. The D and P rows name their own runs. "Extracted" and mode
 | D1 | open, out of reach as drawn: three bias variants recorded; the step follows absolute temperature through the latch pair's I/gm | largest step at 125 C 0.488 / 0.541 / 0.466 mV at tt / ss_cold / ff_hot (limit 0.47), reach at -40 C 10.07 / 10.23 / 9.24 mV (limit 10) (trim_ends, extracted); at the crossings largest step 0.541 / 0.466 / 0.316 / 0.554 mV, reach 15.17 / 12.82 / 9.13 / 15.38 mV and major-carry step up to 0.488 / 0.400 / 0.312 / 0.488 mV (ss_hot / ff_1v7_hot / ss_cold_passives_low / ff_hot_passives_high), mean step 0.290 to 0.488 mV (1.68x, budget 1.27); I/gm 47.6 mV at 233 K against 69.0 mV at 398 K; variants 1.71x, 1.61-2.17x, 1.40x | trim_ends in the clean-clone sign-off run of 402673f; `make -j2 crossing-blocks CROSSING_BENCHES="cmp_trim trim_carry"` on commit ad0b931 (crossings record) |
 | D2 | fixed | standby 0.405 uA at tt with CLK running (clock driver 0.275, controller 0.121, comparator 0.005 uA; limit 1), 4.57 uA at ff_hot (sampler 3.36 uA); comparator with BEN low 0.45 / 0.10 / 190 nA; threshold shift of the first decision after 2 us off at most 1 uV; wake-up frame and a later frame read the same code at tt, ss_cold and ff_hot and in the five samples and at the four crossings (511 / 511) | standby, cmp_wake and the converter's wake-up frames (wake_up) in the clean-clone sign-off run of 402673f; `make crossing-converters` on a997652 (doc/crossings.md) |
 | D3 | next issue (the DAC and sampler drawn) | Cp 47.6-49.0 fF, gain error 0.149-0.213 % at the crossings (budget 0.16 %); 1.19 V reads 2 LSB high at ff, 1.7 V, 125 C (limit 2) | `make crossing-converters` on a997652 |
-| D4 | open: the sign-off misses 30 minutes and 220 CPU-minutes | clean-clone run of 928c368, exit 0: 70 minutes on 8 cores and 373 CPU-minutes, of which 22 minutes were the fault runs at a load of 1-3; run of 402673f: 74 minutes on 8 cores and 412 CPU-minutes sampled (aims 30 and 220): converter 116.5, faults 43.0, model 34.8, standby 33.1, supply 28.6 CPU-minutes; the supply, one run of 30.2 minutes, started 20 minutes in | CI log of the clean-clone run of 402673f; design notes, run time |
+| D4 | open: the sign-off misses 30 minutes and 220 CPU-minutes | clean-clone run of 928c368, exit 0: 70 minutes on 8 cores and 373 CPU-minutes, of which 22 minutes were the fault runs, the model's fault on two cores; run of 402673f: 74 minutes on 8 cores and 412 CPU-minutes sampled (aims 30 and 220): converter 116.5, faults 43.0, model 34.8, standby 33.1, supply 28.6 CPU-minutes; the supply, one run of 30.2 minutes, started 20 minutes in | CI log of the clean-clone run of 402673f; design notes, run time |
 | D5 | fixed | the model's header names the combined kit models and the MIM unit sigma it uses (0.129 % for a 3.5 um unit) | the model's header |
 | D6 | fixed | the converter, model, trim and sampler benches and the model runner import one module of helpers with one error type (benches/bench_lib.py) | the tree (commit fa82c39), `make test` |
 | D7 | fixed | the datasheet's results section says what the agreement model is built from and what it does not test | the datasheet |
