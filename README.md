@@ -99,8 +99,8 @@ the 0.5 LSB stretch row. Traced in scratch runs of the model (design notes, real
 curve changed, by under 0.08 mV a level with the trim bench's new flip read, and the worst of 100 draws moves as
 much with the seed (0.37-0.60 LSB on the old parameters, 0.37-0.62 on the new, seeds 1-3).
 
-Run times: the clean-clone runs of 402673f, 5bb12d4 and 928c368 took 74, 81 and 70 minutes on 8 cores and 412,
-427 and 373 CPU-minutes (CI's sampled CPU),
+Run times: the clean-clone runs of 402673f, 5bb12d4, 928c368 and f0baf95 took 74, 81, 70 and 67 minutes on 8
+cores and 412, 427, 373 and 362 CPU-minutes (CI's sampled CPU),
 against an aim of 30 minutes and 220 CPU-minutes; the design notes (run time) hold the budget table, bench by
 bench. The crossings (slow and hot, fast at 1.7 V and hot, and the crossed passives) are run by `make crossings`
 outside CI; their results, failures included, are in doc/crossings.md.

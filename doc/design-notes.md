@@ -534,7 +534,10 @@ says otherwise.
   (f1440f9). The rows took 2855 s and the fault runs 1326 s more; one-minute load averages of 2.5 and 1.1 were
   read during the fault runs on the 8 cores. The model's fault ran its rows with `-j 2` (the command in its fault
   folder), so its three corners ran two at a time. Not mended: the share of cores a fault run gets is signoff's,
-  and the fault's row, model_dnl, is the check that must catch it.
+  and the fault's row, model_dnl, is the check that must catch it. The clean-clone run of f0baf95 (records only
+  changed since) gave exit 0 in 3999 s: the same two failures under their pending rows, faults 3 of 3, the two
+  drawn blocks' configurations SIGNOFF PASS, the same major-carry range (0.334-0.356 mV), 65 minutes of sign-off
+  wall time and 362.1 CPU-minutes sampled (its rows 2608 s, its fault runs 1346 s).
 - **CPU budget.** Budget a bench (or configuration) against the sampled CPU of the clean-clone run of 402673f
   (`.ci/run`, build/ci/cpu.txt, CPU-minutes of every process in the run's folders):
 
