@@ -5,6 +5,9 @@ import sys
 USAGE = "usage: spice_ports.py NETLIST.json CELLS.spice PORTS.spice > sar_ctrl.spice"
 TOP = "sar_ctrl"
 SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
+# Estimated wire load of a net, for each pin it drives: the routed sar_ctrl's extracted wire capacitance over its
+# sink count, 1.86 fF on its signal nets and 1.92 fF on its clock trees (make ctrl-flow on this RTL, 6_final.spef)
+WIRE_FF_PER_SINK = 1.9
 
 
 def subckt_lines(path):
@@ -78,6 +81,7 @@ def main(argv):
         return net_name[bit]
 
     # CELLS
+    pins_on = {name: 1 for name in signal_ports}
     lines = [".subckt " + TOP]
     words = order[:]
     while words:
@@ -104,6 +108,14 @@ def main(argv):
         if unknown:
             sys.exit(f"{name}: pins {sorted(unknown)} are not on {kind}")
         lines.append(f"X{index} " + " ".join(nodes) + f" {kind}")
+        for pin, node in zip(pins_of[kind], nodes):
+            if pin not in SUPPLY and not node.startswith("open_"):
+                pins_on[node] = pins_on.get(node, 0) + 1
+
+    # WIRE LOADS
+    for index, (node, pins) in enumerate(sorted(pins_on.items())):
+        if pins > 1:
+            lines.append(f"Cwire{index} {node} VSS {WIRE_FF_PER_SINK * (pins - 1):.4g}f")
     lines.append(f".ends {TOP}")
     print("\n".join(lines))
 
