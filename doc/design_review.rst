@@ -216,3 +216,9 @@ of each, with its latest figure, is kept in the review status table of the docum
      - low
      - abs(C_k - lower bits - Cu) at most 0.1 Cu; the two limits files land with the DAC stage.
      - the DAC bench; signoff lock
+   * - J1
+     - The supply and standby benches simulated the controller's kit cells without junction areas or wiring, so
+       the logic's share read about half.
+     - medium
+     - Kit cells extracted from their layouts; 1.9 fF of wire a driven pin.
+     - supply and standby benches

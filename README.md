@@ -51,17 +51,19 @@ is off and the controller's clock is gated, so it draws well under 1 uA with CLK
 ## Results
 
 The comparator and the trim array are drawn (layout/, Magic) and every bench of signoff/lilsarcal.toml simulates
-their C-only extraction; the sampler, the DAC and the controller's cells stay schematic, the controller as its
-synthesised netlist of kit cells in the supply and standby benches. The figures below come from the clean-clone
-sign-off run of commit 5bb12d4 (`.ci/run`: lilsarcal.toml SIGNOFF OPEN, every failure in signoff/pending;
-sar_comparator.toml and sar_trim.toml SIGNOFF PASS); the supply, standby, converter and trim figures are the same
-in the run of 402673f, which differed only in CI's log and the pending records. The clean-clone run of 928c368
-(the model bench's time-out raised) gave the same figures wherever its report holds them (not the mean trim step),
-except the major-carry step, whose bench reads the flip from the ramp since f1440f9: that row is from 928c368.
+their C-only extraction; the sampler and the DAC stay schematic. In the supply and standby benches the controller
+is its synthesised netlist, each kit cell simulated as its own layout extracted (junction areas and the cell's
+wiring) and each net loaded with an estimated 1.9 fF of wire for every pin it drives; the buffers around it stay
+the kit's buf_2 netlist. The supply and standby figures below come from the clean-clone sign-off run of
+commit 560c578 (`.ci/run`: lilsarcal.toml SIGNOFF OPEN, every failure in signoff/pending; sar_comparator.toml and
+sar_trim.toml SIGNOFF PASS), and the other figures from the clean-clone run of 5bb12d4, which that run repeated
+wherever its report holds them, except the major-carry step, whose bench reads the flip from the ramp since
+f1440f9: that row is from 928c368.
 The model's figures are the worst of 100 seeded draws of the real-number model, fed by block simulations of the
 extracted comparator and trim at the same corner. signoff/pending lists what is not met, with its figures: the
 trim step and reach at -40 C and 125 C and at three of the four crossings, the centring of the calibration
-codes, the model's 0.5 LSB DNL stretch row at tt and the sign-off's time. The datasheet (doc/datasheet.md) has
+codes, the model's 0.5 LSB DNL stretch row at tt, the plan's 140 uA supply budget, the transistor-level
+controller's early SMP in the supply deck's second frame and the sign-off's time. The datasheet (doc/datasheet.md) has
 the pins, timing, power-down and curves.
 
 | figure | tt | ss_cold | ff_hot | limit | source |
@@ -87,10 +89,10 @@ the pins, timing, power-down and curves.
 | sampler Ron, largest / peak-to-peak (ohm) | 126 / 20 | 144 / 44 | 154 / 15 | 350 / 80 | schematic |
 | leakage into TOP in hold (nA) | 0.14 | 0.22 | 0.09 | 3 | schematic |
 | bootstrap device, largest voltage across two terminals (V) | 1.919 | 1.907 | 1.917 | 1.95 | schematic |
-| supply current converting, third frame after EN rises (uA) | 132.80 | | | 150 (plan 140) | extracted core, synthesised controller |
-| shares: comparator, controller, buffers, DAC drivers, sampler, clock driver (uA) | 117.95, 11.66, 1.25, 0.93, 0.74, 0.27 | | | | same run |
-| reference current (uA) | 19.39 | | | reported | same run |
-| supply current with EN low and CLK running (uA) | 0.405 | | 4.57 | 1 at tt | extracted core, synthesised controller |
+| supply current converting, third frame after EN rises (uA) | 147.82 | | | 150 (plan 140, missed) | extracted core and controller cells, run of 560c578 |
+| shares: comparator, controller, buffers, DAC drivers, sampler, clock driver (uA) | 117.97, 26.84, 1.24, 0.64, 0.75, 0.37 | | | | same run |
+| reference current (uA) | 19.44 | | | reported | same run |
+| supply current with EN low and CLK running (uA) | 0.615 | | 5.08 | 1 at tt | extracted core and controller cells, run of 560c578 |
 | controller bench failures, unknown outputs after reset | 0, 0 | | | 0 | RTL around the model in Icarus |
 | controller flow: violations, setup / hold slack (ns) | 0, 1.514 / 0.157 | | | 0, at least 0 | stock OpenROAD flow |
 
@@ -100,7 +102,8 @@ curve changed, by under 0.08 mV a level with the trim bench's new flip read, and
 much with the seed (0.37-0.60 LSB on the old parameters, 0.37-0.62 on the new, seeds 1-3).
 
 Run times: the clean-clone runs of 402673f, 5bb12d4, 928c368 and f0baf95 took 74, 81, 70 and 67 minutes on 8
-cores and 412, 427, 373 and 362 CPU-minutes (CI's sampled CPU),
+cores and 412, 427, 373 and 362 CPU-minutes (CI's sampled CPU), and that of 560c578, with the controller's cells
+extracted in the supply and standby decks, 92 minutes and 506 CPU-minutes,
 against an aim of 30 minutes and 220 CPU-minutes; the design notes (run time) hold the budget table, bench by
 bench. The crossings (slow and hot, fast at 1.7 V and hot, and the crossed passives) are run by `make crossings`
 outside CI; their results, failures included, are in doc/crossings.md.

@@ -3,8 +3,8 @@
 10-bit, 1 MS/s, single-ended SAR ADC hard macro in SKY130 with per-step comparator offset calibration.
 
 Every figure below names the run that made it and whether it comes from the real-number model, the schematic or
-the extracted layout (the comparator and the trim array are drawn; the sampler, the DAC and the controller's cells
-stay schematic). Rows that are not met stand in signoff/pending with their figures.
+the extracted layout (the comparator and the trim array are drawn; the sampler and the DAC stay schematic, and the
+controller's kit cells are simulated as their own layouts extracted, with an estimated wire load on every net). Rows that are not met stand in signoff/pending with their figures.
 
 ## Features
 
@@ -157,29 +157,32 @@ valid at the start of the second.
 
 | figure | value | source |
 |---|---|---|
-| supply current with EN low and CLK running, tt (uA) | 0.405 | standby bench, tt, extracted comparator and trim, synthesised controller (clean-clone sign-off run of 402673f) |
-| of which the clock pin's driver, controller, comparator (uA) | 0.275, 0.121, 0.005 | same run |
-| the same at ff_hot (uA) | 4.57 (sampler leakage 3.36) | same bench at ff_hot, same run |
+| supply current with EN low and CLK running, tt (uA) | 0.615 | standby bench, tt, extracted comparator and trim, synthesised controller with its cells extracted (clean-clone sign-off run of 560c578) |
+| of which the clock pin's driver, controller, comparator (uA) | 0.374, 0.232, 0.005 | same run |
+| the same at ff_hot (uA) | 5.08 (sampler leakage 3.36) | same bench at ff_hot, same run |
 | comparator alone, BEN low (nA) | 0.45 / 0.10 / 191 at tt / ss_cold / ff_hot | cmp_wake, extracted, same run |
 | threshold shift of the comparator's first decision after 2 us off (mV) | 0.001 / 0.001 / 0 | cmp_wake, extracted, same run (one 1 uV step of its search) |
 | first frame after 2.07 us with EN low and a later frame, input at code 511.5 | 511 and 511 at tt, ss_cold, ff_hot and in five mismatch samples | converter bench, extracted, same run; also at the four crossings (crossings record) |
 | bias enable to first decision | 4.5 CLK cycles | controller RTL (ctrl_bench) |
 
 The standby figure includes the driver of the clock pin on the macro's VDD, as the chip's clock tree will be. The
-controller is simulated as its synthesised netlist, without the clock tree that the flow adds. CLK's only sink is
+controller is simulated as its synthesised netlist, each kit cell as its own layout extracted and each net with
+1.9 fF of estimated wire for every pin it drives (the routed controller's wire capacitance over its sink count),
+without the clock tree that the flow adds. CLK's only sink is
 the first clock gate, and the routed controller has no tree buffer on CLK (`make ctrl-flow`), so no buffer of
 the tree switches in standby; the tree's buffers on the gated clocks switch while converting, which the supply
 figures do not hold.
 
 ## Results
 
-Figures of the clean-clone sign-off run of commit 5bb12d4 (`.ci/run`: `signoff run signoff/lilsarcal.toml` SIGNOFF
-OPEN, every failure in signoff/pending; `signoff/sar_comparator.toml` and `signoff/sar_trim.toml` SIGNOFF PASS), one
-run at each corner unless samples are named; the run of 402673f gave the same supply, standby, converter and trim
-figures, and the run of 928c368 the same figures wherever its report holds them (not the mean trim step), except
-the major-carry step, whose bench reads the flip from the ramp since f1440f9: that row is from 928c368.
+Supply and standby figures of the clean-clone sign-off run of commit 560c578 (`.ci/run`: `signoff run
+signoff/lilsarcal.toml` SIGNOFF OPEN, every failure in signoff/pending; `signoff/sar_comparator.toml` and
+`signoff/sar_trim.toml` SIGNOFF PASS), the others of the clean-clone run of 5bb12d4, which that run repeated
+wherever its report holds them, one run at each corner unless samples are named, except the major-carry step,
+whose bench reads the flip from the ramp since f1440f9: that row is from 928c368.
 "Extracted": the transistor benches simulate the drawn comparator and trim array from their C-only extraction,
-with the sampler, the DAC and the logic's cells as schematics. "Model": the real-number model (Icarus
+with the sampler and the DAC as schematics, and in the supply and standby benches the controller's kit cells as
+their own layouts extracted. "Model": the real-number model (Icarus
 and Verilator, identical figures) fed by block simulations of the extracted comparator and trim at the same
 corner, worst of 100 seeded draws of mismatch and noise, each calibrated with noisy decisions.
 
@@ -206,10 +209,10 @@ corner, worst of 100 seeded draws of mismatch and noise, each calibrated with no
 | sampler Ron, largest / peak-to-peak (ohm) | 126 / 20 | 144 / 44 | 154 / 15 | 350 / 80 | schematic |
 | leakage into TOP in hold (nA) | 0.14 | 0.22 | 0.09 | 3 | schematic |
 | bootstrap device, largest voltage across two terminals (V) | 1.919 | 1.907 | 1.917 | 1.95 | schematic |
-| supply current converting, third frame after EN rises (uA) | 132.80 | | | 150 (plan 140) | extracted core, synthesised controller |
-| shares: comparator, controller, buffers, DAC drivers, sampler, clock driver (uA) | 117.95, 11.66, 1.25, 0.93, 0.74, 0.27 | | | | same run |
-| reference current (uA) | 19.39 | | | reported | same run |
-| supply current with EN low and CLK running (uA) | 0.405 | | 4.57 | 1 at tt | extracted core, synthesised controller |
+| supply current converting, third frame after EN rises (uA) | 147.82 | | | 150 (plan 140, missed) | extracted core and controller cells, run of 560c578 |
+| shares: comparator, controller, buffers, DAC drivers, sampler, clock driver (uA) | 117.97, 26.84, 1.24, 0.64, 0.75, 0.37 | | | | same run |
+| reference current (uA) | 19.44 | | | reported | same run |
+| supply current with EN low and CLK running (uA) | 0.615 | | 5.08 | 1 at tt | extracted core and controller cells, run of 560c578 |
 | controller bench failures, unknown outputs after reset | 0, 0 | | | 0 | RTL around the model in Icarus |
 | controller flow: violations, setup / hold slack (ns) | 0, 1.514 / 0.157 | | | 0, at least 0 | stock OpenROAD flow |
 

@@ -570,6 +570,11 @@ says otherwise.
   core with half its transistors in kit cells) and the gate-level controller in the supply and standby decks are
   most of what is left; the 30-minute wall also needs the supply to start first, which signoff's order of runs
   does not give.
+- **Controller cells extracted (run of 560c578).** The clean-clone run of 560c578 took 92 minutes on 8 cores and
+  505.8 CPU-minutes sampled (rows 4048 s, fault runs 1465 s): supply 54.4 CPU-minutes (one run of 58.3 minutes,
+  time-out 100), standby 57.7 (two runs of 30 minutes, time-out 80, started after the locked rows' runs),
+  converter 137.6, faults 42.7, model 40.3. The extracted cells roughly doubled the supply's and standby's runs;
+  the table above is not yet re-based on this run.
 - **Step ceilings of cmp_wake and cmp_memory (not taken).** Scratch copies of the decks on cc32018, extracted
   comparator and trim, `signoff sim` at tt on one core each. cmp_wake spends most of its 16 transients in the
   2 us with the bias off at the 0.5 ns ceiling (328 s of CPU a run). At a 5 ns ceiling the run took 76 s, but the
@@ -637,6 +642,28 @@ says otherwise.
   trim gate and the strobe; trim gate 60; CLK 2 to 1. Controller VDD, second conversion frame (ngspice -b, gate-level
   controller alone, scratch deck, tt, 14 MHz, tran 1n, bypass=1): 22.73 uA at a997652, 11.70 uA at 010e5e5. make
   ctrl-flow at 010e5e5: 0 violations, 1.514 / 0.157 ns; at a997652 CLK also fed 11 delay clkbuf_4 to the strobe.
+- **Supply figures without the cells' junction areas.** The supply and standby decks took the controller's cells
+  from the kit's SPICE netlists, which carry no drain or source areas and no wiring, and put no wire load between
+  the cells: the controller read 11.66 uA of a 132.80 uA supply and 0.121 uA of a 0.405 uA standby at tt. Fix:
+  every kit cell of the controller, and the output loads, simulated as its own layout extracted (signoff's
+  `parasitics = "c"` in signoff/lilsarcal.toml), and 1.9 fF of wire on each net for every pin it drives, the
+  routed controller's extracted wire capacitance over its sink count (6_final.spef of make ctrl-flow: 1.86 fF a
+  sink on 741 signal nets, 1.92 fF on the clock trees; the kit's Liberty wire-load table gives 0.33 fF for one
+  sink). Supply 147.82 uA (controller 26.84 uA), standby 0.615 uA (clock driver 0.374, controller 0.232 uA), tt,
+  clean-clone sign-off run of 560c578; the runs take 56 and 40 minutes at tt. Open: the plan's 140 uA.
+- **The second frame's SMP rises a cycle early at transistor level (open).** In a scratch deck of the
+  gate-level controller alone (tt, DEC toggling each cycle, kit plain cells and extracted cells alike) SMP rose at
+  3.52, 17.52 and 30.53 clock periods, against 3.5, 17.5 and 31.5 in the RTL and in the synthesised netlist under
+  Icarus with the same inputs. Cause, a hold race: one dlclkp_1 drives gclk to 47 flip-flops with no tree, a
+  1.1 ns rise, and at the edge into bit cycle 10 smp_track's D (frame_done's new value once the cycle counter
+  reads 13) moves 1.35 ns after gclk's mid-rail crossing, in frame 1 and frame 2 alike within 5 ps; the flip-flop
+  missed it in frame 1 and took it in frame 2. The supply deck shows the same early rise (third frame measured
+  from 2.181 us). The routed controller has its tree and hold buffers (hold slack 0.157 ns); the bench's netlist
+  has neither. Not mended.
+- **Clock gate pulses in idle with buf_2 extracted (open).** With the kit's buf_2 extracted too (the clock pin's
+  driver, the 21 control buffers, bench drivers), the standby deck's gclk carried full pulses at irregular cycles
+  with clock_on held at 0 V (standby 6.07 uA, controller 5.64 uA, tt, scratch run). The gate alone with the same
+  driver and 190 fF of load did not pulse in 70 cycles. buf_2 stays the kit's netlist until this is traced.
 
 ## Real-number model
 

@@ -22,20 +22,21 @@ documentation folder. The D and P rows name their own runs. "Extracted" and mode
 | L1 | fixed | threshold spread over vprev -0.6 to +0.6 V: 0.012 / 0.010 / 0.090 mV extracted (tt / ss_cold / ff_hot; row cmp_memory, 0.2 mV), 0.003-0.078 mV at the crossings; 1.83 / 1.32 / 2.08 mV before the fix | cmp_memory, clean-clone sign-off run of 33d85f0 and `make crossings` |
 | L2 | fixed | largest error 1 / 1 / 1 LSB extracted; each conversion prints its sampling error (at most 1.18 mV) and end residue; gain error 0.206 % at ff_hot against the 0.16 % budget (missed, R1) | converter bench, clean-clone sign-off run of 33d85f0 |
 | L3 | fixed at the three corners, open at the crossings | largest step 0.40 / 0.37 / 0.46 mV, reach 11.56 / 10.29 / 13.04 mV extracted; mean step 0.330 mV at ss_cold to 0.416 mV at ff_hot (spread 1.26, budget 1.27); trim DNL 11-13 %; met after the preamplifier change and 16 um latch capacitors (five attempts in the design notes); the crossings miss (R3) | cmp_trim, clean-clone sign-off run of 33d85f0 |
-| L4 | fixed | clean-clone run of 402673f: of 132.80 uA over the third frame, comparator 117.95, controller 11.66, buffers 1.25, DAC drivers 0.93, sampler 0.74, clock driver 0.27 uA; earlier, of 134.3 uA over the first frame: comparator 114.3, controller 17.2, buffers 1.2, sampler 0.7, DAC drivers 0.5, trim 0.3 uA; the comparator's preamplifier runs at twice the current for noise (R2) | supply bench, clean-clone sign-off run of 33d85f0 |
+| L4 | fixed | clean-clone run of 560c578, the controller's cells extracted: of 147.82 uA over the third frame, comparator 117.97, controller 26.84, buffers 1.24, DAC drivers 0.64, sampler 0.75, clock driver 0.37 uA; earlier, of 134.3 uA over the first frame: comparator 114.3, controller 17.2, buffers 1.2, sampler 0.7, DAC drivers 0.5, trim 0.3 uA; the comparator's preamplifier runs at twice the current for noise (R2) | supply bench, clean-clone sign-off run of 560c578 |
 | L5 | fixed | largest voltage across two terminals of a bootstrap device 1.919 / 1.907 / 1.917 V (limit 1.95): the switch onto TOP and MNB6 in isolated p-wells on the bottom plate, MNB7's well on gate_c, slower phase edges | sampler bench (sampler_soa), clean-clone sign-off run of 33d85f0 |
 | L6 | fixed | one documentation folder, doc/ | the tree |
 | D1 | open, out of reach as drawn: three bias variants recorded; the step follows absolute temperature through the latch pair's I/gm | largest step at 125 C 0.488 / 0.541 / 0.466 mV at tt / ss_cold / ff_hot (limit 0.47), reach at -40 C 10.07 / 10.23 / 9.24 mV (limit 10) (trim_ends, extracted); at the crossings largest step 0.541 / 0.466 / 0.316 / 0.554 mV, reach 15.17 / 12.82 / 9.13 / 15.38 mV and major-carry step up to 0.488 / 0.400 / 0.312 / 0.488 mV (ss_hot / ff_1v7_hot / ss_cold_passives_low / ff_hot_passives_high), mean step 0.290 to 0.488 mV (1.68x, budget 1.27); I/gm 47.6 mV at 233 K against 69.0 mV at 398 K; variants 1.71x, 1.61-2.17x, 1.40x | trim_ends in the clean-clone sign-off run of 402673f; `make -j2 crossing-blocks CROSSING_BENCHES="cmp_trim trim_carry"` on commit ad0b931 (crossings record) |
-| D2 | fixed | standby 0.405 uA at tt with CLK running (clock driver 0.275, controller 0.121, comparator 0.005 uA; limit 1), 4.57 uA at ff_hot (sampler 3.36 uA); comparator with BEN low 0.45 / 0.10 / 190 nA; threshold shift of the first decision after 2 us off at most 1 uV; wake-up frame and a later frame read the same code at tt, ss_cold and ff_hot and in the five samples and at the four crossings (511 / 511) | standby, cmp_wake and the converter's wake-up frames (wake_up) in the clean-clone sign-off run of 402673f; `make crossing-converters` on a997652 (doc/crossings.md) |
+| D2 | fixed | standby 0.615 uA at tt with CLK running, the controller's cells extracted (clock driver 0.374, controller 0.232, comparator 0.005 uA; limit 1; run of 560c578), 5.08 uA at ff_hot (sampler 3.36 uA); comparator with BEN low 0.45 / 0.10 / 190 nA; threshold shift of the first decision after 2 us off at most 1 uV; wake-up frame and a later frame read the same code at tt, ss_cold and ff_hot and in the five samples and at the four crossings (511 / 511) | standby, cmp_wake and the converter's wake-up frames (wake_up) in the clean-clone sign-off run of 402673f; `make crossing-converters` on a997652 (doc/crossings.md) |
 | D3 | next issue (the DAC and sampler drawn) | Cp 47.6-49.0 fF, gain error 0.149-0.213 % at the crossings (budget 0.16 %); 1.19 V reads 2 LSB high at ff, 1.7 V, 125 C (limit 2) | `make crossing-converters` on a997652 |
 | D4 | open: the sign-off misses 30 minutes and 220 CPU-minutes | clean-clone run of 928c368, exit 0: 70 minutes on 8 cores and 373 CPU-minutes, of which 22 minutes were the fault runs, the model's fault on two cores; run of 402673f: 74 minutes on 8 cores and 412 CPU-minutes sampled (aims 30 and 220): converter 116.5, faults 43.0, model 34.8, standby 33.1, supply 28.6 CPU-minutes; the supply, one run of 30.2 minutes, started 20 minutes in | CI log of the clean-clone run of 402673f; design notes, run time |
 | D5 | fixed | the model's header names the combined kit models and the MIM unit sigma it uses (0.129 % for a 3.5 um unit) | the model's header |
 | D6 | fixed | the converter, model, trim and sampler benches and the model runner import one module of helpers with one error type (benches/bench_lib.py) | the tree (commit fa82c39), `make test` |
 | D7 | fixed | the datasheet's results section says what the agreement model is built from and what it does not test | the datasheet |
 | D8 | next issue | model code less transistor code 1 LSB at every corner (CI) and crossing; step 1's code one below steps 2-10 at three of the four crossings (26 / 27, 20 / 21, and 26 against 26-27), equal at ff, 1.7 V, 125 C (24 / 24) | converter in the clean-clone sign-off run of 402673f; `make crossing-converters` on a997652 |
-| P1 | fixed | sequencer behind one kit clock gate and the trim registers behind a second; CLK's only sink is the first gate; standby 0.405 uA at tt with CLK running (clock driver 0.275, controller 0.121, comparator 0.005 uA; limit 1), 4.57 uA at ff_hot (sampler 3.36 uA) with CLK running and the clock pin's driver on VDD; controller share of the converting supply 11.63 uA against 22.98 uA with one gate; ctrl_bench's cases from idle pass (failures 0); flow 0 violations, setup 1.514 ns, hold 0.157 ns | supply (`signoff sim`, tt, 50042b6) and standby; ctrl_bench, ctrl_flow in the clean-clone sign-off run of 402673f |
+| P1 | fixed | sequencer behind one kit clock gate and the trim registers behind a second; CLK's only sink is the first gate; standby 0.615 uA at tt with CLK running (clock driver 0.374, controller 0.232, comparator 0.005 uA; limit 1; run of 560c578, the controller's cells extracted), 5.08 uA at ff_hot (sampler 3.36 uA), with the clock pin's driver on VDD; controller share of the converting supply 11.63 uA against 22.98 uA with one gate, with the kit's plain cell netlists; ctrl_bench's cases from idle pass (failures 0); flow 0 violations, setup 1.514 ns, hold 0.157 ns | supply (`signoff sim`, tt, 50042b6) and standby; ctrl_bench, ctrl_flow in the clean-clone sign-off run of 402673f |
 | P2 | part fixed, rest next issue | the unit count skips dummy units with both plates on one net and refuses a floating top plate (tests); one error type for the benches; the faults move into the layout scripts when the DAC is drawn | tests/test_model_bench.py; the tree |
-| P3 | fixed | supply over the third frame 132.80 uA at tt (first frame 123.81 uA; limit 150, plan 140) (first frame printed beside it); the wake-up conversion at code 511.5 after 2.07 us with EN low reads as a later frame at the three corners and the four crossings | supply and converter in the clean-clone sign-off run of 402673f; `make crossing-converters` |
+| P3 | fixed | supply over the third frame 147.82 uA at tt (first frame 138.69 uA; limit 150, plan 140, missed; run of 560c578, the controller's cells extracted); the wake-up conversion at code 511.5 after 2.07 us with EN low reads as a later frame at the three corners and the four crossings | supply and converter in the clean-clone sign-off run of 402673f; `make crossing-converters` |
 | P4 | fixed | trim_ends measures codes 0-3, 15-16, 31-32, 47-48 and 60-63; on the comparator before the power-down it read 0.542 mV at ss_cold, 125 C, after it 0.55 mV, both failing as the plan expected | `signoff sim signoff/lilsarcal.toml trim_ends` (design notes, run time) |
 | P5 | open | a budget for every bench and configuration summing to 220 CPU-minutes; 412.3 sampled, no bench within its budget yet | the CPU budget table of the design notes; CI log |
 | P6 | next issue | the layout-DNL line and the DAC's and sampler's limits files land with the DAC stage | — |
+| J1 | fixed | supply 147.82 uA at tt (controller 26.84 uA; limit 150, plan 140 missed), standby 0.615 uA (controller 0.232 uA), the controller's kit cells extracted and 1.9 fF of wire a driven pin; 132.80 and 0.405 uA before | supply and standby, clean-clone sign-off run of 560c578 |
