@@ -222,3 +222,9 @@ of each, with its latest figure, is kept in the review status table of the docum
      - medium
      - Kit cells extracted from their layouts; 1.9 fF of wire a driven pin.
      - supply and standby benches
+   * - J2
+     - The README and datasheet claimed more than their runs: SNDR without the sampler's tracking error, the
+       sampler's rating after small steps only, what the supply figures hold, and no source impedance for VCAL.
+     - low
+     - Each condition stated in its table row.
+     - the README and the datasheet

@@ -36,7 +36,7 @@ is off and the controller's clock is gated, so it draws well under 1 uA with CLK
 |---|---|---|
 | VDD, VSS | supply | 1.7-1.9 V supply and ground |
 | VIN | analog in | input, 0 to 1.2 V |
-| VCAL | analog in | 0.6 V level sampled during calibration |
+| VCAL | analog in | 0.6 V level sampled during calibration, from a source of 500 ohm or less |
 | VREF | analog in | 1.2 V reference |
 | IBIAS | analog in | 10 uA bias current into the macro |
 | CLK | in | 14 MHz clock; a conversion takes 14 cycles |
@@ -60,11 +60,11 @@ sar_trim.toml SIGNOFF PASS), and the other figures from the clean-clone run of 5
 wherever its report holds them, except the major-carry step, whose bench reads the flip from the ramp since
 f1440f9: that row is from 928c368.
 The model's figures are the worst of 100 seeded draws of the real-number model, fed by block simulations of the
-extracted comparator and trim at the same corner. signoff/pending lists what is not met, with its figures: the
-trim step and reach at -40 C and 125 C and at three of the four crossings, the centring of the calibration
-codes, the model's 0.5 LSB DNL stretch row at tt, the plan's 140 uA supply budget, the transistor-level
-controller's early SMP in the supply deck's second frame and the sign-off's time. The datasheet (doc/datasheet.md) has
-the pins, timing, power-down and curves.
+extracted comparator and trim at the same corner. signoff/pending lists what is not met, with its figures: the trim
+step and reach at -40 C and 125 C and at three of the four crossings, the centring of the calibration codes, the
+model's 0.5 LSB DNL stretch row at tt, the plan's 140 uA supply budget, the sampler's rating after a full-scale
+step, the transistor-level controller's early SMP in the supply deck's second frame and the sign-off's time. The
+datasheet (doc/datasheet.md) has the pins, timing, power-down and curves.
 
 | figure | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|
@@ -76,7 +76,7 @@ the pins, timing, power-down and curves.
 | Cp on TOP (fF) and gain error (%) | 46.83, 0.172 | 48.33, 0.151 | 47.75, 0.207 | budget 0.16 % | extracted |
 | DNL after calibration (LSB) | 0.61 | 0.37 | 0.45 | 0.7 | model |
 | INL after calibration, endpoint (LSB) | 0.60 | 0.35 | 0.47 | 1.0 | model |
-| SNDR, 1024-point sine near Nyquist (dB) | 60.03 | 60.14 | 59.12 | 54 | model |
+| SNDR, 1024-point sine at -0.5 dBFS near Nyquist (dB), an upper bound: the model leaves out the sampler's tracking error, most of all at ss_cold | 60.03 | 60.14 | 59.12 | 54 | model |
 | Icarus and Verilator identical, draw by draw | yes | yes | yes | | model |
 | comparator offset sigma, 30 samples (mV) | 1.58 | 1.64 | 1.56 | 2.5 | extracted |
 | comparator memory, threshold spread over VREF +- 0.6 V (mV) | 0.008 | 0.063 | 0.090 | 0.2 | extracted |
@@ -88,13 +88,16 @@ the pins, timing, power-down and curves.
 | comparator noise, preamplifier (mV rms) | | | 0.100 | 0.47 | .noise estimate, extracted |
 | sampler Ron, largest / peak-to-peak (ohm) | 126 / 20 | 144 / 44 | 154 / 15 | 350 / 80 | schematic |
 | leakage into TOP in hold (nA) | 0.14 | 0.22 | 0.09 | 3 | schematic |
-| bootstrap device, largest voltage across two terminals (V) | 1.919 | 1.907 | 1.917 | 1.95 | schematic |
-| supply current converting, third frame after EN rises (uA) | 147.82 | | | 150 (plan 140, missed) | extracted core and controller cells, run of 560c578 |
+| bootstrap device, largest voltage across two terminals, input moving 100 mV between samples (V) | 1.919 | 1.907 | 1.917 | 1.95 | schematic |
+| supply current converting, VDD pin without the 10 uA into IBIAS and the reference current, VIN = 0.3 V, trim codes at 32, third frame after EN rises (uA) | 147.82 | | | 150 (plan 140, missed) | extracted core and controller cells, run of 560c578 |
 | shares: comparator, controller, buffers, DAC drivers, sampler, clock driver (uA) | 117.97, 26.84, 1.24, 0.64, 0.75, 0.37 | | | | same run |
-| reference current (uA) | 19.44 | | | reported | same run |
-| supply current with EN low and CLK running (uA) | 0.615 | | 5.08 | 1 at tt | extracted core and controller cells, run of 560c578 |
+| reference current, VIN = 0.3 V, trim codes at 32; changes with the input code (uA) | 19.44 | | | reported | same run |
+| supply current with EN low and CLK running, VDD pin without the 10 uA into IBIAS and the reference current, VIN = 0.3 V, trim codes at 32, the clock pin's driver (a kit buf_2) included (uA) | 0.615 | | 5.08 | 1 at tt | extracted core and controller cells, run of 560c578 |
 | controller bench failures, unknown outputs after reset | 0, 0 | | | 0 | RTL around the model in Icarus |
 | controller flow: violations, setup / hold slack (ns) | 0, 1.514 / 0.157 | | | 0, at least 0 | stock OpenROAD flow |
+
+A full-scale input step between samples takes the switch onto TOP above 1.95 V, and XMN8A, XMN9 and XMN10A exceed
+1.95 V drain to source at 1.9 V, so both fail that rating (signoff/pending).
 
 The model's DNL at tt rose from 0.40 LSB (sign-off run of 33d85f0) to 0.61 LSB, within its 0.7 LSB limit and above
 the 0.5 LSB stretch row. Traced in scratch runs of the model (design notes, real-number model): only the trim

@@ -23,7 +23,7 @@ controller's kit cells are simulated as their own layouts extracted, with an est
 |---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V supply and ground |
 | VIN | analog in | input, 0 to 1.2 V, from a source of 500 ohm or less |
-| VCAL | analog in | 0.6 V level, sampled during calibration |
+| VCAL | analog in | 0.6 V level, sampled during calibration, from a source of 500 ohm or less |
 | VREF | analog in | 1.2 V reference, from a buffer of 20 ohm or less |
 | IBIAS | analog in | 10 uA bias current into the macro |
 | CLK | in | 14 MHz clock |
@@ -104,7 +104,8 @@ TRIM_WDATA to restore them without calibrating; writes during calibration are ig
     wrong way; the search then ends up to about a step away from the best code. With the binary search's own
     quantisation this leaves a residual offset of a few tenths of an LSB a step, which the model gives as DNL.
   - Sampling error: the sampler's charge injection and its lag against VIN vary with VIN; calibration removes only
-    their value at VCAL.
+    their value at VCAL. The model takes this error from DC inputs and omits its growth with the input's slope,
+    which sets the SNDR near Nyquist at the slow cold corner.
 
 ## When to calibrate again
 
@@ -157,7 +158,7 @@ valid at the start of the second.
 
 | figure | value | source |
 |---|---|---|
-| supply current with EN low and CLK running, tt (uA) | 0.615 | standby bench, tt, extracted comparator and trim, synthesised controller with its cells extracted (clean-clone sign-off run of 560c578) |
+| supply current with EN low and CLK running, tt, VDD pin without the 10 uA into IBIAS, VIN = 0.3 V, trim codes at 32, the clock pin's driver (a kit buf_2) included (uA) | 0.615 | standby bench, tt, extracted comparator and trim, synthesised controller with its cells extracted (clean-clone sign-off run of 560c578) |
 | of which the clock pin's driver, controller, comparator (uA) | 0.374, 0.232, 0.005 | same run |
 | the same at ff_hot (uA) | 5.08 (sampler leakage 3.36) | same bench at ff_hot, same run |
 | comparator alone, BEN low (nA) | 0.45 / 0.10 / 191 at tt / ss_cold / ff_hot | cmp_wake, extracted, same run |
@@ -196,7 +197,7 @@ corner, worst of 100 seeded draws of mismatch and noise, each calibrated with no
 | Cp on TOP (fF) and gain error (%) | 46.83, 0.172 | 48.33, 0.151 | 47.75, 0.207 | budget 0.16 % | extracted |
 | DNL after calibration (LSB) | 0.61 | 0.37 | 0.45 | 0.7 | model |
 | INL after calibration, endpoint (LSB) | 0.60 | 0.35 | 0.47 | 1.0 | model |
-| SNDR, 1024-point sine near Nyquist (dB) | 60.03 | 60.14 | 59.12 | 54 | model |
+| SNDR, 1024-point sine at -0.5 dBFS near Nyquist (dB), an upper bound: the model leaves out the sampler's tracking error, most of all at ss_cold | 60.03 | 60.14 | 59.12 | 54 | model |
 | Icarus and Verilator identical, draw by draw | yes | yes | yes | | model |
 | comparator offset sigma, 30 samples (mV) | 1.58 | 1.64 | 1.56 | 2.5 | extracted |
 | comparator memory, threshold spread over VREF +- 0.6 V (mV) | 0.008 | 0.063 | 0.090 | 0.2 | extracted |
@@ -208,13 +209,16 @@ corner, worst of 100 seeded draws of mismatch and noise, each calibrated with no
 | comparator noise, preamplifier (mV rms) | | | 0.100 | 0.47 | .noise estimate, extracted |
 | sampler Ron, largest / peak-to-peak (ohm) | 126 / 20 | 144 / 44 | 154 / 15 | 350 / 80 | schematic |
 | leakage into TOP in hold (nA) | 0.14 | 0.22 | 0.09 | 3 | schematic |
-| bootstrap device, largest voltage across two terminals (V) | 1.919 | 1.907 | 1.917 | 1.95 | schematic |
-| supply current converting, third frame after EN rises (uA) | 147.82 | | | 150 (plan 140, missed) | extracted core and controller cells, run of 560c578 |
+| bootstrap device, largest voltage across two terminals, input moving 100 mV between samples (V) | 1.919 | 1.907 | 1.917 | 1.95 | schematic |
+| supply current converting, VDD pin without the 10 uA into IBIAS and the reference current, VIN = 0.3 V, trim codes at 32, third frame after EN rises (uA) | 147.82 | | | 150 (plan 140, missed) | extracted core and controller cells, run of 560c578 |
 | shares: comparator, controller, buffers, DAC drivers, sampler, clock driver (uA) | 117.97, 26.84, 1.24, 0.64, 0.75, 0.37 | | | | same run |
-| reference current (uA) | 19.44 | | | reported | same run |
-| supply current with EN low and CLK running (uA) | 0.615 | | 5.08 | 1 at tt | extracted core and controller cells, run of 560c578 |
+| reference current, VIN = 0.3 V, trim codes at 32; changes with the input code (uA) | 19.44 | | | reported | same run |
+| supply current with EN low and CLK running, VDD pin without the 10 uA into IBIAS and the reference current, VIN = 0.3 V, trim codes at 32, the clock pin's driver (a kit buf_2) included (uA) | 0.615 | | 5.08 | 1 at tt | extracted core and controller cells, run of 560c578 |
 | controller bench failures, unknown outputs after reset | 0, 0 | | | 0 | RTL around the model in Icarus |
 | controller flow: violations, setup / hold slack (ns) | 0, 1.514 / 0.157 | | | 0, at least 0 | stock OpenROAD flow |
+
+A full-scale input step between samples takes the switch onto TOP above 1.95 V, and XMN8A, XMN9 and XMN10A exceed
+1.95 V drain to source at 1.9 V, so both fail that rating (signoff/pending).
 
 The row "model against transistors" (model_agree) compares the transistor codes with a model built from the
 converter bench's own transient at the same corner: Ctot / Cu and Cu from its first conversion, each
