@@ -63,7 +63,7 @@ The model's figures are the worst of 100 seeded draws of the real-number model, 
 extracted comparator and trim at the same corner. signoff/pending lists what is not met, with its figures: the trim
 step and reach at -40 C and 125 C and at three of the four crossings, the centring of the calibration codes, the
 model's 0.5 LSB DNL stretch row at tt, the plan's 140 uA supply budget, the sampler's rating after a full-scale
-step, the transistor-level controller's early SMP in the supply deck's second frame and the sign-off's time. The
+step, the short first frame of the transistor-level controller in the supply deck and the sign-off's time. The
 datasheet (doc/datasheet.md) has the pins, timing, power-down and curves.
 
 | figure | tt | ss_cold | ff_hot | limit | source |
@@ -98,6 +98,8 @@ datasheet (doc/datasheet.md) has the pins, timing, power-down and curves.
 
 A full-scale input step between samples takes the switch onto TOP above 1.95 V, and XMN8A, XMN9 and XMN10A exceed
 1.95 V drain to source at 1.9 V, so both fail that rating (signoff/pending).
+At the supply deck's 2 ns step the gate-level controller's first frame after EN rises has three sampling cycles,
+not four; the averaged third frame is a regular one (signoff/pending, supply_frame_timing).
 
 The model's DNL at tt rose from 0.40 LSB (sign-off run of 33d85f0) to 0.61 LSB, within its 0.7 LSB limit and above
 the 0.5 LSB stretch row. Traced in scratch runs of the model (design notes, real-number model): only the trim

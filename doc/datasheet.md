@@ -219,6 +219,8 @@ corner, worst of 100 seeded draws of mismatch and noise, each calibrated with no
 
 A full-scale input step between samples takes the switch onto TOP above 1.95 V, and XMN8A, XMN9 and XMN10A exceed
 1.95 V drain to source at 1.9 V, so both fail that rating (signoff/pending).
+At the supply deck's 2 ns step the gate-level controller's first frame after EN rises has three sampling cycles,
+not four; the averaged third frame is a regular one (signoff/pending, supply_frame_timing).
 
 The row "model against transistors" (model_agree) compares the transistor codes with a model built from the
 converter bench's own transient at the same corner: Ctot / Cu and Cu from its first conversion, each

@@ -651,19 +651,22 @@ says otherwise.
   sink on 741 signal nets, 1.92 fF on the clock trees; the kit's Liberty wire-load table gives 0.33 fF for one
   sink). Supply 147.82 uA (controller 26.84 uA), standby 0.615 uA (clock driver 0.374, controller 0.232 uA), tt,
   clean-clone sign-off run of 560c578; the runs take 56 and 40 minutes at tt. Open: the plan's 140 uA.
-- **The second frame's SMP rises a cycle early at transistor level (open).** In a scratch deck of the
-  gate-level controller alone (tt, DEC toggling each cycle, kit plain cells and extracted cells alike) SMP rose at
-  3.52, 17.52 and 30.53 clock periods, against 3.5, 17.5 and 31.5 in the RTL and in the synthesised netlist under
-  Icarus with the same inputs. Cause, a hold race: one dlclkp_1 drives gclk to 47 flip-flops with no tree, a
-  1.1 ns rise, and at the edge into bit cycle 10 smp_track's D (frame_done's new value once the cycle counter
-  reads 13) moves 1.35 ns after gclk's mid-rail crossing, in frame 1 and frame 2 alike within 5 ps; the flip-flop
-  missed it in frame 1 and took it in frame 2. The supply deck shows the same early rise (third frame measured
-  from 2.181 us). The routed controller has its tree and hold buffers (hold slack 0.157 ns); the bench's netlist
-  has neither. Not mended.
+- **The gate-level controller's first frame a cycle short at a 2 ns step (open).** The supply deck of 560c578,
+  rerun with its waveforms saved (tt), gave SMP at 3.53, 16.53, 30.53 and 44.53 clock periods and b1 at 6.53: the
+  first frame after EN rises has three sampling cycles, and the later frames are regular, 14 cycles with DOUT 253
+  each, so the averaged third frame is a whole conversion frame. The same deck with the kit's plain cells and no
+  wire loads kept the RTL's timing (SMP at 3.52, 17.52, 31.52, 45.52; 132.80 uA). In a scratch deck of the
+  controller alone (DEC toggling each cycle, kit plain cells, 2 ns ceiling) SMP of the second frame rose a cycle
+  early: smp_track's D moved 1.35 ns after gclk's mid-rail crossing (gclk rises in 1.1 ns, one dlclkp_1 on 47
+  flip-flops), in frames 1 and 2 alike within 5 ps, and was taken in frame 2, far outside any hold window of the
+  cell; at a 0.2 ns ceiling the same deck kept the RTL's timing. The step ceiling, with the slower gclk edge that
+  the extracted cells and wire loads give, is the likely cause. Not mended: a finer ceiling costs about three
+  times the run (scratch decks: 17 against 55 minutes).
 - **Clock gate pulses in idle with buf_2 extracted (open).** With the kit's buf_2 extracted too (the clock pin's
   driver, the 21 control buffers, bench drivers), the standby deck's gclk carried full pulses at irregular cycles
   with clock_on held at 0 V (standby 6.07 uA, controller 5.64 uA, tt, scratch run). The gate alone with the same
-  driver and 190 fF of load did not pulse in 70 cycles. buf_2 stays the kit's netlist until this is traced.
+  driver and 190 fF of load did not pulse in 70 cycles. The standby deck's 5 ns step ceiling is the first suspect,
+  as in the supply deck's early SMP. buf_2 stays the kit's netlist until this is traced.
 
 ## Real-number model
 
