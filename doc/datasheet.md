@@ -2,9 +2,10 @@
 
 10-bit, 1 MS/s, single-ended SAR ADC hard macro in SKY130 with per-step comparator offset calibration.
 
-Every figure below names the run that made it and whether it comes from the real-number model, the schematic or
-the extracted layout (the comparator and the trim array are drawn; the sampler and the DAC stay schematic, and the
-controller's kit cells are simulated as their own layouts extracted, with an estimated wire load on every net). Rows that are not met stand in signoff/pending with their figures.
+Every figure below names the run that made it and whether it comes from the real-number model, the schematic or the
+extracted layout (the comparator and the trim array are drawn; the sampler and the DAC stay schematic, and the
+controller's kit cells are simulated as their own layouts extracted, with an estimated wire load on every net).
+Rows that are not met stand in signoff/pending with their figures.
 
 ## Features
 
