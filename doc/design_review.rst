@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reading the specification
 working concrete cases through them. A second reading later added two cases (S1, S2), and a review of the first landed circuit, run on its
 netlists, added six (L1-L6). A review of the drawn core (comparator and trim array drawn and extracted) added
 eight (D1-D8), and a reading of the plan's next two stages against the specification added six (P1-P6); cases
-marked "read" came from reading, not from a run. Every fault below was shown
+marked "read" came from reading, not from a run. A later review of the supply figures and the documents added
+two (J1, J2). Every fault below was shown
 by a worked case; none of them eased a limit. The run that covers each one is named in the last column; the status
 of each, with its latest figure, is kept in the review status table of the documentation folder.
 

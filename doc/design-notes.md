@@ -650,7 +650,7 @@ says otherwise.
   routed controller's extracted wire capacitance over its sink count (6_final.spef of make ctrl-flow: 1.86 fF a
   sink on 741 signal nets, 1.92 fF on the clock trees; the kit's Liberty wire-load table gives 0.33 fF for one
   sink). Supply 147.82 uA (controller 26.84 uA), standby 0.615 uA (clock driver 0.374, controller 0.232 uA), tt,
-  clean-clone sign-off run of 560c578; the runs take 56 and 40 minutes at tt. Open: the plan's 140 uA.
+  clean-clone sign-off run of 560c578, in which the supply took 58.3 minutes and each standby run 30. Open: the plan's 140 uA.
 - **The gate-level controller's first frame a cycle short at a 2 ns step (open).** The supply deck of 560c578,
   rerun with its waveforms saved (tt), gave SMP at 3.53, 16.53, 30.53 and 44.53 clock periods and b1 at 6.53: the
   first frame after EN rises has three sampling cycles, and the later frames are regular, 14 cycles with DOUT 253
@@ -666,7 +666,7 @@ says otherwise.
   driver, the 21 control buffers, bench drivers), the standby deck's gclk carried full pulses at irregular cycles
   with clock_on held at 0 V (standby 6.07 uA, controller 5.64 uA, tt, scratch run). The gate alone with the same
   driver and 190 fF of load did not pulse in 70 cycles. The standby deck's 5 ns step ceiling is the first suspect,
-  as in the supply deck's early SMP. buf_2 stays the kit's netlist until this is traced.
+  as in the supply deck's short first frame. buf_2 stays the kit's netlist until this is traced.
 
 ## Real-number model
 

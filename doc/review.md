@@ -2,8 +2,8 @@
 
 This table follows each finding of the plan's design review (R1-R8), of its second reading (S1, S2), of the
 review of the first landed circuit (L1-L6), of the review of the drawn core (D1-D8) and of the reading of the
-plan's next two stages (P1-P6), whose cases, severities and fixes are kept in the design review record of the
-documentation folder. The D and P rows name their own runs. "Extracted" and model figures come from the clean-clone sign-off run of commit 33d85f0
+plan's next two stages (P1-P6), and of the review of the supply figures (J1), whose cases, severities and fixes are kept in the design review record of the
+documentation folder. The D, P and J rows name their own runs. "Extracted" and model figures come from the clean-clone sign-off run of commit 33d85f0
 (`.ci/run`, every bench on the C-only extraction of the drawn comparator and trim array); "schematic" figures from
 `signoff sim` runs with `--schematic` or from the sampler, DAC and controller, which stay schematic.
 
