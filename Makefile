@@ -6,8 +6,8 @@ PYTHON ?= python3
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl synth ctrl-bench ctrl-test ctrl-reset ctrl-flow test sim-tt signoff clean
-all: netlists rtl synth
+.PHONY: all netlists rtl ctrl ctrl-bench ctrl-test ctrl-reset ctrl-flow test sim-tt signoff clean
+all: netlists rtl ctrl
 
 netlists: $(NETLISTS)
 
@@ -22,21 +22,10 @@ CELLS_VERILOG := $(CELLS_VERILOG_DIR)/primitives.v $(CELLS_VERILOG_DIR)/sky130_f
 CELLS_DEFINES := -DFUNCTIONAL -DUNIT_DELAY=
 
 rtl: build/rtl/sar_ctrl_cosim.vvp
-synth: build/synth/sar_ctrl.spice
 
 build/rtl/sar_ctrl_cosim.vvp: rtl/sar_ctrl_cosim.sv rtl/sar_ctrl.sv
 	@mkdir -p build/rtl
 	$(IVERILOG) $(CELLS_DEFINES) -s sar_ctrl_cosim -o $@ $^ $(CELLS_VERILOG)
-
-# The script reads the Liberty file through a fixed link, because a Yosys script sees no environment
-build/synth/sar_ctrl.json: rtl/sar_ctrl.sv rtl/sar_ctrl.ys
-	@mkdir -p build/synth
-	ln -sf $(LIBERTY) build/synth/cells.lib
-	yosys -q -l build/synth/sar_ctrl.log -s rtl/sar_ctrl.ys
-
-build/synth/sar_ctrl.spice: build/synth/sar_ctrl.json rtl/spice_ports.py spice/sar_ctrl_cosim.spice
-	$(PYTHON) rtl/spice_ports.py build/synth/sar_ctrl.json $(CELLS_SPICE) spice/sar_ctrl_cosim.spice > $@.tmp
-	mv $@.tmp $@
 
 # The testbench ends after a fixed count of clock cycles at most and calls $stop on a failure, which
 # ctrl-bench prints the failure count for sign-off to judge and fails only when no count came out;
@@ -97,13 +86,34 @@ doc/%.png: build/layout/%.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@
 
 # CONTROLLER FLOW
-# sar_ctrl through the stock OpenROAD flow (sky130hd, slow and fast corners), afresh in build/flow, then its
-# three figures on stdout: violations after routing and the worse corner's setup and hold slack.
-ctrl-flow:
+# sar_ctrl through the stock OpenROAD flow (sky130hd, slow and fast corners), afresh in build/flow whenever a
+# source changed. ctrl-flow prints its three figures: violations after routing and the worse corner's setup
+# and hold slack.
+FLOW_RESULTS := build/flow/results/sky130hd/sar_ctrl/base
+FLOW_SOURCES := rtl/sar_ctrl.sv flow/config.mk flow/sar_ctrl.sdc flow/post_cts.tcl flow/run_flow.sh
+
+$(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef &: $(FLOW_SOURCES)
 	rm -rf build/flow
 	@mkdir -p build/flow
 	flow/run_flow.sh > build/flow/run.log 2>&1 || { tail -n 40 build/flow/run.log >&2; exit 1; }
+	@touch $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef
+
+ctrl-flow: $(FLOW_RESULTS)/6_final.v
 	$(PYTHON) flow/flow_figures.py build/flow
+
+# The routed controller as the supply and standby benches simulate it: the flow's final netlist, read back by
+# Yosys, with its kit cells on their SPICE pin order and the flow's extracted wire capacitance on every net
+ctrl: build/ctrl/sar_ctrl.spice
+
+CTRL_READ := read_liberty -lib $(LIBERTY); read_verilog $(FLOW_RESULTS)/6_final.v; hierarchy -check -top sar_ctrl
+build/ctrl/sar_ctrl.json: $(FLOW_RESULTS)/6_final.v
+	@mkdir -p build/ctrl
+	yosys -q -l build/ctrl/read.log -p '$(CTRL_READ); check -assert; write_json $@'
+
+build/ctrl/sar_ctrl.spice: build/ctrl/sar_ctrl.json $(FLOW_RESULTS)/6_final.spef rtl/spice_ports.py \
+  spice/sar_ctrl_cosim.spice
+	$(PYTHON) rtl/spice_ports.py $< $(CELLS_SPICE) spice/sar_ctrl_cosim.spice $(FLOW_RESULTS)/6_final.spef > $@.tmp
+	mv $@.tmp $@
 
 # MODEL
 # The real-number model around the controller RTL, in Icarus and in Verilator. run_model.py runs both and

@@ -1,7 +1,7 @@
 lilsarcal standby: VDD current with EN low and CLK running, in the idle state that a frame with EN low leaves
 
 * INCLUDE
-.include "$ROOT/build/synth/sar_ctrl.spice"
+.include "$ROOT/build/ctrl/sar_ctrl.spice"
 .include "$ROOT/benches/supply_dut.inc"
 
 * PARAMETERS
@@ -16,12 +16,12 @@ Ven en_source 0 PWL(0 0 {3*tclk} 0 {3*tclk+1n} {vdd} {5*tclk} {vdd} {5*tclk+1n} 
 
 * CONTROL
 * The average runs over four whole clock cycles, from two frames after the frame's end; the idle state repeats
-* with the clock, so a whole number of cycles is enough. The 5 ns step ceiling leaves the clock edges to the
-* truncation-error control: only the clock gate, its driver and CKC's gate switch in idle.
+* with the clock, so a whole number of cycles is enough. The time step is held to 1 ns, as in the supply bench,
+* where it keeps the RTL's frames.
 .control
 set num_threads=1
 save i(vdd) v(smp) v(ben) i(vshare_clk) i(vshare_ctrl) i(vshare_buf) i(vshare_sampler) i(vshare_dac) i(vshare_cmp) i(vshare_trim)
-tran 5n 3.56u
+tran 1n 3.56u 0 1n
 
 meas tran frame_start when v(smp)=0.8 rise=1
 meas tran bias_on when v(ben)=0.9 rise=1

@@ -1,7 +1,7 @@
-lilsarcal supply: VDD and VREF current converting at 1 MS/s, controller as synthesised kit cells
+lilsarcal supply: VDD and VREF current converting at 1 MS/s, controller as routed by the flow
 
 * INCLUDE
-.include "$ROOT/build/synth/sar_ctrl.spice"
+.include "$ROOT/build/ctrl/sar_ctrl.spice"
 .include "$ROOT/benches/supply_dut.inc"
 
 * PARAMETERS
@@ -16,17 +16,29 @@ Ven en_source 0 PWL(0 0 {3*tclk} 0 {3*tclk+1n} {vdd})
 
 * CONTROL
 * The third frame after EN rises is averaged: the first holds the comparator bias's wake-up. The time step is held
-* to 2 ns: against 1 ns it read the third frame 0.04 uA higher with the trim registers' own clock gate, and 0.7 uA
-* higher before it (comparator +0.9, controller -0.2 uA), in two thirds of the CPU time (runs at tt, design notes);
-* a 5 ns ceiling moved the controller's share by 6 % in an earlier deck.
+* to 1 ns, which keeps the RTL's frames (frame lengths and strobes are printed and judged).
 .control
 set num_threads=1
-save i(vdd) i(vref) v(smp) i(vshare_clk) i(vshare_ctrl) i(vshare_buf) i(vshare_sampler) i(vshare_dac) i(vshare_cmp) i(vshare_trim)
-tran 1n 3.3u 0 2n
+save i(vdd) i(vref) v(smp) v(ckc) i(vshare_clk) i(vshare_ctrl) i(vshare_buf) i(vshare_sampler) i(vshare_dac) i(vshare_cmp) i(vshare_trim)
+tran 1n 3.3u 0 1n
 
 meas tran frame1_start when v(smp)=0.8 rise=1
+meas tran frame2_start when v(smp)=0.8 rise=2
 meas tran frame_start when v(smp)=0.8 rise=3
 if frame_start > 0
+  * frame lengths in clock cycles (14 in the RTL) and the comparator strobes in the averaged frame (10)
+  let frame1_cycles = (frame2_start - frame1_start) * 14e6
+  let frame2_cycles = (frame_start - frame2_start) * 14e6
+  let ckc_high = v(ckc) gt 0.9
+  let points = length(ckc_high)
+  let ckc_rise = ckc_high[1,points-1] gt ckc_high[0,points-2]
+  let rise_time = time[1,points-1]
+  let in_frame = (rise_time ge frame_start) and (rise_time lt frame_start + 14 / 14e6)
+  let strobes = mean(ckc_rise * in_frame) * length(ckc_rise)
+  echo "frame1_cycles = $&frame1_cycles"
+  echo "frame2_cycles = $&frame2_cycles"
+  echo "strobes = $&strobes"
+
   let frame1_end = frame1_start + 14 / 14e6
   let frame_end = frame_start + 14 / 14e6
   meas tran idd1 avg i(vdd) from=$&frame1_start to=$&frame1_end

@@ -21,18 +21,23 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# About 107 registers, the clock gate and 730 cells after repair (7,500 um2): at 35 % the die is 138 um square,
+# 110 registers, three clock gates and about 680 cells after repair (7,200 um2): at 35 % the die is 138 um square,
 # which routes in a few passes and leaves room around the 60 pins
 export CORE_UTILIZATION = 35
 export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.55
-# Clock tree: the flow's default builds it of clkbuf_16, which is more drive than the sinks need: 47 registers,
-# the trim registers' gate and the strobe's gate on the gated clock, and 60 trim registers behind their own gate.
-# Buffers of drive 2 and 4 serve them with the timing met. CLK's only sink is the first gate, so no buffer of the
-# tree switches while the converter idles
-export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
-# Port buffers: the flow's own choice is clkdlybuf4s15_1, a delay cell, which stayed on SMP and CKC
-export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
+# Clock tree: the flow's default builds it of clkbuf_16, which is more drive than the sinks need: the gated clock's
+# registers, the trim, frame and strobe gates, and the registers behind the trim and frame gates. Buffers of drive 2
+# and 4 serve them with the timing met. CLK's only sink is the first gate, so no buffer of the tree switches while
+# the converter idles. The tree is built without balancing the latencies across the gates (-no_insertion_delay) and
+# without dummy loads on its leaves (-dont_use_dummy_load): the balancing puts a chain of delay buffers on gclk,
+# which switches in every cycle of a frame, and delays the strobe gate's clock past ckc_enable's register, so that
+# CKC pulses as the enable rises; the skew left between the gated trees is timed at both corners
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+  -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} -no_insertion_delay -dont_use_dummy_load
+# No port buffers: each output leaves its register or gate for the top level's buf_2 a short wire away, and the
+# inputs come from a buf_2 (the SDC's driving cell); buffers on the 54 ports would switch with B, T, CKC and DEC
+export DONT_BUFFER_PORTS = 1
 
 # Timing repair. Port budgets count from the built tree's mean arrival, so the flow's own repair after the
 # tree is replaced by post_cts.tcl, which reads the SDC again once the tree is there. The SDC's path goes

@@ -15,8 +15,9 @@ create_generated_clock -name CKC -source [get_ports CLK] -combinational -invert 
 # The registers take CLK through the kit's clock gate (dlclkp, a latch_posedge integrated clock gate in the
 # Liberty file): CLK propagates through it as the same clock, with the gate's delay in the registers' latency,
 # so the gated net needs no clock of its own, and OpenSTA times its enable against CLK's rise as a clock-gating
-# check. The trim registers take the gated clock through a second gate of the same kind. CLK's one sink is the
-# first gate; the flow's clock tree is built on the gated nets, which stop while the converter idles.
+# check. The trim registers and the frame registers take the gated clock through a second and a third gate of the
+# same kind. CLK's one sink is the first gate; the flow's clock tree is built on the gated nets, which stop while
+# the converter idles.
 set_clock_uncertainty -setup 0.2 [all_clocks]       ;# jitter of the chip's clock, with margin
 set_clock_uncertainty -hold 0.05 [all_clocks]
 

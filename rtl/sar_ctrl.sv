@@ -1,6 +1,7 @@
 // Sequencer of the SAR converter: conversion frames, per-step trim calibration and the ten trim registers,
-// with the comparator's bias enable and two kit clock gates: one stops the registers' clock while idle, the second
-// stops the trim registers' clock outside calibration and trim writes.
+// with the comparator's bias enable and three kit clock gates: one stops the registers' clock while idle, the
+// second stops the trim registers' clock outside calibration and trim writes, the third clocks the frame registers
+// and the result only at the edge that ends a frame.
 module sar_ctrl (
   input  logic        CLK,
   input  logic        RST_N,
@@ -24,13 +25,13 @@ module sar_ctrl (
 );
 
   localparam int         STEPS      = 10;
-  localparam logic [3:0] SAMPLE_END = 4'd3;   // last sampling cycle; bit cycle k is cycle 3 + k
+  localparam int         SAMPLE_END = 3;      // last sampling cycle; bit cycle k is cycle 3 + k
   localparam logic [5:0] CODE_MID   = 6'd32;
 
   // STATE
   logic             active;       // a frame is running
   logic             calibrating;  // the running frame is a calibration frame
-  logic [3:0]       cycle;
+  logic [6:0]       cycle;        // cycle of the frame, 0 to 13, in Johnson code (below)
   logic [3:0]       step;         // calibration step, 1 to 10
   logic [2:0]       trial;        // trim bit on trial, 5 down to 0
   logic             cal_seen;
@@ -45,9 +46,28 @@ module sar_ctrl (
   logic [STEPS:1]   at_step;
   logic [5:0]       on_trial;
 
+  // The cycle count is a seven-bit Johnson counter, which shifts its top bit's inverse in at bit 0: cycle n holds
+  // ones in bits 0 to n - 1 up to cycle 7, whose bits are all ones, and from there zeros in bits 0 to n - 8. Each
+  // cycle decodes from two bits, so no counter bit or decoded term has a large fanout, which the flow would buffer
+  // in nets that switch every cycle.
+  logic [13:0] at_cycle;
+
+  assign at_cycle[0] = !cycle[6] && !cycle[0];
+  for (genvar n = 1; n < 7; n++) begin : g_fill
+    assign at_cycle[n] = cycle[n - 1] && !cycle[n];
+  end
+  assign at_cycle[7] = cycle[6] && cycle[0];
+  for (genvar n = 8; n < 14; n++) begin : g_empty
+    assign at_cycle[n] = cycle[n - 7] && !cycle[n - 8];
+  end
+
+  logic sampling;   // cycle < SAMPLE_END: cycles 0 to 2 hold zeros in bits 2 and 6, and no later one does
+
+  assign sampling = !cycle[2] && !cycle[6];
+
+  assign in_bit = at_cycle[SAMPLE_END + STEPS:SAMPLE_END];
+
   always_comb begin
-    for (int k = 0; k <= STEPS; k++)
-      in_bit[k] = cycle == SAMPLE_END + 4'(k);
     for (int k = 1; k <= STEPS; k++)
       at_step[k] = step == 4'(k);
     for (int j = 0; j < 6; j++)
@@ -159,11 +179,7 @@ module sar_ctrl (
   // SEQUENCER
   always_ff @(posedge gclk or negedge RST_N) begin
     if (!RST_N) begin
-      active      <= 1'b0;
-      calibrating <= 1'b0;
       cycle       <= '0;
-      step        <= 4'd1;
-      trial       <= 3'd5;
       cal_seen    <= 1'b0;
       cal_pending <= 1'b0;
       write_seen  <= 1'b0;
@@ -172,23 +188,43 @@ module sar_ctrl (
       B           <= '0;
       TRM         <= 1'b0;
       T           <= CODE_MID;
-      DOUT        <= '0;
       VALID       <= 1'b0;
     end else begin
-      active      <= next_active;
-      calibrating <= next_calibrating;
-      cycle       <= frame_done ? 4'd0 : cycle + 4'd1;
-      step        <= next_step;
-      trial       <= next_trial;
+      cycle       <= frame_done ? 7'd0 : {cycle[5:0], !cycle[6]};
       cal_seen    <= CAL;
       cal_pending <= cal_request && !start_cal;
       write_seen  <= TRIM_WE;
-      smp_track   <= frame_done ? next_active : cycle < SAMPLE_END;
-      ckc_enable  <= !frame_done && cycle >= SAMPLE_END;
+      smp_track   <= frame_done ? next_active : sampling;
+      ckc_enable  <= !frame_done && !sampling;
       B           <= next_b;
       TRM         <= next_trm;
       T           <= next_t;
       VALID       <= convert_done;
+    end
+  end
+
+  // FRAME CLOCK GATE
+  // active, calibrating, step and trial move only at an edge where frame_done is high (next_* hold them
+  // otherwise), and DOUT only where convert_done, which implies it, is; so these nineteen flip-flops take gclk
+  // through a third kit clock gate, open on frame_done: once a frame while converting, at every edge while no
+  // frame runs. Fed from gclk, its latch is transparent whenever gclk is low, and frame_done, which depends on
+  // registers alone, moves only after a gclk rise, so the gate passes or stops whole pulses.
+  logic frame_gclk;
+
+  sky130_fd_sc_hd__dlclkp_1 frame_clock_gate (.CLK(gclk), .GATE(frame_done), .GCLK(frame_gclk));
+
+  always_ff @(posedge frame_gclk or negedge RST_N) begin
+    if (!RST_N) begin
+      active      <= 1'b0;
+      calibrating <= 1'b0;
+      step        <= 4'd1;
+      trial       <= 3'd5;
+      DOUT        <= '0;
+    end else begin
+      active      <= next_active;
+      calibrating <= next_calibrating;
+      step        <= next_step;
+      trial       <= next_trial;
       if (convert_done)
         DOUT <= result;
     end

@@ -1,13 +1,15 @@
+"""The routed controller as a SPICE subcircuit: the flow's final netlist (read by Yosys into JSON), its cells on
+the kit's pin order, its ports on the cosimulation view's order, and on every net the wire capacitance of the
+flow's own extraction (SPEF), lumped at the net, since the kit cells carry their own pin capacitance."""
+
 import json
 import re
 import sys
 
-USAGE = "usage: spice_ports.py NETLIST.json CELLS.spice PORTS.spice > sar_ctrl.spice"
+USAGE = "usage: spice_ports.py NETLIST.json CELLS.spice PORTS.spice WIRES.spef > sar_ctrl.spice"
 TOP = "sar_ctrl"
 SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
-# Estimated wire load of a net, for each pin it drives: the routed sar_ctrl's extracted wire capacitance over its
-# sink count, 1.86 fF on its signal nets and 1.92 fF on its clock trees (make ctrl-flow on this RTL, 6_final.spef)
-WIRE_FF_PER_SINK = 1.9
+C_UNITS_FF = {"PF": 1e3, "FF": 1.0}
 
 
 def subckt_lines(path):
@@ -19,6 +21,48 @@ def subckt_lines(path):
         words = line.split()
         if words and words[0].lower() == ".subckt":
             yield words[1], [word for word in words[2:] if "=" not in word]
+
+
+class SpefError(Exception):
+    pass
+
+
+def spef_wire_ff(path):
+    """Net name -> total wire capacitance in fF of every *D_NET of a SPEF file, names unescaped. The file must
+    say that its totals hold no pin capacitance (PIN_CAP NONE)."""
+    with open(path) as handle:
+        text = handle.read()
+    if not re.search(r'^\*DESIGN_FLOW\b.*"PIN_CAP NONE"', text, re.M):
+        raise SpefError(f"{path}: no DESIGN_FLOW \"PIN_CAP NONE\": its totals may hold pin capacitance")
+    unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(\S+)\s*$", text, re.M)
+    if not unit or unit.group(2).upper() not in C_UNITS_FF:
+        raise SpefError(f"{path}: no C_UNIT line in PF or FF")
+    scale = float(unit.group(1)) * C_UNITS_FF[unit.group(2).upper()]
+    names = {}
+    mapping = re.search(r"^\*NAME_MAP\s*$(.*?)^(?=\*[A-Z])", text, re.M | re.S)
+    if mapping:
+        for line in mapping.group(1).splitlines():
+            if line.strip():
+                fields = line.split()
+                if len(fields) != 2 or not re.fullmatch(r"\*\d+", fields[0]):
+                    raise SpefError(f"{path}: cannot read the name map line {line.strip()!r}")
+                names[fields[0]] = fields[1]
+    wires = {}
+    for line in text.splitlines():
+        if line.startswith("*D_NET"):
+            fields = line.split()
+            if len(fields) != 3:
+                raise SpefError(f"{path}: cannot read {line.strip()!r}")
+            name = names.get(fields[1], fields[1])
+            if name.startswith("*"):
+                raise SpefError(f"{path}: {fields[1]} is not in the name map")
+            try:
+                wires[name.replace("\\", "")] = float(fields[2]) * scale
+            except ValueError:
+                raise SpefError(f"{path}: cannot read {line.strip()!r}") from None
+    if not wires:
+        raise SpefError(f"{path}: no *D_NET")
+    return wires
 
 
 def bit_names(name, port):
@@ -33,9 +77,13 @@ def bit_names(name, port):
 
 
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) != 5:
         sys.exit(USAGE)
-    netlist_path, cells_path, ports_path = argv[1:]
+    netlist_path, cells_path, ports_path, spef_path = argv[1:]
+    try:
+        wires = spef_wire_ff(spef_path)
+    except (OSError, SpefError) as error:
+        sys.exit(str(error))
 
     with open(netlist_path) as handle:
         module = json.load(handle)["modules"][TOP]
@@ -47,27 +95,37 @@ def main(argv):
         sys.exit(f"{ports_path} has no .subckt {TOP}")
 
     # PORT NETS
+    # Ports on one routed net (an output that the flow wires to another, unbuffered) are joined by a 0 V source,
+    # since a SPICE subcircuit cannot join two of its ports without a device
     net_name = {}
     signal_ports = []
+    joins = []
     for name, port in module["ports"].items():
         for bit, spice_name in zip(port["bits"], bit_names(name, port)):
             if not isinstance(bit, int):
                 sys.exit(f"port bit {spice_name} is tied to {bit}: tie it through a cell")
             if bit in net_name:
-                sys.exit(f"ports {net_name[bit]} and {spice_name} share one net: buffer one of them")
-            net_name[bit] = spice_name
+                joins.append((net_name[bit], spice_name))
+            else:
+                net_name[bit] = spice_name
             signal_ports.append(spice_name)
     expected = [pin for pin in order if pin not in ("VDD", "VSS")]
     if sorted(expected) != sorted(signal_ports) or order[-2:] != ["VDD", "VSS"]:
         sys.exit(f"ports of {TOP} differ from {ports_path}: {sorted(set(expected) ^ set(signal_ports))}")
 
     # INTERNAL NETS
+    # Verilog's name of every named bit as the SPEF writes it: a bus bit as NAME[INDEX], an escaped name as it is
+    bit_of = {}
     for name, net in sorted(module["netnames"].items()):
         if net.get("hide_name"):
             continue
         clean = re.sub(r"[^A-Za-z0-9_]", "_", name).strip("_")
+        indices = [int(spice[len(name):]) for spice in bit_names(name, net)] if len(net["bits"]) > 1 else None
         for position, bit in enumerate(net["bits"]):
-            if isinstance(bit, int) and bit not in net_name:
+            if not isinstance(bit, int):
+                continue
+            bit_of[f"{name}[{indices[position]}]" if indices else name] = bit
+            if bit not in net_name:
                 net_name[bit] = f"{clean}_{position}" if len(net["bits"]) > 1 else clean
     used = set(net_name.values())
 
@@ -82,6 +140,8 @@ def main(argv):
 
     # CELLS
     pins_on = {name: 1 for name in signal_ports}
+    for first, second in joins:
+        pins_on[first] += pins_on.pop(second)
     lines = [".subckt " + TOP]
     words = order[:]
     while words:
@@ -89,6 +149,8 @@ def main(argv):
         words = words[16:]
         if words:
             lines.append("+")
+    for index, (first, second) in enumerate(joins):
+        lines.append(f"Vjoin{index} {first} {second} 0")
     for index, (name, cell) in enumerate(sorted(module["cells"].items())):
         kind = cell["type"]
         if kind not in pins_of:
@@ -113,9 +175,19 @@ def main(argv):
                 pins_on[node] = pins_on.get(node, 0) + 1
 
     # WIRE LOADS
-    for index, (node, pins) in enumerate(sorted(pins_on.items())):
-        if pins > 1:
-            lines.append(f"Cwire{index} {node} VSS {WIRE_FF_PER_SINK * (pins - 1):.4g}f")
+    # Every net that joins two pins or more must have its wire in the SPEF, and every SPEF net must be one of
+    # the netlist's
+    wire_on = {}
+    for name, farads in wires.items():
+        if name not in bit_of:
+            sys.exit(f"{spef_path}: net {name} is not in {netlist_path}")
+        wire_on[name_of(bit_of[name])] = farads
+    missing = sorted(node for node, pins in pins_on.items() if pins > 1 and node not in wire_on)
+    if missing:
+        sys.exit(f"{spef_path}: no wire for the nets {missing[:5]}")
+    for index, (node, femtofarads) in enumerate(sorted(wire_on.items())):
+        if femtofarads > 0:
+            lines.append(f"Cwire{index} {node} VSS {femtofarads:.4g}f")
     lines.append(f".ends {TOP}")
     print("\n".join(lines))
 

@@ -1,8 +1,10 @@
-"""The controller's SPICE netlist: kit pin order, and an estimated wire load on every net, 1.9 fF for each pin
-it drives."""
+"""The controller's SPICE netlist: kit pin order, and on every net the wire capacitance that the flow's SPEF gives
+it, by name, bus bit and escaped name alike."""
 
+import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -10,11 +12,15 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "rtl" / "spice_ports.py"
+SPEF = CASES / "ctrl_wires_small.spef"
+# the small case's SPEF totals in fF; Q0 and Q1 differ, so a swapped bus order shows
+LOADS = {"A": 1.2, "mid": 3.4, "Y": 2.1, "Q0": 0.9, "Q1": 1.5, "code_0": 0.7}
 
 
-def write_netlist(netlist, cells="ctrl_cells_small.spice", ports="ctrl_ports_small.spice"):
-    return subprocess.run([sys.executable, str(SCRIPT), str(netlist), str(CASES / cells), str(CASES / ports)],
-                          capture_output=True, text=True)
+def write_netlist(netlist=CASES / "ctrl_netlist_small.json", cells="ctrl_cells_small.spice",
+                  ports="ctrl_ports_small.spice", spef=SPEF):
+    return subprocess.run([sys.executable, str(SCRIPT), str(netlist), str(CASES / cells), str(CASES / ports),
+                           str(spef)], capture_output=True, text=True)  # an absolute ports path overrides CASES
 
 
 def wire_loads(text):
@@ -28,23 +34,76 @@ def wire_loads(text):
     return loads
 
 
-def test_loads_follow_the_sink_count():
-    run = write_netlist(CASES / "ctrl_netlist_small.json")
+def spef_variant(tmp_path, old, new):
+    text = SPEF.read_text()
+    assert old in text
+    path = tmp_path / "variant.spef"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_loads_are_the_spef_totals():
+    run = write_netlist()
     assert run.returncode == 0, run.stderr
-    # input port A drives two pins, mid three, output port Y one cell pin and the port itself
-    assert wire_loads(run.stdout) == pytest.approx({"A": 3.8, "mid": 5.7, "Y": 3.8})
+    assert wire_loads(run.stdout) == pytest.approx(LOADS)
 
 
-def test_undriven_and_single_pin_nets_get_no_load():
-    run = write_netlist(CASES / "ctrl_netlist_small.json")
-    loads = wire_loads(run.stdout)
-    assert "n5" not in loads and "n6" not in loads
-    assert not any(node in loads for node in ("VDD", "VSS"))
+def test_femtofarad_unit_gives_the_same_loads(tmp_path):
+    text = SPEF.read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    text = re.sub(r"^(\*D_NET \*\d+) (\S+)$", lambda m: f"{m.group(1)} {float(m.group(2)) * 1e3:g}", text,
+                  flags=re.M)
+    path = tmp_path / "femto.spef"
+    path.write_text(text)
+    run = write_netlist(spef=path)
+    assert run.returncode == 0, run.stderr
+    assert wire_loads(run.stdout) == pytest.approx(LOADS)
+
+
+def test_ports_on_one_net_are_joined_by_a_source(tmp_path):
+    import json
+    netlist = json.loads((CASES / "ctrl_netlist_small.json").read_text())
+    netlist["modules"]["sar_ctrl"]["ports"]["Z"] = {"direction": "output", "bits": [3]}
+    (tmp_path / "joined.json").write_text(json.dumps(netlist))
+    (tmp_path / "ports.spice").write_text(".subckt sar_ctrl A Y Q0 Q1 Z VDD VSS\n.ends sar_ctrl\n")
+    run = write_netlist(tmp_path / "joined.json", ports=tmp_path / "ports.spice")
+    assert run.returncode == 0, run.stderr
+    assert "Vjoin0 Y Z 0" in run.stdout.splitlines()
+    assert wire_loads(run.stdout) == pytest.approx(LOADS)
 
 
 def test_cells_keep_the_kit_pin_order():
-    run = write_netlist(CASES / "ctrl_netlist_small.json")
+    run = write_netlist()
     assert "X1 mid A VSS VSS VDD VDD Y tnand2" in run.stdout.splitlines()
+
+
+def test_net_without_wire_fails(tmp_path):
+    run = write_netlist(spef=spef_variant(tmp_path, "*D_NET *2 0.0034", "*D_NET *1 0.0034"))
+    assert run.returncode != 0 and "no wire for the nets ['mid']" in run.stderr
+
+
+def test_spef_net_unknown_to_the_netlist_fails(tmp_path):
+    run = write_netlist(spef=spef_variant(tmp_path, "*6 code\\[0\\]", "*6 code\\[1\\]"))
+    assert run.returncode != 0 and "code[1] is not in" in run.stderr
+
+
+def test_unmapped_index_fails(tmp_path):
+    run = write_netlist(spef=spef_variant(tmp_path, "*D_NET *6 0.0007", "*D_NET *7 0.0007"))
+    assert run.returncode != 0 and "not in the name map" in run.stderr
+
+
+def test_totals_with_pin_capacitance_fail(tmp_path):
+    run = write_netlist(spef=spef_variant(tmp_path, '"PIN_CAP NONE"', '"PIN_CAP INPUT_OUTPUT"'))
+    assert run.returncode != 0 and "PIN_CAP NONE" in run.stderr
+
+
+def test_garbled_spef_fails(tmp_path):
+    run = write_netlist(spef=spef_variant(tmp_path, "*D_NET *3 0.0021", "*D_NET *3 0.00x21"))
+    assert run.returncode != 0 and ".subckt" not in run.stdout
+
+
+def test_missing_spef_fails(tmp_path):
+    run = write_netlist(spef=tmp_path / "absent.spef")
+    assert run.returncode != 0 and ".subckt" not in run.stdout
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -60,17 +119,14 @@ def test_garbled_netlist_fails(tmp_path):
 
 
 def test_cell_missing_from_the_kit_fails():
-    run = write_netlist(CASES / "ctrl_netlist_small.json", cells="ctrl_ports_small.spice")
+    run = write_netlist(cells="ctrl_ports_small.spice")
     assert run.returncode != 0 and "is not a cell of" in run.stderr
 
 
-def test_every_kit_cell_of_the_controller_is_simulated_extracted():
-    import re
-    import tomllib
-
-    netlist = ROOT / "build" / "synth" / "sar_ctrl.spice"
-    used = set(re.findall(r"\bsky130_fd_sc_hd__\w+", netlist.read_text()))
+def test_every_kit_cell_of_the_supply_benches_is_simulated_extracted():
+    used = set()
+    for path in (ROOT / "build" / "ctrl" / "sar_ctrl.spice", ROOT / "benches" / "supply_dut.inc"):
+        used |= set(re.findall(r"\bsky130_fd_sc_hd__\w+", path.read_text()))
     config = tomllib.loads((ROOT / "signoff" / "lilsarcal.toml").read_text())
     extracted = {cell["name"] for cell in config.get("cell", []) if cell.get("parasitics") == "c"}
-    # buf_2 is the comparator and sampler benches' driver, kept as the kit's netlist (signoff/lilsarcal.toml)
-    assert used and used - {"sky130_fd_sc_hd__buf_2"} <= extracted, sorted(used - extracted)
+    assert "sky130_fd_sc_hd__buf_2" in used and used <= extracted, sorted(used - extracted)
