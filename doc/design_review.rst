@@ -6,7 +6,7 @@ working concrete cases through them. A second reading later added two cases (S1,
 netlists, added six (L1-L6). A review of the drawn core (comparator and trim array drawn and extracted) added
 eight (D1-D8), and a reading of the plan's next two stages against the specification added six (P1-P6); cases
 marked "read" came from reading, not from a run. A later review of the supply figures and the documents added
-two (J1, J2). Every fault below was shown
+three (J1-J3). Every fault below was shown
 by a worked case; none of them eased a limit. The run that covers each one is named in the last column; the status
 of each, with its latest figure, is kept in the review status table of the documentation folder.
 
@@ -229,3 +229,9 @@ of each, with its latest figure, is kept in the review status table of the docum
      - low
      - Each condition stated in its table row.
      - the README and the datasheet
+   * - J3
+     - The supply benches simulated a synthesis the chip does not carry; the routed controller, with its tree and
+       buffers, drew about 20 uA more.
+     - high
+     - Benches on the routed netlist; a leaner tree, no port buffers, a frame clock gate.
+     - supply and standby benches

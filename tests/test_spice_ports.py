@@ -76,29 +76,20 @@ def test_cells_keep_the_kit_pin_order():
     assert "X1 mid A VSS VSS VDD VDD Y tnand2" in run.stdout.splitlines()
 
 
-def test_net_without_wire_fails(tmp_path):
-    run = write_netlist(spef=spef_variant(tmp_path, "*D_NET *2 0.0034", "*D_NET *1 0.0034"))
-    assert run.returncode != 0 and "no wire for the nets ['mid']" in run.stderr
+# (text of the small SPEF, its replacement, a part of the error message)
+BAD_SPEF = [
+    ("*D_NET *2 0.0034", "*D_NET *1 0.0034", "no wire for the nets ['mid']"),  # a net without wire
+    ("*6 code\\[0\\]", "*6 code\\[1\\]", "code[1] is not in"),  # a SPEF net unknown to the netlist
+    ("*D_NET *6 0.0007", "*D_NET *7 0.0007", "not in the name map"),
+    ('"PIN_CAP NONE"', '"PIN_CAP INPUT_OUTPUT"', "PIN_CAP NONE"),  # totals that may hold pin capacitance
+    ("*D_NET *3 0.0021", "*D_NET *3 0.00x21", "cannot read"),  # a garbled total
+]
 
 
-def test_spef_net_unknown_to_the_netlist_fails(tmp_path):
-    run = write_netlist(spef=spef_variant(tmp_path, "*6 code\\[0\\]", "*6 code\\[1\\]"))
-    assert run.returncode != 0 and "code[1] is not in" in run.stderr
-
-
-def test_unmapped_index_fails(tmp_path):
-    run = write_netlist(spef=spef_variant(tmp_path, "*D_NET *6 0.0007", "*D_NET *7 0.0007"))
-    assert run.returncode != 0 and "not in the name map" in run.stderr
-
-
-def test_totals_with_pin_capacitance_fail(tmp_path):
-    run = write_netlist(spef=spef_variant(tmp_path, '"PIN_CAP NONE"', '"PIN_CAP INPUT_OUTPUT"'))
-    assert run.returncode != 0 and "PIN_CAP NONE" in run.stderr
-
-
-def test_garbled_spef_fails(tmp_path):
-    run = write_netlist(spef=spef_variant(tmp_path, "*D_NET *3 0.0021", "*D_NET *3 0.00x21"))
-    assert run.returncode != 0 and ".subckt" not in run.stdout
+@pytest.mark.parametrize("old, new, message", BAD_SPEF)
+def test_bad_spef_fails(tmp_path, old, new, message):
+    run = write_netlist(spef=spef_variant(tmp_path, old, new))
+    assert run.returncode != 0 and message in run.stderr and ".subckt" not in run.stdout
 
 
 def test_missing_spef_fails(tmp_path):

@@ -7,7 +7,7 @@ code. The codes are found at start-up by a calibration that samples a 0.6 V leve
 switching with zero nominal residue, and they are applied at that step of every conversion. This cancels the
 comparator's offset and its change from step to step, which a single-ended design with a 1.2 V comparator common
 mode would otherwise carry into every code. While EN is low the macro powers down by itself: the comparator's bias
-is off and the controller's clock is gated, so it draws well under 1 uA with CLK running (datasheet, power-down).
+is off and the controller's clock is gated, so it draws under 1 uA with CLK running (0.956 uA at tt) (datasheet, power-down).
 
 ## Block diagram
 
@@ -52,19 +52,16 @@ is off and the controller's clock is gated, so it draws well under 1 uA with CLK
 
 The comparator and the trim array are drawn (layout/, Magic) and every bench of signoff/lilsarcal.toml simulates
 their C-only extraction; the sampler and the DAC stay schematic. In the supply and standby benches the controller
-is its synthesised netlist, each kit cell simulated as its own layout extracted (junction areas and the cell's
-wiring) and each net loaded with an estimated 1.9 fF of wire for every pin it drives; the buffers around it stay
-the kit's buf_2 netlist. The supply and standby figures below come from the clean-clone sign-off run of
-commit 560c578 (`.ci/run`: lilsarcal.toml SIGNOFF OPEN, every failure in signoff/pending; sar_comparator.toml and
-sar_trim.toml SIGNOFF PASS), and the other figures from the clean-clone run of 5bb12d4, which that run repeated
-wherever its report holds them, except the major-carry step, whose bench reads the flip from the ramp since
-f1440f9: that row is from 928c368.
+is the netlist that the stock OpenROAD flow routes (`make ctrl-flow`), each kit cell simulated as its own layout
+extracted (junction areas and the cell's wiring) and each net loaded with the wire capacitance of the flow's own
+extraction; the kit buffers around it and the benches' drivers are extracted likewise. Every figure below comes
+from the clean-clone sign-off run of commit 9f15873 (`.ci/run`: lilsarcal.toml SIGNOFF OPEN, every failure in
+signoff/pending; sar_comparator.toml and sar_trim.toml SIGNOFF PASS).
 The model's figures are the worst of 100 seeded draws of the real-number model, fed by block simulations of the
 extracted comparator and trim at the same corner. signoff/pending lists what is not met, with its figures: the trim
 step and reach at -40 C and 125 C and at three of the four crossings, the centring of the calibration codes, the
-model's 0.5 LSB DNL stretch row at tt, the plan's 140 uA supply budget, the sampler's rating after a full-scale
-step, the short first frame of the transistor-level controller in the supply deck and the sign-off's time. The
-datasheet (doc/datasheet.md) has the pins, timing, power-down and curves.
+plan's 140 uA supply budget, the sampler's rating after a full-scale step and the sign-off's time. The datasheet
+(doc/datasheet.md) has the pins, timing, power-down and curves.
 
 | figure | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|
@@ -72,43 +69,41 @@ datasheet (doc/datasheet.md) has the pins, timing, power-down and curves.
 | conversion error, five mismatch samples at tt (LSB) | 1 in each | | | 2 | extracted |
 | model code less transistor code, same eight inputs (LSB) | 1 | 1 | 1 | 1 | model against extracted |
 | first frame after 2.07 us with EN low less a later frame, code 511.5 (LSB) | 0 | 0 | 0 | 0 | extracted |
-| trim codes found, step 1 / steps 2-10 | 23 / 24 | 23 / 24-25 | 23 / 24 | | extracted |
-| Cp on TOP (fF) and gain error (%) | 46.83, 0.172 | 48.33, 0.151 | 47.75, 0.207 | budget 0.16 % | extracted |
-| DNL after calibration (LSB) | 0.61 | 0.37 | 0.45 | 0.7 | model |
-| INL after calibration, endpoint (LSB) | 0.60 | 0.35 | 0.47 | 1.0 | model |
-| SNDR, 1024-point sine at -0.5 dBFS near Nyquist (dB), an upper bound: the model leaves out the sampler's tracking error, most of all at ss_cold | 60.03 | 60.14 | 59.12 | 54 | model |
+| trim codes found, step 1 / steps 2-10 | 23 / 24 | 22 / 25 | 23 / 24 | | extracted |
+| Cp on TOP (fF) and gain error (%) | 48.15, 0.177 | 48.33, 0.151 | 48.12, 0.209 | budget 0.16 % | extracted |
+| DNL after calibration (LSB) | 0.38 | 0.37 | 0.45 | 0.7 | model |
+| INL after calibration, endpoint (LSB) | 0.43 | 0.35 | 0.48 | 1.0 | model |
+| SNDR, 1024-point sine at -0.5 dBFS near Nyquist (dB), an upper bound: the model leaves out the sampler's tracking error, most of all at ss_cold | 59.87 | 60.04 | 59.03 | 54 | model |
 | Icarus and Verilator identical, draw by draw | yes | yes | yes | | model |
-| comparator offset sigma, 30 samples (mV) | 1.58 | 1.64 | 1.56 | 2.5 | extracted |
-| comparator memory, threshold spread over VREF +- 0.6 V (mV) | 0.008 | 0.063 | 0.090 | 0.2 | extracted |
-| trim reach (mV) | 11.43 | 10.24 | 12.93 | at least 10 | extracted |
-| largest / mean trim step (mV) | 0.400 / 0.363 | 0.356 / 0.326 | 0.466 / 0.412 | 0.47 | extracted |
-| largest trim step at -40 C / 125 C (mV) | 0.356 / 0.488 | 0.356 / 0.541 | 0.334 / 0.466 | 0.47 (missed at 125 C) | extracted, trim_ends |
-| trim reach at -40 C / 125 C (mV) | 10.07 / 14.03 | 10.23 / 15.17 | 9.24 / 12.93 | 10 (missed at ff_hot, -40 C) | extracted, trim_ends |
-| largest major-carry trim step, 10 samples at tt (mV) | 0.334-0.356 | | | 0.47 | extracted, run of 928c368 |
+| comparator offset sigma, 30 samples (mV) | 1.58 | 1.64 | 1.57 | 2.5 | extracted |
+| comparator memory, threshold spread over VREF +- 0.6 V (mV) | 0.0055 | 0.064 | 0.0895 | 0.2 | extracted |
+| trim reach (mV) | 11.43 | 10.22 | 12.93 | at least 10 | extracted |
+| largest / mean trim step (mV) | 0.400 / 0.363 | 0.356 / 0.326 | 0.444 / 0.412 | 0.47 | extracted |
+| largest trim step at -40 C / 125 C (mV) | 0.356 / 0.510 | 0.356 / 0.528 | 0.334 / 0.466 | 0.47 (missed at 125 C) | extracted, trim_ends |
+| trim reach at -40 C / 125 C (mV) | 10.10 / 14.03 | 10.23 / 15.20 | 9.25 / 12.93 | 10 (missed at ff_hot, -40 C) | extracted, trim_ends |
+| largest major-carry trim step, 10 samples at tt (mV) | 0.334-0.356 | | | 0.47 | extracted |
 | comparator noise, preamplifier (mV rms) | | | 0.100 | 0.47 | .noise estimate, extracted |
-| sampler Ron, largest / peak-to-peak (ohm) | 126 / 20 | 144 / 44 | 154 / 15 | 350 / 80 | schematic |
-| leakage into TOP in hold (nA) | 0.14 | 0.22 | 0.09 | 3 | schematic |
-| bootstrap device, largest voltage across two terminals, input moving 100 mV between samples (V) | 1.919 | 1.907 | 1.917 | 1.95 | schematic |
-| supply current converting, VDD pin without the 10 uA into IBIAS and the reference current, VIN = 0.3 V, trim codes at 32, third frame after EN rises (uA) | 147.82 | | | 150 (plan 140, missed) | extracted core and controller cells, run of 560c578 |
-| shares: comparator, controller, buffers, DAC drivers, sampler, clock driver (uA) | 117.97, 26.84, 1.24, 0.64, 0.75, 0.37 | | | | same run |
-| reference current, VIN = 0.3 V, trim codes at 32; changes with the input code (uA) | 19.44 | | | reported | same run |
-| supply current with EN low and CLK running, VDD pin without the 10 uA into IBIAS and the reference current, VIN = 0.3 V, trim codes at 32, the clock pin's driver (a kit buf_2) included (uA) | 0.615 | | 5.08 | 1 at tt | extracted core and controller cells, run of 560c578 |
+| sampler Ron, largest / peak-to-peak (ohm) | 126 / 20 | 143 / 43 | 155 / 16 | 350 / 80 | schematic |
+| leakage into TOP in hold (nA) | 0.10 | 0.09 | 0.17 | 3 | schematic |
+| bootstrap device, largest voltage across two terminals, input moving 100 mV between samples (V) | 1.908 | 1.907 | 1.920 | 1.95 | schematic |
+| supply current converting, VDD pin without the 10 uA into IBIAS and the reference current, VIN = 0.3 V, trim codes at 32, third frame after EN rises (uA) | 146.59 | | | 150 (plan 140, missed) | extracted core, routed controller, run of 9f15873 |
+| shares: comparator, controller, buffers, DAC drivers, sampler, clock driver (uA) | 118.09, 24.69, 1.35, 0.99, 0.75, 0.72 | | | | same run |
+| reference current, VIN = 0.3 V, trim codes at 32; changes with the input code (uA) | 19.40 | | | reported | same run |
+| supply bench, routed controller: first and second frame, CKC rises in the averaged frame (cycles, edges) | 14.00, 14.00; 10 | | | 14, 14; 10 (the RTL's) | same run |
+| supply current with EN low and CLK running, VDD pin without the 10 uA into IBIAS and the reference current, VIN = 0.3 V, trim codes at 32, the clock pin's driver (a kit buf_2) included (uA) | 0.956 | | 5.67 | 1 at tt | extracted core, routed controller, run of 9f15873 |
 | controller bench failures, unknown outputs after reset | 0, 0 | | | 0 | RTL around the model in Icarus |
-| controller flow: violations, setup / hold slack (ns) | 0, 1.514 / 0.157 | | | 0, at least 0 | stock OpenROAD flow |
+| controller flow: violations, setup / hold slack (ns) | 0, 1.134 / 0.120 | | | 0, at least 0 | stock OpenROAD flow, run of 9f15873 |
 
 A full-scale input step between samples takes the switch onto TOP above 1.95 V, and XMN8A, XMN9 and XMN10A exceed
 1.95 V drain to source at 1.9 V, so both fail that rating (signoff/pending).
-At the supply deck's 2 ns step the gate-level controller's first frame after EN rises has three sampling cycles,
-not four; the averaged third frame is a regular one (signoff/pending, supply_frame_timing).
-
-The model's DNL at tt rose from 0.40 LSB (sign-off run of 33d85f0) to 0.61 LSB, within its 0.7 LSB limit and above
-the 0.5 LSB stretch row. Traced in scratch runs of the model (design notes, real-number model): only the trim
-curve changed, by under 0.08 mV a level with the trim bench's new flip read, and the worst of 100 draws moves as
-much with the seed (0.37-0.60 LSB on the old parameters, 0.37-0.62 on the new, seeds 1-3).
+The model's DNL at tt reads 0.38 LSB in this run, 0.61 LSB in that of 5bb12d4 and 0.40 LSB in that of 33d85f0:
+the worst of 100 draws moves with the block simulations' trim curve and with the seed (0.37-0.62 LSB over seeds
+1-3 in scratch runs of the model; design notes, real-number model).
 
 Run times: the clean-clone runs of 402673f, 5bb12d4, 928c368 and f0baf95 took 74, 81, 70 and 67 minutes on 8
-cores and 412, 427, 373 and 362 CPU-minutes (CI's sampled CPU), and that of 560c578, with the controller's cells
-extracted in the supply and standby decks, 92 minutes and 506 CPU-minutes,
+cores and 412, 427, 373 and 362 CPU-minutes (CI's sampled CPU), that of 560c578, with the controller's cells
+extracted in the supply and standby decks, 92 minutes and 506 CPU-minutes, and that of 9f15873, with the routed
+controller in those decks at a 1 ns step, 162 minutes and 724 CPU-minutes,
 against an aim of 30 minutes and 220 CPU-minutes; the design notes (run time) hold the budget table, bench by
 bench. The crossings (slow and hot, fast at 1.7 V and hot, and the crossed passives) are run by `make crossings`
 outside CI; their results, failures included, are in doc/crossings.md.

@@ -4,7 +4,8 @@
 
 Every figure below names the run that made it and whether it comes from the real-number model, the schematic or the
 extracted layout (the comparator and the trim array are drawn; the sampler and the DAC stay schematic, and the
-controller's kit cells are simulated as their own layouts extracted, with an estimated wire load on every net).
+controller is simulated as the flow routes it, its kit cells as their own layouts extracted and its nets with the
+wire capacitance of the flow's extraction).
 Rows that are not met stand in signoff/pending with their figures.
 
 ## Features
@@ -89,7 +90,7 @@ TRIM_WDATA to restore them without calibrating; writes during calibration are ig
   switches, half a cycle before the decision, and the preamplifier and the latch carry that step's transient and
   the kickback of the last decision into the comparison. Each step therefore has its own offset. In a
   conversion, step 1 follows the sampling phase and the other steps follow a decision one cycle before, so
-  step 1's code can sit apart from the others (one or two codes in the sign-off run, listed under Results).
+  step 1's code can sit apart from the others (one to three codes in the sign-off run, listed under Results).
 - **Each step is calibrated under its own conditions.** The calibration frame of step k reproduces step k's
   switching with a pattern of zero nominal residue on the same array, the same reference and the same clock, so
   the code it finds cancels the offset together with the step's transient. The ten codes are applied at their
@@ -127,8 +128,8 @@ At tt the calibration found code 23 for step 1 and 24 for the other steps (conve
 -0.59 mV at code 24): that common part is an offset of the whole transfer curve, about half an LSB, and leaves
 DNL and INL as they were. Only the difference between steps moves code edges against each other, and it grows as
 (code gap) x (change in step): the step grows by about 0.00078 mV a code for each
-degree ((0.451 - 0.323) mV over 165 C), so with step 1 one code from the others, as at every corner and crossing of
-the sign-off runs, a move of 100 C adds about 0.08 mV (0.07 LSB) between step 1 and the others. A comparator whose
+degree ((0.451 - 0.323) mV over 165 C), so with step 1 one code from the others, as at tt and ff_hot (three at ss_cold in the
+sign-off run of 9f15873), a move of 100 C adds about 0.08 mV (0.07 LSB) between step 1 and the others. A comparator whose
 mismatch offset puts its codes further from 32 sees the same change at every step, which again cancels between
 steps. Taking 0.2 LSB (0.23 mV) of added DNL as the budget, a gap of one or two codes allows the whole temperature
 range; calibrate again after about 300 C divided by the gap in codes, and read the codes back after calibrating
@@ -147,7 +148,7 @@ the comparator. From that edge:
 - the controller's sequencer and trim registers stop: their clock passes through a kit latch clock gate
   (sky130_fd_sc_hd__dlclkp_1) that closes, and only that gate still sees CLK. While converting, the trim
   registers stay stopped behind a second gate of the same kind, which opens only for a calibration or a trim
-  write;
+  write, and the frame registers and DOUT behind a third, which opens at the edge that ends a frame;
 - DOUT holds the last result, VALID is low, the trim codes are kept, and TRIM_RDATA still reads them.
 
 Waking needs no command either. EN high, a rising edge on CAL, or TRIM_WE opens the clock gate at once (its latch
@@ -159,32 +160,28 @@ valid at the start of the second.
 
 | figure | value | source |
 |---|---|---|
-| supply current with EN low and CLK running, tt, VDD pin without the 10 uA into IBIAS, VIN = 0.3 V, trim codes at 32, the clock pin's driver (a kit buf_2) included (uA) | 0.615 | standby bench, tt, extracted comparator and trim, synthesised controller with its cells extracted (clean-clone sign-off run of 560c578) |
-| of which the clock pin's driver, controller, comparator (uA) | 0.374, 0.232, 0.005 | same run |
-| the same at ff_hot (uA) | 5.08 (sampler leakage 3.36) | same bench at ff_hot, same run |
+| supply current with EN low and CLK running, tt, VDD pin without the 10 uA into IBIAS, VIN = 0.3 V, trim codes at 32, the clock pin's driver (a kit buf_2) included (uA) | 0.956 | standby bench, tt, extracted comparator and trim, routed controller with its cells extracted (clean-clone sign-off run of 9f15873) |
+| of which the clock pin's driver, controller, comparator (uA) | 0.715, 0.232, 0.005 | same run |
+| the same at ff_hot (uA) | 5.67 (sampler leakage 3.36) | same bench at ff_hot, same run |
 | comparator alone, BEN low (nA) | 0.45 / 0.10 / 191 at tt / ss_cold / ff_hot | cmp_wake, extracted, same run |
-| threshold shift of the comparator's first decision after 2 us off (mV) | 0.001 / 0.001 / 0 | cmp_wake, extracted, same run (one 1 uV step of its search) |
+| threshold shift of the comparator's first decision after 2 us off (mV) | 0.001 / 0.001 / 0.001 | cmp_wake, extracted, same run (one 1 uV step of its search) |
 | first frame after 2.07 us with EN low and a later frame, input at code 511.5 | 511 and 511 at tt, ss_cold, ff_hot and in five mismatch samples | converter bench, extracted, same run; also at the four crossings (crossings record) |
 | bias enable to first decision | 4.5 CLK cycles | controller RTL (ctrl_bench) |
 
 The standby figure includes the driver of the clock pin on the macro's VDD, as the chip's clock tree will be. The
-controller is simulated as its synthesised netlist, each kit cell as its own layout extracted and each net with
-1.9 fF of estimated wire for every pin it drives (the routed controller's wire capacitance over its sink count),
-without the clock tree that the flow adds. CLK's only sink is
-the first clock gate, and the routed controller has no tree buffer on CLK (`make ctrl-flow`), so no buffer of
-the tree switches in standby; the tree's buffers on the gated clocks switch while converting, which the supply
-figures do not hold.
+controller is simulated as the netlist that the flow routes (`make ctrl-flow`), its clock tree included, each kit
+cell as its own layout extracted and each net with the wire capacitance of the flow's extraction. CLK's only sink
+is the first clock gate, which has no tree buffer ahead of it, so no buffer of the tree switches in standby; the
+tree's buffers on the gated clocks switch while converting, and the supply figures hold them.
 
 ## Results
 
-Supply and standby figures of the clean-clone sign-off run of commit 560c578 (`.ci/run`: `signoff run
-signoff/lilsarcal.toml` SIGNOFF OPEN, every failure in signoff/pending; `signoff/sar_comparator.toml` and
-`signoff/sar_trim.toml` SIGNOFF PASS), the others of the clean-clone run of 5bb12d4, which that run repeated
-wherever its report holds them, one run at each corner unless samples are named, except the major-carry step,
-whose bench reads the flip from the ramp since f1440f9: that row is from 928c368.
+Figures of the clean-clone sign-off run of commit 9f15873 (`.ci/run`: `signoff run signoff/lilsarcal.toml`
+SIGNOFF OPEN, every failure in signoff/pending; `signoff/sar_comparator.toml` and `signoff/sar_trim.toml` SIGNOFF
+PASS), one run at each corner unless samples are named.
 "Extracted": the transistor benches simulate the drawn comparator and trim array from their C-only extraction,
-with the sampler and the DAC as schematics, and in the supply and standby benches the controller's kit cells as
-their own layouts extracted. "Model": the real-number model (Icarus
+with the sampler and the DAC as schematics, and in the supply and standby benches the routed controller with its
+kit cells as their own layouts extracted. "Model": the real-number model (Icarus
 and Verilator, identical figures) fed by block simulations of the extracted comparator and trim at the same
 corner, worst of 100 seeded draws of mismatch and noise, each calibrated with noisy decisions.
 
@@ -194,34 +191,33 @@ corner, worst of 100 seeded draws of mismatch and noise, each calibrated with no
 | conversion error, five mismatch samples at tt (LSB) | 1 in each | | | 2 | extracted |
 | model code less transistor code, same eight inputs (LSB) | 1 | 1 | 1 | 1 | model against extracted |
 | first frame after 2.07 us with EN low less a later frame, code 511.5 (LSB) | 0 | 0 | 0 | 0 | extracted |
-| trim codes found, step 1 / steps 2-10 | 23 / 24 | 23 / 24-25 | 23 / 24 | | extracted |
-| Cp on TOP (fF) and gain error (%) | 46.83, 0.172 | 48.33, 0.151 | 47.75, 0.207 | budget 0.16 % | extracted |
-| DNL after calibration (LSB) | 0.61 | 0.37 | 0.45 | 0.7 | model |
-| INL after calibration, endpoint (LSB) | 0.60 | 0.35 | 0.47 | 1.0 | model |
-| SNDR, 1024-point sine at -0.5 dBFS near Nyquist (dB), an upper bound: the model leaves out the sampler's tracking error, most of all at ss_cold | 60.03 | 60.14 | 59.12 | 54 | model |
+| trim codes found, step 1 / steps 2-10 | 23 / 24 | 22 / 25 | 23 / 24 | | extracted |
+| Cp on TOP (fF) and gain error (%) | 48.15, 0.177 | 48.33, 0.151 | 48.12, 0.209 | budget 0.16 % | extracted |
+| DNL after calibration (LSB) | 0.38 | 0.37 | 0.45 | 0.7 | model |
+| INL after calibration, endpoint (LSB) | 0.43 | 0.35 | 0.48 | 1.0 | model |
+| SNDR, 1024-point sine at -0.5 dBFS near Nyquist (dB), an upper bound: the model leaves out the sampler's tracking error, most of all at ss_cold | 59.87 | 60.04 | 59.03 | 54 | model |
 | Icarus and Verilator identical, draw by draw | yes | yes | yes | | model |
-| comparator offset sigma, 30 samples (mV) | 1.58 | 1.64 | 1.56 | 2.5 | extracted |
-| comparator memory, threshold spread over VREF +- 0.6 V (mV) | 0.008 | 0.063 | 0.090 | 0.2 | extracted |
-| trim reach (mV) | 11.43 | 10.24 | 12.93 | at least 10 | extracted |
-| largest / mean trim step (mV) | 0.400 / 0.363 | 0.356 / 0.326 | 0.466 / 0.412 | 0.47 | extracted |
-| largest trim step at -40 C / 125 C (mV) | 0.356 / 0.488 | 0.356 / 0.541 | 0.334 / 0.466 | 0.47 (missed at 125 C) | extracted, trim_ends |
-| trim reach at -40 C / 125 C (mV) | 10.07 / 14.03 | 10.23 / 15.17 | 9.24 / 12.93 | 10 (missed at ff_hot, -40 C) | extracted, trim_ends |
-| largest major-carry trim step, 10 samples at tt (mV) | 0.334-0.356 | | | 0.47 | extracted, run of 928c368 |
+| comparator offset sigma, 30 samples (mV) | 1.58 | 1.64 | 1.57 | 2.5 | extracted |
+| comparator memory, threshold spread over VREF +- 0.6 V (mV) | 0.0055 | 0.064 | 0.0895 | 0.2 | extracted |
+| trim reach (mV) | 11.43 | 10.22 | 12.93 | at least 10 | extracted |
+| largest / mean trim step (mV) | 0.400 / 0.363 | 0.356 / 0.326 | 0.444 / 0.412 | 0.47 | extracted |
+| largest trim step at -40 C / 125 C (mV) | 0.356 / 0.510 | 0.356 / 0.528 | 0.334 / 0.466 | 0.47 (missed at 125 C) | extracted, trim_ends |
+| trim reach at -40 C / 125 C (mV) | 10.10 / 14.03 | 10.23 / 15.20 | 9.25 / 12.93 | 10 (missed at ff_hot, -40 C) | extracted, trim_ends |
+| largest major-carry trim step, 10 samples at tt (mV) | 0.334-0.356 | | | 0.47 | extracted |
 | comparator noise, preamplifier (mV rms) | | | 0.100 | 0.47 | .noise estimate, extracted |
-| sampler Ron, largest / peak-to-peak (ohm) | 126 / 20 | 144 / 44 | 154 / 15 | 350 / 80 | schematic |
-| leakage into TOP in hold (nA) | 0.14 | 0.22 | 0.09 | 3 | schematic |
-| bootstrap device, largest voltage across two terminals, input moving 100 mV between samples (V) | 1.919 | 1.907 | 1.917 | 1.95 | schematic |
-| supply current converting, VDD pin without the 10 uA into IBIAS and the reference current, VIN = 0.3 V, trim codes at 32, third frame after EN rises (uA) | 147.82 | | | 150 (plan 140, missed) | extracted core and controller cells, run of 560c578 |
-| shares: comparator, controller, buffers, DAC drivers, sampler, clock driver (uA) | 117.97, 26.84, 1.24, 0.64, 0.75, 0.37 | | | | same run |
-| reference current, VIN = 0.3 V, trim codes at 32; changes with the input code (uA) | 19.44 | | | reported | same run |
-| supply current with EN low and CLK running, VDD pin without the 10 uA into IBIAS and the reference current, VIN = 0.3 V, trim codes at 32, the clock pin's driver (a kit buf_2) included (uA) | 0.615 | | 5.08 | 1 at tt | extracted core and controller cells, run of 560c578 |
+| sampler Ron, largest / peak-to-peak (ohm) | 126 / 20 | 143 / 43 | 155 / 16 | 350 / 80 | schematic |
+| leakage into TOP in hold (nA) | 0.10 | 0.09 | 0.17 | 3 | schematic |
+| bootstrap device, largest voltage across two terminals, input moving 100 mV between samples (V) | 1.908 | 1.907 | 1.920 | 1.95 | schematic |
+| supply current converting, VDD pin without the 10 uA into IBIAS and the reference current, VIN = 0.3 V, trim codes at 32, third frame after EN rises (uA) | 146.59 | | | 150 (plan 140, missed) | extracted core, routed controller, run of 9f15873 |
+| shares: comparator, controller, buffers, DAC drivers, sampler, clock driver (uA) | 118.09, 24.69, 1.35, 0.99, 0.75, 0.72 | | | | same run |
+| reference current, VIN = 0.3 V, trim codes at 32; changes with the input code (uA) | 19.40 | | | reported | same run |
+| supply bench, routed controller: first and second frame, CKC rises in the averaged frame (cycles, edges) | 14.00, 14.00; 10 | | | 14, 14; 10 (the RTL's) | same run |
+| supply current with EN low and CLK running, VDD pin without the 10 uA into IBIAS and the reference current, VIN = 0.3 V, trim codes at 32, the clock pin's driver (a kit buf_2) included (uA) | 0.956 | | 5.67 | 1 at tt | extracted core, routed controller, run of 9f15873 |
 | controller bench failures, unknown outputs after reset | 0, 0 | | | 0 | RTL around the model in Icarus |
-| controller flow: violations, setup / hold slack (ns) | 0, 1.514 / 0.157 | | | 0, at least 0 | stock OpenROAD flow |
+| controller flow: violations, setup / hold slack (ns) | 0, 1.134 / 0.120 | | | 0, at least 0 | stock OpenROAD flow, run of 9f15873 |
 
 A full-scale input step between samples takes the switch onto TOP above 1.95 V, and XMN8A, XMN9 and XMN10A exceed
 1.95 V drain to source at 1.9 V, so both fail that rating (signoff/pending).
-At the supply deck's 2 ns step the gate-level controller's first frame after EN rises has three sampling cycles,
-not four; the averaged third frame is a regular one (signoff/pending, supply_frame_timing).
 
 The row "model against transistors" (model_agree) compares the transistor codes with a model built from the
 converter bench's own transient at the same corner: Ctot / Cu and Cu from its first conversion, each
@@ -238,12 +234,12 @@ supply, temperature and the passives, the largest trim step and the reach still 
 
 ## Curves
 
-Made by `make doc-plots` (doc/plots.py) from the run folders of the clean-clone sign-off run of 33d85f0 (not redrawn since; the figures above are newer), and by
+Made by `make doc-plots` (doc/plots.py) from the run folders of the clean-clone sign-off run of 9f15873, and by
 `make doc-layout` (layout/plot.py) from the drawn blocks.
 
 ![DNL and INL](model_dnl_inl.png)
 
-DNL and INL of the draw with the largest |DNL| over the three corners (model, ff_hot, draw 60 of 100).
+DNL and INL of the draw with the largest |DNL| over the three corners (model, ff_hot, draw 12 of 100).
 
 ![Spectrum](model_spectrum.png)
 

@@ -651,7 +651,7 @@ says otherwise.
   sink on 741 signal nets, 1.92 fF on the clock trees; the kit's Liberty wire-load table gives 0.33 fF for one
   sink). Supply 147.82 uA (controller 26.84 uA), standby 0.615 uA (clock driver 0.374, controller 0.232 uA), tt,
   clean-clone sign-off run of 560c578, in which the supply took 58.3 minutes and each standby run 30. Open: the plan's 140 uA.
-- **The gate-level controller's first frame a cycle short at a 2 ns step (open).** The supply deck of 560c578,
+- **The gate-level controller's first frame a cycle short at a 2 ns step.** The supply deck of 560c578,
   rerun with its waveforms saved (tt), gave SMP at 3.53, 16.53, 30.53 and 44.53 clock periods and b1 at 6.53: the
   first frame after EN rises has three sampling cycles, and the later frames are regular, 14 cycles with DOUT 253
   each, so the averaged third frame is a whole conversion frame. The same deck with the kit's plain cells and no
@@ -660,13 +660,27 @@ says otherwise.
   early: smp_track's D moved 1.35 ns after gclk's mid-rail crossing (gclk rises in 1.1 ns, one dlclkp_1 on 47
   flip-flops), in frames 1 and 2 alike within 5 ps, and was taken in frame 2, far outside any hold window of the
   cell; at a 0.2 ns ceiling the same deck kept the RTL's timing. The step ceiling, with the slower gclk edge that
-  the extracted cells and wire loads give, is the likely cause. Not mended: a finer ceiling costs about three
-  times the run (scratch decks: 17 against 55 minutes).
-- **Clock gate pulses in idle with buf_2 extracted (open).** With the kit's buf_2 extracted too (the clock pin's
+  the extracted cells and wire loads give, is the likely cause. Fix: the routed controller, whose tree gives fast
+  clock edges, at a 1 ns ceiling; the supply bench prints the frames' lengths and strobes, judged as rows
+  (14.00 and 14.00 cycles, 10 strobes, run of 9f15873).
+- **Clock gate pulses in idle with buf_2 extracted.** With the kit's buf_2 extracted too (the clock pin's
   driver, the 21 control buffers, bench drivers), the standby deck's gclk carried full pulses at irregular cycles
   with clock_on held at 0 V (standby 6.07 uA, controller 5.64 uA, tt, scratch run). The gate alone with the same
   driver and 190 fF of load did not pulse in 70 cycles. The standby deck's 5 ns step ceiling is the first suspect,
-  as in the supply deck's short first frame. buf_2 stays the kit's netlist until this is traced.
+  as in the supply deck's short first frame. Fix: the standby deck on the routed controller at a 1 ns ceiling, buf_2
+  extracted with the other kit cells: standby 0.956 uA (controller 0.232 uA), tt, clean-clone
+  sign-off run of 9f15873.
+- **Supply figures on a controller the chip does not carry.** The supply and standby benches took the project's own
+  Yosys synthesis of sar_ctrl (one dlclkp_1 on 47 flip-flops, no tree, no port or repair buffers). The netlist
+  that the flow routed had a chain of 16 clkbuf_4 balancing gclk's latency against the trim gate's tree, 13 of them
+  ahead of the strobe's nor2b alone, 11 dummy clock loads, 53 buf_4 port buffers, and
+  buf_4 on the binary cycle count's shared decode terms, which switch every cycle: 44.3 uA against about 25 uA for
+  the controller alone (OpenSTA report_power with the SPEF and a gate-level run's activity, scratch runs). Fix: the
+  benches simulate the routed netlist with the flow's extracted wire (`make ctrl`); the tree without latency
+  balancing or dummy loads, no port buffers, a third clock gate for the 19 registers that move only at a frame's
+  end, and a seven-bit Johnson cycle count: 23.6 uA by the same estimate. Supply 146.59 uA (controller
+  24.69 uA), frames of 14.00 and 14.00 cycles, 10 strobes in the averaged frame, tt,
+  clean-clone sign-off run of 9f15873.
 
 ## Real-number model
 

@@ -2,7 +2,7 @@
 
 This table follows each finding of the plan's design review (R1-R8), of its second reading (S1, S2), of the
 review of the first landed circuit (L1-L6), of the review of the drawn core (D1-D8) and of the reading of the
-plan's next two stages (P1-P6), and of the review of the supply figures and the documents (J1, J2), whose cases, severities and fixes are kept in the design review record of the
+plan's next two stages (P1-P6), and of the review of the supply figures and the documents (J1-J3), whose cases, severities and fixes are kept in the design review record of the
 documentation folder. The D, P and J rows name their own runs. "Extracted" and model figures come from the clean-clone sign-off run of commit 33d85f0
 (`.ci/run`, every bench on the C-only extraction of the drawn comparator and trim array); "schematic" figures from
 `signoff sim` runs with `--schematic` or from the sampler, DAC and controller, which stay schematic.
@@ -41,3 +41,4 @@ documentation folder. The D, P and J rows name their own runs. "Extracted" and m
 | P6 | next issue | the layout-DNL line and the DAC's and sampler's limits files land with the DAC stage | — |
 | J1 | fixed | supply 147.82 uA at tt (controller 26.84 uA; limit 150, plan 140 missed), standby 0.615 uA (controller 0.232 uA), the controller's kit cells extracted and 1.9 fF of wire a driven pin; 132.80 and 0.405 uA before | supply and standby, clean-clone sign-off run of 560c578 |
 | J2 | fixed | SNDR rows name the -0.5 dBFS sine and call the model's figures upper bounds near Nyquist; the rating row says 100 mV steps, with the full-scale case listed (sampler_soa_full_step); supply rows state the VDD pin, VIN and codes; VCAL from 500 ohm or less | the README and the datasheet |
+| J3 | fixed | supply 146.59 uA at tt with the routed controller simulated (controller 24.69; limit 150), standby 0.956 uA; frames of 14 cycles, ten strobes | supply and standby, clean-clone sign-off run of 9f15873 |
