@@ -598,14 +598,22 @@ says otherwise.
   (RSZ-0062, T[5] at -0.017 ns against its margin) that the per-corner timing does not show.
 - **Delay cells as port buffers.** The flow's buffer_ports picked clkdlybuf4s15_1, and SMP and CKC kept it:
   0.7 ns and a 0.43 ns edge at the slow corner, on the strobe too (make ctrl-flow). Fix: BUFFER_PORTS_ARGS
-  names buf_4.
+  named buf_4; the flow now buffers no port (DONT_BUFFER_PORTS, for the supply: power-down entries below).
+- **-delay_buffer_derate 0 kept the delay chain.** With it in CTS_ARGS the tree builder still inserted its 16
+  clkbuf_4 for latency balancing (make ctrl-flow, scratch runs); -no_insertion_delay is the switch that stops it.
+- **Two output ports on one net.** Without port buffers the flow wires SEL to CAL_BUSY's net (both are
+  calibrating), and rtl/spice_ports.py refused two ports on one net. It now joins them with a 0 V source, as the
+  metal does.
 - **Strobe without clock uncertainty.** set_clock_uncertainty on all clocks came before CKC was created, so
   paths to the strobe carried none and the DAC word's setup slack read 1.155 ns instead of 0.955 ns (scratch
   OpenSTA run, slow corner). The uncertainty now follows both clocks.
 - **Strobe enable not timed (open).** OpenSTA infers no gating check on the nor2b gate that forms CKC, refuses an
   output delay relative to the clock defined on CKC, and ends ckc_enable's path there, so check_setup lists CKC
   as unconstrained. The enable has from CLK's rise to its fall to settle (35.7 ns); its race against CLK's rise
-  at the gate is argued in the RTL, not timed.
+  at the gate is argued in the RTL, not timed. In the routed netlist of 9f15873 the gate and ckc_enable's
+  flip-flop hang on one leaf of the tree, so the enable moves a clock-to-output after the gate's clock input
+  (0.21 ns at the fast corner, 0.73 ns at the slow one, scratch OpenSTA runs), and the supply bench counts ten
+  strobes in a frame at tt.
 
 ## Controller power-down
 
