@@ -6,7 +6,7 @@
 + TRIM_RDATA0
 
 * CONTROLLER
-* sar_ctrl is the RTL through d_cosim in transient benches and the synthesised netlist in the supply bench
+* sar_ctrl is the RTL through d_cosim in transient benches and the routed netlist (make ctrl) in the supply benches
 Xctrl CLK RST_N EN CAL DEC TRIM_WE TRIM_ADDR0 TRIM_ADDR1 TRIM_ADDR2 TRIM_ADDR3 TRIM_WDATA0 TRIM_WDATA1
 + TRIM_WDATA2 TRIM_WDATA3 TRIM_WDATA4 TRIM_WDATA5 SMP_D SEL_D B1_D B2_D B3_D B4_D B5_D B6_D B7_D B8_D B9_D
 + B10_D TRM_D CKC_D T0_D T1_D T2_D T3_D T4_D T5_D DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9

@@ -125,8 +125,9 @@ simulations at each corner:
     make model
     python3 model/run_model.py measure tests/cases/model_params_typical.txt --draws 100 --seed 1 --out build/model/typical
 
-Put the controller through the stock OpenROAD flow (sky130hd, slow and fast corners, 5 % derate) and print its
-routing violations and worst setup and hold slack:
+Put the controller through the stock OpenROAD flow (sky130hd, slow and fast corners, 5 % derate; `make all` runs
+it afresh whenever its RTL or flow files change, and turns the routed netlist and its SPEF into the SPICE netlist
+of the supply benches, build/ctrl/sar_ctrl.spice) and print its routing violations and worst setup and hold slack:
 
     make ctrl-flow
 
