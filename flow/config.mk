@@ -31,8 +31,8 @@ export PLACE_DENSITY    = 0.55
 # and 4 serve them with the timing met. CLK's only sink is the first gate, so no buffer of the tree switches while
 # the converter idles. The tree is built without balancing the latencies across the gates (-no_insertion_delay) and
 # without dummy loads on its leaves (-dont_use_dummy_load): the balancing puts a chain of delay buffers on gclk,
-# which switches in every cycle of a frame, and delays the strobe gate's clock past ckc_enable's register, so that
-# CKC pulses as the enable rises; the skew left between the gated trees is timed at both corners
+# which switches in every cycle of a frame, most of them between gclk and the strobe gate alone, a delay that
+# ckc_enable's register does not see; the skew left between the gated trees is timed at both corners
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
   -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} -no_insertion_delay -dont_use_dummy_load
 # No port buffers: each output leaves its register or gate for the top level's buf_2 a short wire away, and the

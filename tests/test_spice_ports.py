@@ -19,8 +19,9 @@ LOADS = {"A": 1.2, "mid": 3.4, "Y": 2.1, "Q0": 0.9, "Q1": 1.5, "code_0": 0.7}
 
 def write_netlist(netlist=CASES / "ctrl_netlist_small.json", cells="ctrl_cells_small.spice",
                   ports="ctrl_ports_small.spice", spef=SPEF):
+    """Run the writer; cells and ports are names in tests/cases, or absolute paths."""
     return subprocess.run([sys.executable, str(SCRIPT), str(netlist), str(CASES / cells), str(CASES / ports),
-                           str(spef)], capture_output=True, text=True)  # an absolute ports path overrides CASES
+                           str(spef)], capture_output=True, text=True)
 
 
 def wire_loads(text):

@@ -575,6 +575,12 @@ says otherwise.
   time-out 100), standby 57.7 (two runs of 30 minutes, time-out 80, started after the locked rows' runs),
   converter 137.6, faults 42.7, model 40.3. The extracted cells roughly doubled the supply's and standby's runs;
   the table above is not yet re-based on this run.
+- **Routed controller in the supply and standby decks (run of 9f15873).** The clean-clone run of 9f15873 took 162
+  minutes on 8 cores and 724.3 CPU-minutes sampled (sign-off 155 minutes, fault runs 1334 s): supply 126.5
+  CPU-minutes (one run, time-out 240), standby 148.7 (two runs, time-out 180), converter 204.8, model 42.1,
+  faults 39.5. The routed netlist at a 1 ns ceiling more than doubled the supply's and standby's runs, and each
+  of the three runs held about 5.4 GB, so about four such runs fit side by side in this machine's 23 GB.
+  Not mended; the table above is not re-based on this run.
 - **Step ceilings of cmp_wake and cmp_memory (not taken).** Scratch copies of the decks on cc32018, extracted
   comparator and trim, `signoff sim` at tt on one core each. cmp_wake spends most of its 16 transients in the
   2 us with the bias off at the 0.5 ns ceiling (328 s of CPU a run). At a 5 ns ceiling the run took 76 s, but the
