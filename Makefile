@@ -159,6 +159,17 @@ sim-tt: all
 signoff: all
 	signoff run signoff/lilsarcal.toml
 
+# SUPPLY AT THE HOT CORNER
+# Outside CI: the supply bench at ff_hot, converting and in standby, whose figures the datasheet reports and no row
+# bounds. signoff sim's output goes to build/supply_hot/supply.txt with its exit status, the run's decks and logs
+# beside it. Two ngspice processes at once, one a deck.
+.PHONY: supply-hot
+supply-hot: all
+	@mkdir -p build/supply_hot
+	signoff sim signoff/lilsarcal.toml supply --corner ff_hot -j 1 --out build/supply_hot/run \
+	  > build/supply_hot/supply.txt 2>&1; status=$$?; echo "exit $$status" >> build/supply_hot/supply.txt; \
+	  tail -n 3 build/supply_hot/supply.txt; exit $$status
+
 # CROSSINGS
 # Outside CI. Each block's short benches run once at every crossing, then the converter. signoff sim's output
 # goes to build/crossings/CROSSING/BENCH.txt with its exit status, and the run's decks and logs beside it.

@@ -15,18 +15,18 @@ Vrst rst_source 0 PWL(0 0 {2*tclk} 0 {2*tclk+1n} {vdd})
 Ven en_source 0 PWL(0 0 {3*tclk} 0 {3*tclk+1n} {vdd} {5*tclk} {vdd} {5*tclk+1n} 0)
 
 * CONTROL
-* The average runs over four whole clock cycles, from two frames after the frame's end; the idle state repeats
-* with the clock, so a whole number of cycles is enough. The time step is held to 1 ns, as in the supply bench,
-* where it keeps the RTL's frames.
+* The average runs over four whole clock cycles, from two frames after the last frame's start (one after its end);
+* the idle state repeats with the clock, so a whole number of cycles is enough. The time step is held to 2 ns, as
+* in the supply bench, where it keeps the RTL's frames.
 .control
 set num_threads=1
 save i(vdd) v(smp) v(ben) i(vshare_clk) i(vshare_ctrl) i(vshare_buf) i(vshare_sampler) i(vshare_dac) i(vshare_cmp) i(vshare_trim)
-tran 1n 3.56u 0 1n
+tran 1n 2.56u 0 2n
 
 meas tran frame_start when v(smp)=0.8 rise=1
 meas tran bias_on when v(ben)=0.9 rise=1
 if frame_start > 0 & bias_on > 0
-  let idle_start = frame_start + 3 * 14 / 14e6
+  let idle_start = frame_start + 2 * 14 / 14e6
   let idle_end = idle_start + 4 / 14e6
   let second_frame = -1
   meas tran second_frame when v(smp)=0.8 rise=2

@@ -15,20 +15,21 @@ Vrst rst_source 0 PWL(0 0 {2*tclk} 0 {2*tclk+1n} {vdd})
 Ven en_source 0 PWL(0 0 {3*tclk} 0 {3*tclk+1n} {vdd})
 
 * CONTROL
-* The third frame after EN rises is averaged: the first holds the comparator bias's wake-up. The time step is held
-* to 1 ns, which keeps the RTL's frames (frame lengths and strobes are printed and judged).
+* The second frame after EN rises is averaged: the first holds the comparator bias's wake-up, the second runs as
+* every later one. The run stops once the third frame has started, which closes the second's length. The time step
+* is held to 2 ns, which keeps the RTL's frames (frame lengths and strobes are printed and judged).
 .control
 set num_threads=1
 save i(vdd) i(vref) v(smp) v(ckc) i(vshare_clk) i(vshare_ctrl) i(vshare_buf) i(vshare_sampler) i(vshare_dac) i(vshare_cmp) i(vshare_trim)
-tran 1n 3.3u 0 1n
+tran 1n 2.3u 0 2n
 
 meas tran frame1_start when v(smp)=0.8 rise=1
-meas tran frame2_start when v(smp)=0.8 rise=2
-meas tran frame_start when v(smp)=0.8 rise=3
-if frame_start > 0
+meas tran frame_start when v(smp)=0.8 rise=2
+meas tran frame3_start when v(smp)=0.8 rise=3
+if frame3_start > 0
   * frame lengths in clock cycles (14 in the RTL) and the comparator strobes in the averaged frame (10)
-  let frame1_cycles = (frame2_start - frame1_start) * 14e6
-  let frame2_cycles = (frame_start - frame2_start) * 14e6
+  let frame1_cycles = (frame_start - frame1_start) * 14e6
+  let frame2_cycles = (frame3_start - frame_start) * 14e6
   let ckc_high = v(ckc) gt 0.9
   let points = length(ckc_high)
   let ckc_rise = ckc_high[1,points-1] gt ckc_high[0,points-2]
@@ -78,7 +79,7 @@ if frame_start > 0
   echo "idd_shares_ua = $&idd_shares_ua"
   echo "idd_unshared_ua = $&idd_unshared_ua"
 else
-  echo "no third frame: the converter did not start or stopped"
+  echo "no third frame start: the converter did not start or stopped"
   quit 1
 end
 quit

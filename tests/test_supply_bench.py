@@ -161,3 +161,87 @@ def test_a_clock_driver_on_the_bench_supply_is_caught():
     _, shares = bench_devices(text)
     driver = [line for line in cards(text) if line.lower().startswith("xdrive_clk ")]
     assert element(driver[0])[1][3] not in {fed for _, fed, _ in shares.values()}
+
+
+# THE RUNNER OF BOTH DECKS (benches/supply.py)
+
+import shutil  # noqa: E402
+import sys  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+import supply as runner  # noqa: E402
+from bench_lib import MeasureError  # noqa: E402
+
+
+def test_deck_text_puts_header_and_netlist_after_the_title_and_sets_root():
+    text = runner.deck_text("title line\n.include \"$ROOT/build/x.spice\"\n.end\n", "/h.spice", "/n.spice",
+                            root="/project")
+    assert text.splitlines()[:4] == ["title line", ".include /h.spice", ".include /n.spice",
+                                     ".include \"/project/build/x.spice\""]
+    assert "$ROOT" not in text
+
+
+def test_both_decks_take_the_root():
+    for name in runner.DECKS:
+        text = runner.deck_text((ROOT / "benches" / f"{name}.sp").read_text(), "/h", "/n")
+        assert "$ROOT" not in text
+        assert f".include \"{ROOT}/build/ctrl/sar_ctrl.spice\"" in text
+
+
+def test_figures_reads_echoed_lines_only():
+    text = "\n".join(["frame1_start        =  2.524955e-07", "idd1 = -1.39e-04 from= 2.5e-07 to= 1.2e-06",
+                      "idd_ua = 146.585", "strobes = 10", "standby_bias_v = 1.27827E-06", "Node  Voltage"])
+    assert runner.figures(text) == {"idd_ua": 146.585, "strobes": 10.0, "standby_bias_v": 1.27827e-06}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("idd_ua = 146.5\nidd_ua = 146.6", "printed twice"),
+    ("idd_ua = nan-ish", "not a number"),
+])
+def test_figures_garbled_fail(text, message):
+    with pytest.raises(MeasureError, match=message):
+        runner.figures(text)
+
+
+def ngspice_or_fail():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+
+
+DECK_OK = """first: a finished run
+v1 a 0 1
+r1 a 0 1k
+.control
+op
+let x = v(a) * 2
+echo "twice_a = $&x"
+quit
+.endc
+.end
+"""
+
+DECK_QUITS = """second: a run that quits 1, as the standby deck does when a second frame starts
+v1 a 0 1
+r1 a 0 1k
+.control
+op
+echo "a second frame started"
+quit 1
+.endc
+.end
+"""
+
+
+def test_side_by_side_runs_both_and_returns_their_output(tmp_path):
+    ngspice_or_fail()
+    outputs = runner.run_side_by_side(tmp_path, {"one": DECK_OK, "two": DECK_OK.replace("twice_a", "twice_b")})
+    assert runner.figures(outputs["one"]) == {"twice_a": 2.0}
+    assert runner.figures(outputs["two"]) == {"twice_b": 2.0}
+
+
+@pytest.mark.parametrize("order", [("ok", "quits"), ("quits", "ok")])
+def test_side_by_side_fails_if_either_deck_fails(tmp_path, order):
+    ngspice_or_fail()
+    decks = {name: DECK_OK if name == "ok" else DECK_QUITS for name in order}
+    with pytest.raises(MeasureError, match="quits deck: ngspice exited 1"):
+        runner.run_side_by_side(tmp_path, decks)

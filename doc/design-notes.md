@@ -46,6 +46,13 @@ at the corner named, the CI sign-off run, or a scratch run outside the benches.
 - **MSB switch too small at ss_cold.** A 48 um PMOS to VREF measured 369 ohm with only 1.2 V of source-gate
   voltage, and the MSB missed settling by 2.7 LSB (55 LSB when B1 clears as B2 sets). The switch is now 128 um
   (NMOS 24 um) with inv_8 drivers; the MSB settles to about 0.01 LSB in 35 ns at ss_cold (scratch transient).
+- **Bit weights read from a sum of current samples.** The first dac_carry deck integrated TOP's current with
+  `meas integ` over 99 ns after each edge: the MSB read 512.32 Cu, B8 3.947 Cu, rising and falling edges apart by
+  0.6-3.8 %, and the carry error 0.64 Cu on the schematic, whose units are exact. ngspice takes a first-order step
+  after each source corner, where a trapezoidal sum of the samples is not the charge the capacitors took. The
+  deck now feeds TOP's current into 1 pF through a current-controlled source, so the simulator integrates it as it
+  integrates the array; the schematic reads 512.000 to 1.000, carry error 0.0003 Cu and TRM 0 Cu (`signoff sim
+  signoff/lilsarcal.toml dac_carry --corner tt`, schematic DAC).
 
 ## Converter bench
 
@@ -747,3 +754,10 @@ says otherwise.
   step decides which draw lands a residual near its worst. Cause: the 0.5 LSB stretch row sits inside the spread of
   the worst-of-100 figure; the old curve misses it at seed 2 as well. The lever is the one above: less comparator
   noise or a smaller step at the MSB, not the power-down or the clock gates. The stretch row stays listed.
+- **A model row on the unit counts alone, first cut.** model_units runs the model once with the DAC's unit counts
+  from the netlist and every other term ideal, so that a unit lost from a bit moves a model figure in seconds
+  instead of the model bench's three corners. With the drawn trim's 0.4 mV steps its DNL read 0.3413 LSB at tt:
+  with no offset, calibration leaves each step up to one trim step from its threshold, 0.34 LSB. The ideal trim is
+  now 10 uV a code: 0.0171 LSB, the walk's resolution, and 0.5366 LSB with the MSB drawn with 511 units (`signoff
+  sim signoff/lilsarcal.toml model_units --corner tt`, on the schematic and on a scratch copy with
+  tests/faults/dac_msb_unit_missing.patch applied; dac_carry read 1.0008 Cu on the same copy).
