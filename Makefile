@@ -101,7 +101,7 @@ $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef &: $(FLOW_SOURCES)
 ctrl-flow: $(FLOW_RESULTS)/6_final.v
 	$(PYTHON) flow/flow_figures.py build/flow
 
-# The routed controller as the supply and standby benches simulate it: the flow's final netlist, read back by
+# The routed controller as the supply bench's two decks simulate it: the flow's final netlist, read back by
 # Yosys, with its kit cells on their SPICE pin order and the flow's extracted wire capacitance on every net
 ctrl: build/ctrl/sar_ctrl.spice
 

@@ -25,6 +25,9 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ("supply", "standby")
 FAILURES = ("simulation(s) aborted", "Timestep too small", "doAnalyses: TRAN")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+FAILED_MEASURE = re.compile(r"^\s*meas\s+\w+\s+(\w+)\s.*failed!", re.I)
+# The standby deck looks for a second frame, which must not come: that measure fails in a good run
+MAY_FAIL = {"second_frame"}
 
 
 def deck_text(deck, header, netlist, root=ROOT):
@@ -54,9 +57,19 @@ def figures(text):
     return found
 
 
+def failed_measures(text, may_fail=MAY_FAIL):
+    """Measures that ngspice reports as failed, less those a good run may fail."""
+    found = []
+    for line in text.splitlines():
+        match = FAILED_MEASURE.match(line)
+        if match and match.group(1).lower() not in may_fail:
+            found.append(match.group(1).lower())
+    return found
+
+
 def run_side_by_side(workdir, decks):
-    """Runs {name: deck text} in ngspice at once, one process each; {name: output}. Any run that exits non-zero or
-    reports a failed analysis fails, once all have ended."""
+    """Runs {name: deck text} in ngspice at once, one process each; {name: output}. Any run that exits non-zero,
+    reports a failed analysis or fails a measure that a good run does not, fails, once all have ended."""
     workdir = Path(workdir)
     started = []
     for name, text in decks.items():
@@ -71,6 +84,7 @@ def run_side_by_side(workdir, decks):
         log.close()
         output = (workdir / f"{name}.log").read_text()
         failed = [marker for marker in FAILURES if marker in output]
+        failed += [f"measure {measure} failed" for measure in failed_measures(output)]
         if status != 0 or failed:
             tail = " | ".join(output.strip().splitlines()[-3:])
             errors.append(f"{name} deck: ngspice exited {status}{' (' + failed[0] + ')' if failed else ''}: "

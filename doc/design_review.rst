@@ -6,7 +6,8 @@ working concrete cases through them. A second reading later added two cases (S1,
 netlists, added six (L1-L6). A review of the drawn core (comparator and trim array drawn and extracted) added
 eight (D1-D8), and a reading of the plan's next two stages against the specification added six (P1-P6); cases
 marked "read" came from reading, not from a run. A later review of the supply figures and the documents added
-three (J1-J3). Every fault below was shown
+three (J1-J3), and a review of the power-down and the sign-off's structure six (W1-W6), with five more from a
+reading of the plan's next stage (Q1-Q5). Every fault below was shown
 by a worked case; none of them eased a limit. The run that covers each one is named in the last column; the status
 of each, with its latest figure, is kept in the review status table of the documentation folder.
 
@@ -235,3 +236,65 @@ of each, with its latest figure, is kept in the review status table of the docum
      - high
      - Benches on the routed netlist; a leaner tree, no port buffers, a frame clock gate.
      - supply and standby benches
+   * - W1
+     - RST_N is released straight into every flip-flop, so a release inside the recovery window with CAL held
+       high can split the calibration's start (read).
+     - high
+     - A two-flip-flop reset synchroniser on the gated clock; EN, CAL and TRIM_* synchronous to CLK.
+     - the flow's recovery checks; ctrl_bench with the reset released at four phases of CLK
+   * - W2
+     - Power-down pulls the IBIAS pin from about 0.8 V to 0.2 V, so the chip's bias line must recharge on wake-up
+       (read, calculated).
+     - medium
+     - Switch off only the preamplifier's tail; or state and bench a largest capacitance on IBIAS.
+     - cmp_wake with the pin's voltage and the stated capacitance
+   * - W3
+     - cmp_wake runs at trim code 32, where a slow bias barely moves the threshold (read).
+     - medium
+     - cmp_wake at codes 0 and 63, the row on the worst.
+     - cmp_wake at the three corners
+   * - W4
+     - The sign-off's time is set by its structure: the long supply run started after the converter runs, the
+       MSB-unit fault repeated the model bench at three corners, thresholds came from long ramps, and the supply
+       and standby windows sat late.
+     - high
+     - Rows longest run first; a short model row and a DAC bench for the fault; fewer decisions a threshold;
+       earlier windows; a budget line for every bench.
+     - CI's log: wall time, CPU by bench and in total
+   * - W5
+     - The datasheet mixed the bias enable's condition with the clock gate's (read).
+     - low
+     - Say which condition belongs to which.
+     - the datasheet
+   * - W6
+     - The trim rows at -40 C and 125 C stay out of reach as drawn; the calibration codes are not centred.
+     - medium
+     - Rows kept printed as unmet with their best figures; the centring with the DAC's stage.
+     - signoff/pending; the converter with the DAC drawn
+   * - Q1
+     - The CPU target was eased to 250 and its levers overstated (read).
+     - medium
+     - The aim stays 220 CPU-minutes; the next step 40 minutes and 250 CPU-minutes with a bottom-up budget table.
+     - CI's log; the budget table
+   * - Q2
+     - Moving the MSB-unit fault to a DAC bench alone leaves no circuit fault that moves a model figure (read).
+     - medium
+     - A short model row on the netlist's unit counts that the fault fails, beside the DAC bench.
+     - the faults check
+   * - Q3
+     - A successive-approximation search can move locked figures that sit within one step of their limits (read).
+     - medium
+     - Keep ramps where a locked row sits within a step; warm-up and settling rules where a search is used.
+     - each changed bench before and after at every corner
+   * - Q4
+     - A DAC bench on the schematic reads zero and leaves TRM out (read).
+     - low
+     - Print each bit's weight and abs(C_TRM - Cu), as printed; tests with a known answer, both orders, a missing
+       input and a floating top plate.
+     - the DAC bench's tests; dac_carry
+   * - Q5
+     - The repairs move events out of the benches' fixed windows, and one failure would be silent (read).
+     - medium
+     - Windows centred on each code's threshold; the release latency stated and every bench's first event after
+       it; the conversion deck reads the preloaded codes back.
+     - cmp_wake at codes 0 and 63; supply, standby and converter decks after the change

@@ -1,4 +1,4 @@
-"""The supply and standby benches write out lilsarcal and sar_core to split the supply: they must hold exactly
+"""The supply and standby decks write out lilsarcal and sar_core to split the supply: they must hold exactly
 their devices, and the clock pin's driver must draw from the macro's supply."""
 
 from pathlib import Path
@@ -245,3 +245,31 @@ def test_side_by_side_fails_if_either_deck_fails(tmp_path, order):
     decks = {name: DECK_OK if name == "ok" else DECK_QUITS for name in order}
     with pytest.raises(MeasureError, match="quits deck: ngspice exited 1"):
         runner.run_side_by_side(tmp_path, decks)
+
+
+def test_failed_measures_other_than_the_second_frame_are_caught():
+    log = "\n".join(["Error: measure  second_frame  when(WHEN) : out of interval",
+                     " meas tran second_frame when v(smp)=0.8 rise=2 failed!",
+                     " meas tran frame3_start when v(smp)=0.8 rise=3 failed!",
+                     "idd_ua = 146.5"])
+    assert runner.failed_measures(log) == ["frame3_start"]
+    assert runner.failed_measures(log.replace("frame3_start", "second_frame")) == []
+
+
+DECK_MEASURE_FAILS = """third: a measure that finds nothing, yet the deck quits 0
+v1 a 0 pulse(0 1 1n 1n 1n 5n 10n)
+r1 a 0 1k
+.control
+tran 1n 20n
+meas tran late when v(a)=0.5 rise=5
+echo "twice_a = 2"
+quit
+.endc
+.end
+"""
+
+
+def test_side_by_side_fails_on_a_failed_measure(tmp_path):
+    ngspice_or_fail()
+    with pytest.raises(MeasureError, match="measure late failed"):
+        runner.run_side_by_side(tmp_path, {"ok": DECK_OK, "late": DECK_MEASURE_FAILS})

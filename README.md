@@ -51,12 +51,13 @@ is off and the controller's clock is gated, so it draws under 1 uA with CLK runn
 ## Results
 
 The comparator and the trim array are drawn (layout/, Magic) and every bench of signoff/lilsarcal.toml simulates
-their C-only extraction; the sampler and the DAC stay schematic. In the supply and standby benches the controller
+their C-only extraction; the sampler and the DAC stay schematic. In the supply and standby decks the controller
 is the netlist that the stock OpenROAD flow routes (`make ctrl-flow`), each kit cell simulated as its own layout
 extracted (junction areas and the cell's wiring) and each net loaded with the wire capacitance of the flow's own
 extraction; the kit buffers around it and the benches' drivers are extracted likewise. Every figure below comes
-from the clean-clone sign-off run of commit 9f15873 (`.ci/run`: lilsarcal.toml SIGNOFF OPEN, every failure in
-signoff/pending; sar_comparator.toml and sar_trim.toml SIGNOFF PASS).
+from the clean-clone sign-off run of commit 24f9bdc (`.ci/run`: lilsarcal.toml SIGNOFF OPEN, every failure in
+signoff/pending; sar_comparator.toml and sar_trim.toml SIGNOFF PASS), unless its row names another run; the
+benches that this commit left alone read as in the run of 9f15873.
 The model's figures are the worst of 100 seeded draws of the real-number model, fed by block simulations of the
 extracted comparator and trim at the same corner. signoff/pending lists what is not met, with its figures: the trim
 step and reach at -40 C and 125 C and at three of the four crossings, the centring of the calibration codes, the
@@ -86,13 +87,15 @@ plan's 140 uA supply budget, the sampler's rating after a full-scale step and th
 | sampler Ron, largest / peak-to-peak (ohm) | 126 / 20 | 143 / 43 | 155 / 16 | 350 / 80 | schematic |
 | leakage into TOP in hold (nA) | 0.10 | 0.09 | 0.17 | 3 | schematic |
 | bootstrap device, largest voltage across two terminals, input moving 100 mV between samples (V) | 1.908 | 1.907 | 1.920 | 1.95 | schematic |
-| supply current converting, VDD pin without the 10 uA into IBIAS and the reference current, VIN = 0.3 V, trim codes at 32, third frame after EN rises (uA) | 146.59 | | | 150 (plan 140, missed) | extracted core, routed controller, run of 9f15873 |
-| shares: comparator, controller, buffers, DAC drivers, sampler, clock driver (uA) | 118.09, 24.69, 1.35, 0.99, 0.75, 0.72 | | | | same run |
+| supply current converting, VDD pin without the 10 uA into IBIAS and the reference current, VIN = 0.3 V, trim codes at 32, second frame after EN rises (uA) | 146.57 | | | 150 (plan 140, missed) | extracted core, routed controller, 2 ns step |
+| shares: comparator, controller, buffers, DAC drivers, sampler, clock driver (uA) | 118.11, 24.63, 1.35, 1.00, 0.76, 0.72 | | | | same run |
 | reference current, VIN = 0.3 V, trim codes at 32; changes with the input code (uA) | 19.40 | | | reported | same run |
 | supply bench, routed controller: first and second frame, CKC rises in the averaged frame (cycles, edges) | 14.00, 14.00; 10 | | | 14, 14; 10 (the RTL's) | same run |
-| supply current with EN low and CLK running, VDD pin without the 10 uA into IBIAS and the reference current, VIN = 0.3 V, trim codes at 32, the clock pin's driver (a kit buf_2) included (uA) | 0.956 | | 5.67 | 1 at tt | extracted core, routed controller, run of 9f15873 |
+| supply current with EN low and CLK running, one frame after a frame that ended with EN low, VDD pin without the 10 uA into IBIAS and the reference current, VIN = 0.3 V, trim codes at 32, the clock pin's driver (a kit buf_2) included (uA) | 0.961 | | 5.67 | 1 at tt | extracted core, routed controller, 2 ns step; ff_hot from the standby deck run alone (`signoff sim`, scratch configuration) on 24f9bdc |
+| DAC alone: largest carry error, abs(C_TRM - Cu) (Cu = C_DAC / 1024) | 0.0003, 0 | 0.0003, 0 | 0.0018, 0 | 0.1, 0.1 | schematic, dac_carry |
+| model on the DAC's unit counts alone, every other term ideal but kT/C: DNL (LSB) | 0.0171 | | | 0.1 | model, model_units |
 | controller bench failures, unknown outputs after reset | 0, 0 | | | 0 | RTL around the model in Icarus |
-| controller flow: violations, setup / hold slack (ns) | 0, 1.134 / 0.120 | | | 0, at least 0 | stock OpenROAD flow, run of 9f15873 |
+| controller flow: violations, setup / hold slack (ns) | 0, 1.134 / 0.120 | | | 0, at least 0 | stock OpenROAD flow |
 
 A full-scale input step between samples takes the switch onto TOP above 1.95 V, and XMN8A, XMN9 and XMN10A exceed
 1.95 V drain to source at 1.9 V, so both fail that rating (signoff/pending).
@@ -103,8 +106,9 @@ the worst of 100 draws moves with the block simulations' trim curve and with the
 Run times: the clean-clone runs of 402673f, 5bb12d4, 928c368 and f0baf95 took 74, 81, 70 and 67 minutes on 8
 cores and 412, 427, 373 and 362 CPU-minutes (CI's sampled CPU), that of 560c578, with the controller's cells
 extracted in the supply and standby decks, 92 minutes and 506 CPU-minutes, and that of 9f15873, with the routed
-controller in those decks at a 1 ns step, 162 minutes and 724 CPU-minutes,
-against an aim of 30 minutes and 220 CPU-minutes; the design notes (run time) hold the budget table, bench by
+controller in those decks at a 1 ns step, 162 minutes and 724 CPU-minutes, and that of 24f9bdc, with both decks
+side by side from the start at a 2 ns step and the MSB-unit fault on two short rows, 88 minutes and 429 CPU-minutes,
+against an aim of 30 minutes and 220 CPU-minutes (the next step 40 and 250); the design notes (run time) hold the budget table, bench by
 bench. The crossings (slow and hot, fast at 1.7 V and hot, and the crossed passives) are run by `make crossings`
 outside CI; their results, failures included, are in doc/crossings.md.
 
@@ -130,6 +134,11 @@ it afresh whenever its RTL or flow files change, and turns the routed netlist an
 of the supply benches, build/ctrl/sar_ctrl.spice) and print its routing violations and worst setup and hold slack:
 
     make ctrl-flow
+
+Run the supply bench at ff_hot, converting and in standby (reported figures, outside CI; two ngspice processes of
+about an hour each):
+
+    make supply-hot
 
 After a whole sign-off run, redraw the datasheet's curves (doc/*.png) from its run folders, and the layout plots
 from the drawn blocks:

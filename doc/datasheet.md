@@ -160,9 +160,9 @@ valid at the start of the second.
 
 | figure | value | source |
 |---|---|---|
-| supply current with EN low and CLK running, tt, VDD pin without the 10 uA into IBIAS, VIN = 0.3 V, trim codes at 32, the clock pin's driver (a kit buf_2) included (uA) | 0.956 | standby bench, tt, extracted comparator and trim, routed controller with its cells extracted (clean-clone sign-off run of 9f15873) |
-| of which the clock pin's driver, controller, comparator (uA) | 0.715, 0.232, 0.005 | same run |
-| the same at ff_hot (uA) | 5.67 (sampler leakage 3.36) | same bench at ff_hot, same run |
+| supply current with EN low and CLK running, tt, one frame after a frame that ended with EN low, VDD pin without the 10 uA into IBIAS, VIN = 0.3 V, trim codes at 32, the clock pin's driver (a kit buf_2) included (uA) | 0.961 | standby deck of the supply bench, tt, extracted comparator and trim, routed controller with its cells extracted, 2 ns step (clean-clone sign-off run of 24f9bdc) |
+| of which the clock pin's driver, controller, comparator (uA) | 0.715, 0.233, 0.010 | same run |
+| the same at ff_hot (uA) | 5.67 (sampler leakage 3.36, controller 1.08, clock pin's driver 0.98, comparator 0.19) | the same standby deck run alone at ff_hot (`signoff sim`, scratch configuration, on 24f9bdc); `make supply-hot` runs it with the supply deck |
 | comparator alone, BEN low (nA) | 0.45 / 0.10 / 191 at tt / ss_cold / ff_hot | cmp_wake, extracted, same run |
 | threshold shift of the comparator's first decision after 2 us off (mV) | 0.001 / 0.001 / 0.001 | cmp_wake, extracted, same run (one 1 uV step of its search) |
 | first frame after 2.07 us with EN low and a later frame, input at code 511.5 | 511 and 511 at tt, ss_cold, ff_hot and in five mismatch samples | converter bench, extracted, same run; also at the four crossings (crossings record) |
@@ -176,12 +176,12 @@ tree's buffers on the gated clocks switch while converting, and the supply figur
 
 ## Results
 
-Figures of the clean-clone sign-off run of commit 9f15873 (`.ci/run`: `signoff run signoff/lilsarcal.toml`
+Figures of the clean-clone sign-off run of commit 24f9bdc (`.ci/run`: `signoff run signoff/lilsarcal.toml`
 SIGNOFF OPEN, every failure in signoff/pending; `signoff/sar_comparator.toml` and `signoff/sar_trim.toml` SIGNOFF
 PASS), one run at each corner unless samples are named.
 "Extracted": the transistor benches simulate the drawn comparator and trim array from their C-only extraction,
-with the sampler and the DAC as schematics, and in the supply and standby benches the routed controller with its
-kit cells as their own layouts extracted. "Model": the real-number model (Icarus
+with the sampler and the DAC as schematics, and in the supply bench's two decks (converting and standby) the routed
+controller with its kit cells as their own layouts extracted. "Model": the real-number model (Icarus
 and Verilator, identical figures) fed by block simulations of the extracted comparator and trim at the same
 corner, worst of 100 seeded draws of mismatch and noise, each calibrated with noisy decisions.
 
@@ -208,13 +208,15 @@ corner, worst of 100 seeded draws of mismatch and noise, each calibrated with no
 | sampler Ron, largest / peak-to-peak (ohm) | 126 / 20 | 143 / 43 | 155 / 16 | 350 / 80 | schematic |
 | leakage into TOP in hold (nA) | 0.10 | 0.09 | 0.17 | 3 | schematic |
 | bootstrap device, largest voltage across two terminals, input moving 100 mV between samples (V) | 1.908 | 1.907 | 1.920 | 1.95 | schematic |
-| supply current converting, VDD pin without the 10 uA into IBIAS and the reference current, VIN = 0.3 V, trim codes at 32, third frame after EN rises (uA) | 146.59 | | | 150 (plan 140, missed) | extracted core, routed controller, run of 9f15873 |
-| shares: comparator, controller, buffers, DAC drivers, sampler, clock driver (uA) | 118.09, 24.69, 1.35, 0.99, 0.75, 0.72 | | | | same run |
+| supply current converting, VDD pin without the 10 uA into IBIAS and the reference current, VIN = 0.3 V, trim codes at 32, second frame after EN rises (uA) | 146.57 | | | 150 (plan 140, missed) | extracted core, routed controller, 2 ns step |
+| shares: comparator, controller, buffers, DAC drivers, sampler, clock driver (uA) | 118.11, 24.63, 1.35, 1.00, 0.76, 0.72 | | | | same run |
 | reference current, VIN = 0.3 V, trim codes at 32; changes with the input code (uA) | 19.40 | | | reported | same run |
 | supply bench, routed controller: first and second frame, CKC rises in the averaged frame (cycles, edges) | 14.00, 14.00; 10 | | | 14, 14; 10 (the RTL's) | same run |
-| supply current with EN low and CLK running, VDD pin without the 10 uA into IBIAS and the reference current, VIN = 0.3 V, trim codes at 32, the clock pin's driver (a kit buf_2) included (uA) | 0.956 | | 5.67 | 1 at tt | extracted core, routed controller, run of 9f15873 |
+| supply current with EN low and CLK running, one frame after a frame that ended with EN low, VDD pin without the 10 uA into IBIAS and the reference current, VIN = 0.3 V, trim codes at 32, the clock pin's driver (a kit buf_2) included (uA) | 0.961 | | 5.67 | 1 at tt | extracted core, routed controller, 2 ns step; ff_hot from the standby deck run alone on 24f9bdc |
+| DAC alone: largest carry error, abs(C_TRM - Cu) (Cu = C_DAC / 1024) | 0.0003, 0 | 0.0003, 0 | 0.0018, 0 | 0.1, 0.1 | schematic, dac_carry |
+| model on the DAC's unit counts alone, every other term ideal but kT/C: DNL (LSB) | 0.0171 | | | 0.1 | model, model_units |
 | controller bench failures, unknown outputs after reset | 0, 0 | | | 0 | RTL around the model in Icarus |
-| controller flow: violations, setup / hold slack (ns) | 0, 1.134 / 0.120 | | | 0, at least 0 | stock OpenROAD flow, run of 9f15873 |
+| controller flow: violations, setup / hold slack (ns) | 0, 1.134 / 0.120 | | | 0, at least 0 | stock OpenROAD flow |
 
 A full-scale input step between samples takes the switch onto TOP above 1.95 V, and XMN8A, XMN9 and XMN10A exceed
 1.95 V drain to source at 1.9 V, so both fail that rating (signoff/pending).

@@ -587,7 +587,50 @@ says otherwise.
   CPU-minutes (one run, time-out 240), standby 148.7 (two runs, time-out 180), converter 204.8, model 42.1,
   faults 39.5. The routed netlist at a 1 ns ceiling more than doubled the supply's and standby's runs, and each
   of the three runs held about 5.4 GB, so about four such runs fit side by side in this machine's 23 GB.
-  Not mended; the table above is not re-based on this run.
+  Mended in the next entry, whose table is re-based on this run and the next.
+- **Supply and standby side by side, faults on short benches (run of 24f9bdc).** In the run of 9f15873 the
+  supply deck (3.3 us) ran 126.5 minutes from the start and the standby deck, whose rows are the project's, started
+  only after every run of the locked rows and ran 75 minutes a corner. A profile of the supply deck (0.6 us at tt,
+  `rusage all`, alone): 46,549 equations for 3895 nodes (the kit's rbodymod = 1 puts three body nodes in every
+  transistor), 948 accepted and 129 rejected steps, 4.2 Newton iterations a step, of 983 s: factor 490 s, load
+  295 s, solve 114 s, reorder 52 s; about 5.4 GB a process, since every transistor instance copies the kit's
+  model cards. KLU took the operating point through source stepping and ran past 24 minutes of the same 0.6 us,
+  and was stopped. Now: the supply averages the second frame and stops at 2.3 us; the standby window opens two
+  frames after the last frame's start, one after its end, and the deck stops at 2.56 us; both hold the step to
+  2 ns; benches/supply.py runs both decks side by side as the supply bench, so both start first. Checks, scratch
+  runs of the sign-off decks at tt, four side by side: second frame 146.586 uA at 1 ns and 146.573 uA at 2 ns,
+  frames 14.0004 / 14 and 14.0003 / 14, ten strobes in each (75 against 82 CPU-minutes); standby at 1 ns 0.9612 uA
+  one frame after the frame's end against 0.9560 uA two frames after, comparator 9.9 against 5.3 nA. In the CI run
+  the standby deck at 2 ns read 0.9608 uA (clock driver 0.7148, controller 0.2325 uA, as at 1 ns), so no clock
+  pulse passes the closed gate at 2 ns. The MSB-unit fault now fails dac_carry and model_units_dnl, runs of
+  seconds, in place of model_dnl at three corners. The clean-clone run took 88 minutes on 8 cores and 429.4
+  CPU-minutes sampled (lilsarcal.toml -j 7, 4912 s, its rows 4418 s and fault runs 493 s): the supply run 72.1
+  minutes of wall and 125.4 CPU-minutes (cpu_s 7524 s, the supply deck about 68 and the standby deck about 57),
+  converter 129.3 (19.8 minutes the longest run), model 34.9, faults 8.6.
+- **CPU budget, re-based.** Runs and sampled CPU-minutes of the clean-clone runs of 9f15873 and 24f9bdc
+  (`.ci/run`, build/ci/cpu.txt), with the step of 250 and the aim of 220 bench by bench:
+
+  | bench or configuration | runs | 9f15873 | 24f9bdc | step (250) | aim (220) | lever left |
+  |---|---|---|---|---|---|---|
+  | supply (converting and standby decks) | 1 at tt, 2 decks | 126.5 + 148.7 (standby, 2 runs) | 125.4 | 125 | 110 | none found at the step the frames need: fewer transistors in the controller |
+  | converter | 8 | 204.8 | 129.3 | 60 | 55 | load: 13-15 a run alone, 16-25 beside the supply decks |
+  | model | 3 | 42.1 | 34.9 | 15 | 12 | its trim curve repeats cmp_trim's at each corner |
+  | cmp_trim, sar_trim.toml's cmp_trim | 3 + 3 | 27.6 + 22.6 | 22.1 + 18.7 | 12 + 8 | 10 + 7 | ramps kept: trim_step 0.444 mV against 0.47 |
+  | cmp_offset (lilsarcal, sar_comparator) | 90 + 30 | 21.8 + 4.1 | 17.5 + 4.0 | 6 | 5 | a search of fewer decisions (Q3's rules) |
+  | trim_ends | 6 | 20.7 | 15.2 | 4 | 3 | the same |
+  | cmp_wake, and its codes 0 and 63 to come (W3) | 3 | 15.3 | 13.4 | 4 + 2 | 3 + 2 | every code's comparators in one deck |
+  | trim_carry | 10 | 14.9 | 12.3 | 3 | 3 | a search of fewer decisions |
+  | cmp_memory | 3 | 10.2 | 9.7 | 2 | 2 | the same |
+  | sampler | 3 | 10.6 | 7.4 | 2 | 2 | |
+  | faults | 4 | 39.5 | 8.6 | 3 | 3 | the sampler fault on one corner's row |
+  | dac_carry, model_units, cmp_noise | 3 + 1 + 1 | 0.1 | 0.6 | 1 | 1 | |
+  | build, flow and tests (the project's root) | 1 | 13.9 | 9.6 | 3 | 2 | |
+  | drawn DAC and sampler, their configurations | | | | 0 (planned 25-45) | 0 | a leaf's own row in its own configuration only |
+  | sum | | 724.3 | 429.4 | 250 | 220 | |
+
+  Nothing is within its line yet but the faults'. The two decks of the supply bench alone fill half the step's
+  250 and set the wall time; the remaining levers in the plan (searches, cmp_wake in one deck, the model's trim
+  curve) are worth about 40 CPU-minutes together, so the step needs the supply bench cut by a half as well.
 - **Step ceilings of cmp_wake and cmp_memory (not taken).** Scratch copies of the decks on cc32018, extracted
   comparator and trim, `signoff sim` at tt on one core each. cmp_wake spends most of its 16 transients in the
   2 us with the bias off at the 0.5 ns ceiling (328 s of CPU a run). At a 5 ns ceiling the run took 76 s, but the

@@ -2,8 +2,9 @@
 
 This table follows each finding of the plan's design review (R1-R8), of its second reading (S1, S2), of the
 review of the first landed circuit (L1-L6), of the review of the drawn core (D1-D8) and of the reading of the
-plan's next two stages (P1-P6), and of the review of the supply figures and the documents (J1-J3), whose cases, severities and fixes are kept in the design review record of the
-documentation folder. The D, P and J rows name their own runs. "Extracted" and model figures come from the clean-clone sign-off run of commit 33d85f0
+plan's next two stages (P1-P6), of the review of the supply figures and the documents (J1-J3), and of the review of
+the power-down and the sign-off's structure (W1-W6, Q1-Q5), whose cases, severities and fixes are kept in the design review record of the
+documentation folder. The D, P, J, W and Q rows name their own runs. "Extracted" and model figures come from the clean-clone sign-off run of commit 33d85f0
 (`.ci/run`, every bench on the C-only extraction of the drawn comparator and trim array); "schematic" figures from
 `signoff sim` runs with `--schematic` or from the sampler, DAC and controller, which stay schematic.
 
@@ -42,3 +43,14 @@ documentation folder. The D, P and J rows name their own runs. "Extracted" and m
 | J1 | fixed | supply 147.82 uA at tt (controller 26.84 uA; limit 150, plan 140 missed), standby 0.615 uA (controller 0.232 uA), the controller's kit cells extracted and 1.9 fF of wire a driven pin; 132.80 and 0.405 uA before | supply and standby, clean-clone sign-off run of 560c578 |
 | J2 | fixed | SNDR rows name the -0.5 dBFS sine and call the model's figures upper bounds near Nyquist; the rating row says 100 mV steps, with the full-scale case listed (sampler_soa_full_step); supply rows state the VDD pin, VIN and codes; VCAL from 500 ohm or less | the README and the datasheet |
 | J3 | fixed | supply 146.59 uA at tt with the routed controller simulated (controller 24.69; limit 150), standby 0.956 uA; frames of 14 cycles, ten strobes | supply and standby, clean-clone sign-off run of 9f15873 |
+| W1 | next issue (the power-down's repairs) | RST_N still released straight into every flip-flop | — |
+| W2 | next issue (the power-down's repairs) | the power-down still pulls nb and the IBIAS pin low | — |
+| W3 | next issue (the power-down's repairs) | cmp_wake still at code 32: shift 0.001 mV at the three corners | cmp_wake, clean-clone sign-off run of 24f9bdc |
+| W4 | open: 88 minutes and 429 CPU-minutes against the step of 40 and 250 | supply and standby decks side by side from the start at a 2 ns step (one run of 72.1 minutes, 125.4 CPU-minutes), the MSB-unit fault on two short rows (faults 8.6 CPU-minutes against 39.5), project rows longest run first; the searches keep their ramps | CI's log of the clean-clone run of 24f9bdc; the budget table of the design notes (run time) |
+| W5 | next issue (the power-down's repairs) | datasheet unchanged on the bias enable's condition | — |
+| W6 | open, out of reach as drawn | trim_ends 0.510 / 0.528 / 0.466 mV at 125 C, reach 9.25 mV at ff_hot, -40 C; codes 23 / 24 at tt | signoff/pending; clean-clone sign-off run of 24f9bdc |
+| Q1 | open | the budget table holds every bench, the power-down's cmp_wake codes and the drawn DAC and sampler, against 250 and 220; the supply bench alone takes 125 | the budget table of the design notes (run time) |
+| Q2 | fixed | model_units_dnl 0.0171 LSB at tt (limit 0.1), 0.5366 LSB with the MSB drawn with 511 units; the fault fails it | faults check, clean-clone sign-off run of 24f9bdc (4 of 4) |
+| Q3 | not used | no search replaced a ramp in this step | — |
+| Q4 | fixed | dac_carry 0.0003 / 0.0003 / 0.0018 Cu, dac_trm 0 Cu (schematic; limit 0.1 Cu), 1.0008 Cu with the fault; each bit's weight printed; tests with a known answer, both orders, missing and garbled input, and a floating top plate through the deck | tests/test_dac_weights.py; faults check, clean-clone sign-off run of 24f9bdc |
+| Q5 | next issue (the power-down's repairs) | — | — |
