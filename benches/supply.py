@@ -2,9 +2,9 @@
 """lilsarcal's supply converting and in standby: the supply and standby decks, run side by side.
 
 Both decks simulate the whole macro with the controller as the flow routes it (build/ctrl/sar_ctrl.spice), its
-kit cells extracted, about an hour of CPU each; run one after the other in one sign-off run, or as two benches
-whose runs signoff starts in the order of their rows, the standby started after every other run and ended last.
-Here they start together, each ngspice on one core, and the run takes the longer of the two:
+kit cells extracted, about an hour of CPU each. As two benches, signoff would start the standby's run, whose row is
+the project's, only after every run of the specification's rows, and it would end last. Here both start together,
+each ngspice on one core, and the run takes the longer of the two:
     benches/supply.sp     converting at 1 MS/s: VDD and VREF current over the second frame after EN rises
     benches/standby.sp    EN low and CLK running: VDD current once a frame with EN low has ended
 Each deck gets the sign-off's header and netlist ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) after its title line and the

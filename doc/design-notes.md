@@ -628,9 +628,12 @@ says otherwise.
   | drawn DAC and sampler, their configurations | | | | 0 (planned 25-45) | 0 | a leaf's own row in its own configuration only |
   | sum | | 724.3 | 429.4 | 250 | 220 | |
 
-  Nothing is within its line yet but the faults'. The two decks of the supply bench alone fill half the step's
-  250 and set the wall time; the remaining levers in the plan (searches, cmp_wake in one deck, the model's trim
-  curve) are worth about 40 CPU-minutes together, so the step needs the supply bench cut by a half as well.
+  Within its line: only the short benches' (0.6 against 1). The supply bench (125.4 against 125) sets the wall
+  time; the faults fell from 39.5 to 8.6 against 3 (the sampler fault runs the sampler bench at three corners); the
+  converter is 69 over its line, its runs slowed by the supply decks beside them; the model and the ramp benches
+  (cmp_offset, trim_ends, cmp_wake, trim_carry, cmp_memory: 107 CPU-minutes) need searches of fewer decisions,
+  cmp_wake in one deck and no second trim curve in the model to reach their 36. The aim of 220 also needs the
+  supply bench at 110, which no lever tried here gives.
 - **Step ceilings of cmp_wake and cmp_memory (not taken).** Scratch copies of the decks on cc32018, extracted
   comparator and trim, `signoff sim` at tt on one core each. cmp_wake spends most of its 16 transients in the
   2 us with the bias off at the 0.5 ns ceiling (328 s of CPU a run). At a 5 ns ceiling the run took 76 s, but the
